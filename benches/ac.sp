@@ -1,0 +1,66 @@
+* ac: the macro's small-signal response and its broken loop at f0
+*
+* AC current into IIN through the source of the architecture (a Norton
+* source, 100 kOhm || 2 pF, AC-coupled), IOUT into a 0.6 V source. The blocks
+* are wired as in cells/aitpass_analog.sp, with one addition: a 0 V source Vx
+* between section 2's output (fba, the high-impedance driver) and the
+* adder's FB input (fbb, the low-impedance load), so that one circuit gives
+* the closed-loop response (all injections off) and the loop gain by
+* Middlebrook's double injection (voltage in Vx, then current in Ix).
+* benches/ac_post.py extracts f0, Q and the gain at f0 (refusing a response
+* whose phase rises through the peak, R5) and the loop's gain and phase at f0
+* (R2). The deck prints the reference current first (R8).
+.include $ROOT/cells/ap_section.sp
+
+Vdd vdd 0 {vdd}
+Vpwr pwr 0 {vdd}
+Vclamp clamp 0 0
+
+* source: Norton 100k || 2p, AC-coupled into IIN
+Iin 0 src dc 0 ac 1
+Rs src 0 100k
+Cs src 0 2p
+Cc src iin 10u
+* load: IOUT into 0.6 V, current sensed by Vm
+Vm iout iouts 0
+Vout iouts 0 0.6
+
+* the macro's blocks, wired as aitpass_analog, with the loop break
+xpd  vdd vdda 0 pwr vq1 vq2 pb pd_set
+xref vdda 0 pwr ifa if2a ifb if2b nb pb ptat_ref
+xadd iin fbb yin iout vdda 0 nb pb adder
+xs1  yin s1 vdda 0 ifa if2a vq1 clamp nb ap_section
+xs2  s1 fba vdda 0 ifb if2b vq2 clamp nb ap_section
+Vx fba fbb 0 ac 0
+Ix 0 fbb 0 ac 0
+
+* instrument: a copy of the reference's resistor (rppd w=1u l=48u) at 1 V
+Vrr rr 0 1
+Xrr rr 0 0 rppd w=1u l=48u
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+op
+* R8: the reference current at the operating point: the voltage across the
+* reference's rppd (xref.XR1, from NS to VSS) over that resistor's value at
+* this corner, read from a bench copy of the same rppd with 1 V across it.
+let if_ua = -v(xref.ns) * i(Vrr) * 1e6
+echo "if_ua = $&if_ua" > if.txt
+ac dec 100 100k 10Meg
+let h = i(Vm)
+wrdata cl.txt h
+alter @Iin[acmag]=0
+alter @Vx[acmag]=1
+ac dec 100 100k 10Meg
+let va = v(fba)
+let vb = v(fbb)
+wrdata lv.txt va vb
+alter @Vx[acmag]=0
+alter @Ix[acmag]=1
+ac dec 100 100k 10Meg
+let iy = i(Vx)
+wrdata li.txt iy
+.endc
+.end

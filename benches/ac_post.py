@@ -1,0 +1,52 @@
+#!/usr/bin/env python3
+"""Post script of the ac bench: f0, Q, gain at f0 and the loop at f0.
+
+Reads cl.txt (closed-loop IOUT per unit source current), lv.txt and li.txt
+(the double injection) and op.txt (the reference current) from the run's
+folder ($SIGNOFF_DIR, else the current folder) and prints
+
+    f0_mhz, q, gain_db, loop_db, loop_deg
+
+Exits non-zero, printing no figure, when the reference current is under half
+its design value (R8) or the extractor refuses the response (R5).
+"""
+import cmath
+import math
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from aitpass_post import ExtractError, at, bandpass, loop_gain, read_wrdata  # noqa: E402
+
+IF_DESIGN_UA = 5.0
+
+
+def main(folder):
+    try:
+        with open(os.path.join(folder, "if.txt")) as f:
+            if_ua = float(f.read().split("=")[-1])
+        if not if_ua >= 0.5 * IF_DESIGN_UA:
+            print(f"reference current {if_ua:.3g} uA is under half its design value")
+            return 1
+        freq, cl = read_wrdata(os.path.join(folder, "cl.txt"))
+        f0, q, gain_db = bandpass(freq, cl["h"])
+        fv, lv = read_wrdata(os.path.join(folder, "lv.txt"))
+        fi, li = read_wrdata(os.path.join(folder, "li.txt"))
+        if len(fv) != len(fi) or len(fv) != len(freq):
+            raise ExtractError("the three sweeps differ")
+        t = loop_gain(lv["va"], lv["vb"], li["iy"])
+        t0 = at(freq, t, f0)
+    except (ExtractError, OSError, ValueError, KeyError) as e:
+        print(f"ac_post: {e}")
+        return 1
+    print(f"if_ua = {if_ua:.4g}")
+    print(f"f0_mhz = {f0 / 1e6:.5g}")
+    print(f"q = {q:.4g}")
+    print(f"gain_db = {gain_db:.4g}")
+    print(f"loop_db = {20 * math.log10(abs(t0)):.4g}")
+    print(f"loop_deg = {math.degrees(cmath.phase(t0)):.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(os.environ.get("SIGNOFF_DIR", os.getcwd())))

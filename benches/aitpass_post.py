@@ -1,0 +1,219 @@
+"""Extractors shared by the Aitpass benches' post scripts.
+
+Each function takes arrays and returns figures, or raises ExtractError when
+the data cannot give a trustworthy figure: a missing or garbled file, a
+response with no peak or no -3 dB points inside the sweep, or a peak whose
+phase rises through it (an unstable pole pair has the magnitude of a stable
+one, design review R5). A post script turns ExtractError into a non-zero
+exit, so the run fails rather than printing a figure.
+"""
+import math
+import os
+
+import numpy as np
+
+
+class ExtractError(Exception):
+    """The data cannot give the figure."""
+
+
+def read_wrdata(path):
+    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames.
+
+    Lines starting with '#' are comments (the test cases' provenance).
+    Returns (scale, {name: values}); a vector written as two columns of the
+    same name (a complex AC vector) comes back complex.
+    """
+    if not os.path.isfile(path):
+        raise ExtractError(f"{path}: no such file")
+    with open(path) as f:
+        lines = [ln.split() for ln in f if ln.strip() and not ln.lstrip().startswith("#")]
+    if len(lines) < 3:
+        raise ExtractError(f"{path}: too few lines")
+    names = lines[0]
+    try:
+        data = np.array([[float(x) for x in row] for row in lines[1:]])
+    except ValueError as e:
+        raise ExtractError(f"{path}: unparsed line ({e})") from e
+    if data.ndim != 2 or data.shape[1] != len(names):
+        raise ExtractError(f"{path}: rows do not match the header")
+    if not np.all(np.isfinite(data)):
+        raise ExtractError(f"{path}: a value is not finite")
+    scale = data[:, 0]
+    out = {}
+    i = 1
+    while i < len(names):
+        n = names[i]
+        if i + 1 < len(names) and names[i + 1] == n:
+            out[n] = data[:, i] + 1j * data[:, i + 1]
+            i += 2
+        else:
+            out[n] = data[:, i]
+            i += 1
+    return scale, out
+
+
+def bandpass(freq, h):
+    """f0 (Hz), Q and the gain at f0 (dB) of a band-pass response h(freq).
+
+    f0 is the peak of |h| (refined by a parabola in log f); Q is f0 over the
+    distance between the -3 dB points (interpolated in log f). Refuses a
+    response whose phase rises from the lower to the upper -3 dB point.
+    """
+    freq = np.asarray(freq, float)
+    h = np.asarray(h, complex)
+    if len(freq) < 5 or len(freq) != len(h):
+        raise ExtractError("response too short")
+    if np.any(np.diff(freq) <= 0):
+        raise ExtractError("frequencies not increasing")
+    mag = np.abs(h)
+    if not np.all(np.isfinite(mag)) or np.max(mag) <= 0:
+        raise ExtractError("response not finite")
+    db = 20 * np.log10(np.maximum(mag, 1e-300))
+    lf = np.log10(freq)
+    k = int(np.argmax(db))
+    if k == 0 or k == len(db) - 1:
+        raise ExtractError("peak at the edge of the sweep")
+    # parabola through the three points around the peak
+    x0, x1, x2 = lf[k - 1:k + 2]
+    y0, y1, y2 = db[k - 1:k + 2]
+    den = (x0 - x1) * (x0 - x2) * (x1 - x2)
+    a = (x2 * (y1 - y0) + x1 * (y0 - y2) + x0 * (y2 - y1)) / den
+    b = (x2 * x2 * (y0 - y1) + x1 * x1 * (y2 - y0) + x0 * x0 * (y1 - y2)) / den
+    xp = -b / (2 * a) if a < 0 else x1
+    xp = min(max(xp, x0), x2)
+    f0 = 10 ** xp
+    peak = float(np.interp(xp, lf, db)) if a >= 0 else a * xp * xp + b * xp + (y1 - a * x1 * x1 - b * x1)
+    level = peak - 3.0103
+    lo = np.where(db[:k] < level)[0]
+    hi = np.where(db[k + 1:] < level)[0]
+    if len(lo) == 0 or len(hi) == 0:
+        raise ExtractError("no -3 dB point inside the sweep")
+    i = lo[-1]
+    x_lo = lf[i] + (level - db[i]) * (lf[i + 1] - lf[i]) / (db[i + 1] - db[i])
+    j = k + 1 + hi[0]
+    x_hi = lf[j - 1] + (level - db[j - 1]) * (lf[j] - lf[j - 1]) / (db[j] - db[j - 1])
+    f_lo, f_hi = 10 ** x_lo, 10 ** x_hi
+    q = f0 / (f_hi - f_lo)
+    ph = np.unwrap(np.angle(h))
+    if np.interp(x_hi, lf, ph) > np.interp(x_lo, lf, ph):
+        raise ExtractError("phase rises through the peak: unstable response (R5)")
+    return f0, q, peak
+
+
+def loop_gain(va, vb, iy, iinj=1.0):
+    """Loop gain by Middlebrook's double injection at one break point.
+
+    Voltage injection gives va (driver side) and vb (load side), with
+    va - vb the injected voltage; current injection iinj into the load side
+    gives iy, the driver's current through the break. Returns T, positive at
+    DC for negative feedback.
+    """
+    tv = -va / vb
+    ix = iy + iinj
+    ti = -iy / ix
+    return (tv * ti - 1) / (tv + ti + 2)
+
+
+def at(freq, values, f):
+    """Complex value at frequency f, interpolated in log f."""
+    lf = np.log10(freq)
+    x = math.log10(f)
+    if x < lf[0] or x > lf[-1]:
+        raise ExtractError(f"{f:g} Hz is outside the sweep")
+    return complex(np.interp(x, lf, np.real(values)), np.interp(x, lf, np.imag(values)))
+
+
+def wake_time(t, y, t_en, t_end_settle, f0, db=1.0):
+    """Wake-up time: last time the output's envelope is outside +-db of its
+    settled amplitude, minus the time EN crossed VDD/2.
+
+    The envelope is the peak of |y - mean| over each period 1/f0; the settled
+    amplitude is the mean envelope over the periods after t_end_settle. A run
+    that never settles within db returns the run's length from t_en.
+    """
+    t = np.asarray(t, float)
+    y = np.asarray(y, float)
+    if len(t) < 10 or np.any(np.diff(t) < 0):
+        raise ExtractError("waveform too short or time not increasing")
+    per = 1.0 / f0
+    edges = np.arange(t_en, t[-1] - per, per)
+    if len(edges) < 8:
+        raise ExtractError("run too short for the wake-up figure")
+    mid, env = [], []
+    for e in edges:
+        m = (t >= e) & (t < e + per)
+        if np.count_nonzero(m) < 4:
+            raise ExtractError("too few samples in a period")
+        seg = y[m]
+        env.append(0.5 * (seg.max() - seg.min()))
+        mid.append(e + per / 2)
+    mid = np.array(mid)
+    env = np.array(env)
+    tail = env[mid >= t_end_settle]
+    if len(tail) < 3:
+        raise ExtractError("no settled periods")
+    settled = float(np.mean(tail))
+    if settled <= 0:
+        raise ExtractError("no output amplitude")
+    lo, hi = settled * 10 ** (-db / 20), settled * 10 ** (db / 20)
+    out = np.where((env < lo) | (env > hi))[0]
+    if len(out) == 0:
+        return 0.0, settled
+    last = out[-1]
+    if last == len(env) - 1:
+        return float(t[-1] - t_en), settled
+    return float(mid[last] + per / 2 - t_en), settled
+
+
+def harmonics(t, y, f0, ncyc, nharm=9):
+    """Amplitudes of harmonics 1..nharm of y over the last ncyc whole periods.
+
+    Integrates y against cos and sin by the trapezoid rule on the simulator's
+    own (uneven) time points, over exactly ncyc periods of f0.
+    """
+    t = np.asarray(t, float)
+    y = np.asarray(y, float)
+    t_end = t[-1]
+    t_beg = t_end - ncyc / f0
+    if t_beg < t[0] - 1e-15:
+        raise ExtractError("waveform shorter than the periods asked for")
+    # resample densely and evenly over the window (cubic-free: linear)
+    n = max(64 * ncyc * nharm, 4096)
+    tt = np.linspace(t_beg, t_end, n, endpoint=False)
+    yy = np.interp(tt, t, y)
+    yy = yy - yy.mean()
+    amps = []
+    for k in range(1, nharm + 1):
+        w = 2 * np.pi * k * f0
+        c = 2 * np.mean(yy * np.cos(w * tt))
+        s = 2 * np.mean(yy * np.sin(w * tt))
+        amps.append(math.hypot(c, s))
+    return np.array(amps)
+
+
+def thd_pct(t, y, f0, ncyc, nharm=9):
+    """THD in percent: harmonics 2..nharm against the fundamental."""
+    a = harmonics(t, y, f0, ncyc, nharm)
+    if a[0] <= 0:
+        raise ExtractError("no fundamental")
+    return 100 * math.sqrt(np.sum(a[1:] ** 2)) / a[0], a[0]
+
+
+def read_meta(path):
+    """name = value lines written by a deck's echo."""
+    if not os.path.isfile(path):
+        raise ExtractError(f"{path}: no such file")
+    out = {}
+    with open(path) as f:
+        for ln in f:
+            if not ln.strip():
+                continue
+            if "=" not in ln:
+                raise ExtractError(f"{path}: unparsed line {ln.strip()!r}")
+            k, v = ln.split("=", 1)
+            try:
+                out[k.strip()] = float(v)
+            except ValueError as e:
+                raise ExtractError(f"{path}: unparsed value in {ln.strip()!r}") from e
+    return out

@@ -1,0 +1,343 @@
+* adder_tb: block bench of the Aitpass adder (cells/adder.sp).
+* Prints k2, fb_deg, k3, zin_kohm, iout_gain, pm_deg, y_dc_ua, iout_q_ua, idd_ua,
+* ipd_iout_ua and the ss_cold stack margins (vds - vdsat, every stack of the cell).
+* Corner: edit the three .lib lines and VDDV/TEMPC (tt: mos_tt res_typ cap_typ, 1.2 V, 27 C;
+* ss_cold: mos_ss res_wcs cap_wcs, 1.06 V at VDDA, -40 C; ff_hot: mos_ff ..., 1.32 V, 105 C).
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+.include /work/main/cells/adder.sp
+.param VDDV=1.2
+* IOUT level for the power-down leak check: VDD - 0.3 V
+Vpar PAR 0 {VDDV-0.3}
+.temp 27
+.option method=gear reltol=1e-4
+
+VDDA VDDA 0 {VDDV}
+* bias convention: ideal I_f into diode-connected NB and PB units (bench, not block)
+Ibn VDDA NB dc 5u
+XBN NB NB 0 0 sg13_lv_nmos w=1u l=2u
+Ibp PB 0 dc 5u
+XBP PB PB VDDA VDDA sg13_lv_pmos w=3u l=2u
+* section 2's output: a = I_f sourced into FB, plus its output capacitance
+Ia VDDA FB dc 5u ac 0
+Cfb FB 0 30f
+* section 1's compressor at YOUT, y sensed by Vys
+Vys YOUT YD 0
+XY YD YD 0 0 sg13_lv_nmos w=20u l=0.5u
+* macro output into a held node
+Vio IOUT 0 0.6
+* signal source: Norton 100k || 2p, AC-coupled; Vis senses i_in (into IIN)
+Iin 0 SRC dc 0 ac 0
+Rs SRC 0 100k
+Cs SRC 0 2p
+Ccpl SRC S2 1
+Vis S2 IINX 0
+Vblk VDDA VDDB 0
+X1 IINX FB YOUT IOUT VDDB 0 NB PB adder
+
+* ---- stability probe: a copy of the cell with the input-array gates cut out to port XG
+* (a copy of cells/adder.sp with every XM1_/XK3Y_/XK3C_ gate moved from X to XG and the
+* comments dropped: copy it again whenever the cell changes). Its own bench copy, driven identically.
+* copy 1: series voltage injection; copy 2: shunt current injection (same AC run)
+VDDP VDDP 0 {VDDV}
+IbnP VDDP NBP dc 5u
+XBNP NBP NBP 0 0 sg13_lv_nmos w=1u l=2u
+IbpP PBP 0 dc 5u
+XBPP PBP PBP VDDP VDDP sg13_lv_pmos w=3u l=2u
+IaP VDDP FBP dc 5u
+CfbP FBP 0 30f
+XYP YP YP 0 0 sg13_lv_nmos w=20u l=0.5u
+VioP IOUTP 0 0.6
+RsP SRCP 0 100k
+CsP SRCP 0 2p
+CcplP SRCP IINP 1u
+XP XG XD IINP FBP YP IOUTP VDDP 0 NBP PBP adder_brk
+Vpr XG XD dc 0 ac 1
+Ipr 0 XG dc 0 ac 0
+VDDP2 VDDP2 0 {VDDV}
+IbnP2 VDDP2 NBP2 dc 5u
+XBNP2 NBP2 NBP2 0 0 sg13_lv_nmos w=1u l=2u
+IbpP2 PBP2 0 dc 5u
+XBPP2 PBP2 PBP2 VDDP2 VDDP2 sg13_lv_pmos w=3u l=2u
+IaP2 VDDP2 FBP2 dc 5u
+CfbP2 FBP2 0 30f
+XYP22 YP2 YP2 0 0 sg13_lv_nmos w=20u l=0.5u
+VioP2 IOUTP2 0 0.6
+RsP2 SRCP2 0 100k
+CsP2 SRCP2 0 2p
+CcplP2 SRCP2 IINP2 1u
+XP2 XG2 XD2 IINP2 FBP2 YP2 IOUTP2 VDDP2 0 NBP2 PBP2 adder_brk
+Vpr2 XG2 XD2 dc 0 ac 0
+Ipr2 0 XG2 dc 0 ac 1
+.subckt adder_brk XG X IIN FB YOUT IOUT VDDA VSS NB PB
+XNB1  VCP NB VSS VSS sg13_lv_nmos w=1u l=8u
+XPB1  VCP VCP VDDA VDDA sg13_lv_pmos w=0.3u l=3u
+XPB2  VCN PB VDDA VDDA sg13_lv_pmos w=3u l=8u
+XNB2  VCN VCN VN1 VSS sg13_lv_nmos w=0.5u l=0.5u
+XNB3  VN1 VN1 VSS VSS sg13_lv_nmos w=3u l=8u
+XPB3  VCO PB VDDA VDDA sg13_lv_pmos w=3u l=8u
+XNB4  VCO VCO VN2 VSS sg13_lv_nmos w=1u l=0.5u
+XNB5  VN2 VN2 VSS VSS sg13_lv_nmos w=4u l=4u
+XJ1   FJ NB VSS VSS sg13_lv_nmos w=1u l=2u
+XJ2   FJ NB VSS VSS sg13_lv_nmos w=1u l=2u
+XJC   FB VCN FJ VSS sg13_lv_nmos w=4u l=0.5u
+XR_1   RD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XR_2   RD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XR_3   RD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XR_4   RD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XR_5   RD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XR_6   RD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XR_7   RD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XR_8   RD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XR_9   RD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XR_10  RD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XR_11  RD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XR_12  RD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XR_13  RD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XR_14  RD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XR_15  RD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XR_16  RD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XR_17  RD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XR_18  RD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XR_19  RD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XR_20  RD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XR_21  RD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XR_22  RD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XR_23  RD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XR_24  RD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XR_25  RD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XR_26  RD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XR_27  RD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XR_28  RD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XR_29  RD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XR_30  RD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XR_31  RD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XCR   FB VCP RD VDDA sg13_lv_pmos w=2u l=0.5u
+XK2_1   KD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XK2_2   KD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XK2_3   KD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XK2_4   KD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XK2_5   KD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XK2_6   KD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XK2_7   KD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XK2_8   KD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XK2_9   KD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XK2_10  KD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XK2_11  KD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XK2_12  KD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XK2_13  KD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XK2_14  KD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XK2_15  KD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XK2_16  KD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XK2_17  KD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XK2_18  KD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XK2_19  KD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XK2_20  KD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XK2_21  KD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XK2_22  KD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XK2_23  KD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XK2_24  KD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XK2_25  KD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XK2_26  KD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XK2_27  KD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XK2_28  KD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XK2_29  KD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XCK   YOUT VCP KD VDDA sg13_lv_pmos w=2u l=0.5u
+XC2_1   CD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XC2_2   CD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XC2_3   CD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XC2_4   CD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XC2_5   CD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XC2_6   CD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XC2_7   CD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XC2_8   CD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XC2_9   CD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XC2_10  CD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XC2_11  CD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XC2_12  CD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XC2_13  CD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XC2_14  CD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XC2_15  CD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XC2_16  CD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XC2_17  CD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XC2_18  CD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XC2_19  CD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XC2_20  CD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XC2_21  CD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XC2_22  CD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XC2_23  CD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XC2_24  CD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XC2_25  CD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XC2_26  CD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XC2_27  CD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XC2_28  CD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XC2_29  CD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XCC   D VCP CD VDDA sg13_lv_pmos w=2u l=0.5u
+XIE   IIN PB VDDA VDDA sg13_lv_pmos w=3u l=2u
+XMC   X VCP IIN VDDA sg13_lv_pmos w=15.5u l=0.5u
+XIX1  XJ NB VSS VSS sg13_lv_nmos w=1u l=2u
+XIX2  XJ NB VSS VSS sg13_lv_nmos w=1u l=2u
+XIXC  X VCN XJ VSS sg13_lv_nmos w=4u l=0.5u
+XCX   X VDDA cap_cmim w=25u l=25u
+XM1_1   IIN XG VDDA VDDA sg13_lv_pmos w=0.3u l=4u
+XM1_2   IIN XG VDDA VDDA sg13_lv_pmos w=0.3u l=4u
+XM1_3   IIN XG VDDA VDDA sg13_lv_pmos w=0.3u l=4u
+XM1_4   IIN XG VDDA VDDA sg13_lv_pmos w=0.3u l=4u
+XM1_5   IIN XG VDDA VDDA sg13_lv_pmos w=0.3u l=4u
+XM1_6   IIN XG VDDA VDDA sg13_lv_pmos w=0.3u l=4u
+XM1_7   IIN XG VDDA VDDA sg13_lv_pmos w=0.3u l=4u
+XM1_8   IIN XG VDDA VDDA sg13_lv_pmos w=0.3u l=4u
+XM1_9   IIN XG VDDA VDDA sg13_lv_pmos w=0.3u l=4u
+XM1_10  IIN XG VDDA VDDA sg13_lv_pmos w=0.3u l=4u
+XM1_11  IIN XG VDDA VDDA sg13_lv_pmos w=0.3u l=4u
+XM1_12  IIN XG VDDA VDDA sg13_lv_pmos w=0.3u l=4u
+XM1_13  IIN XG VDDA VDDA sg13_lv_pmos w=0.3u l=4u
+XM1_14  IIN XG VDDA VDDA sg13_lv_pmos w=0.3u l=4u
+XM1_15  IIN XG VDDA VDDA sg13_lv_pmos w=0.3u l=4u
+XM1_16  IIN XG VDDA VDDA sg13_lv_pmos w=0.3u l=4u
+XM1_17  IIN XG VDDA VDDA sg13_lv_pmos w=0.3u l=4u
+XM1_18  IIN XG VDDA VDDA sg13_lv_pmos w=0.3u l=4u
+XM1_19  IIN XG VDDA VDDA sg13_lv_pmos w=0.3u l=4u
+XM1_20  IIN XG VDDA VDDA sg13_lv_pmos w=0.3u l=4u
+XM1_21  IIN XG VDDA VDDA sg13_lv_pmos w=0.3u l=4u
+XM1_22  IIN XG VDDA VDDA sg13_lv_pmos w=0.3u l=4u
+XM1_23  IIN XG VDDA VDDA sg13_lv_pmos w=0.3u l=4u
+XM1_24  IIN XG VDDA VDDA sg13_lv_pmos w=0.3u l=4u
+XM1_25  IIN XG VDDA VDDA sg13_lv_pmos w=0.3u l=4u
+XM1_26  IIN XG VDDA VDDA sg13_lv_pmos w=0.3u l=4u
+XM1_27  IIN XG VDDA VDDA sg13_lv_pmos w=0.3u l=4u
+XM1_28  IIN XG VDDA VDDA sg13_lv_pmos w=0.3u l=4u
+XM1_29  IIN XG VDDA VDDA sg13_lv_pmos w=0.3u l=4u
+XM1_30  IIN XG VDDA VDDA sg13_lv_pmos w=0.3u l=4u
+XM1_31  IIN XG VDDA VDDA sg13_lv_pmos w=0.3u l=4u
+XK3Y_1 K3Y XG VDDA VDDA sg13_lv_pmos w=0.3u l=4u
+XK3Y_2 K3Y XG VDDA VDDA sg13_lv_pmos w=0.3u l=4u
+XC3Y  YOUT VCP K3Y VDDA sg13_lv_pmos w=0.5u l=0.5u
+XK3C_1 K3C XG VDDA VDDA sg13_lv_pmos w=0.3u l=4u
+XK3C_2 K3C XG VDDA VDDA sg13_lv_pmos w=0.3u l=4u
+XC3C  D VCP K3C VDDA sg13_lv_pmos w=0.5u l=0.5u
+XYT   YOUT PB VDDA VDDA sg13_lv_pmos w=0.75u l=8u
+XDT   D PB VDDA VDDA sg13_lv_pmos w=0.75u l=8u
+XD1   DD D VSS VSS sg13_lv_nmos w=1u l=4u
+XD2   DD D VSS VSS sg13_lv_nmos w=1u l=4u
+XD3   DD D VSS VSS sg13_lv_nmos w=1u l=4u
+XD4   DD D VSS VSS sg13_lv_nmos w=1u l=4u
+XDC   D VCO DD VSS sg13_lv_nmos w=4u l=0.5u
+XO1   OD D VSS VSS sg13_lv_nmos w=1u l=4u
+XO2   OD D VSS VSS sg13_lv_nmos w=1u l=4u
+XO3   OD D VSS VSS sg13_lv_nmos w=1u l=4u
+XO4   OD D VSS VSS sg13_lv_nmos w=1u l=4u
+XNCI  IOUT VCO OD VSS sg13_lv_nmos w=4u l=0.5u
+.ends adder_brk
+
+.control
+set num_threads=1
+* ---- idle currents and DC from a transient
+tran 10n 4u
+meas tran idd_ua avg i(vblk) from=3u to=4u
+meas tran ydc avg i(vys) from=3u to=4u
+meas tran ioq avg i(vio) from=3u to=4u
+let idd_ua = idd_ua*1e6
+let y_dc_ua = ydc*1e6
+let iout_q_ua = -ioq*1e6
+print idd_ua y_dc_ua iout_q_ua
+* ---- FB -> YOUT
+op
+alter @Ia[acmag]=1
+ac dec 20 1e5 1e9
+let hfb = i(vys)/1
+let hfbm = mag(hfb)
+let hfbp = vp(hfb)
+meas ac k2 find hfbm at=1.3e6
+meas ac fbp find hfbp at=1.3e6
+let fb_deg = fbp*180/pi
+print k2 fb_deg
+let fbmag = hfbm/hfbm[0]
+meas ac f3db_fb when fbmag=0.7071
+let f3db_fb_mhz = f3db_fb/1e6
+print f3db_fb_mhz
+* ---- IIN -> YOUT, Zin, IOUT gain
+alter @Ia[acmag]=0
+alter @Iin[acmag]=1
+ac dec 20 1e5 1e9
+let k3v = mag(i(vys)/i(vis))
+meas ac k3 find k3v at=1.3e6
+let zinm = mag(v(iinx)/i(vis))
+meas ac zin_ohm find zinm at=1.3e6
+let zin_kohm = zin_ohm/1000
+let giom = mag(i(vio)/i(vys))
+meas ac iout_gain find giom at=1.3e6
+print k3 zin_kohm iout_gain
+* ---- stack margins from the operating point: vds - vdsat of every stack device (V)
+op
+let mg_xr_1 = abs(@n.x1.xr_1.nsg13_lv_pmos[vds]) - abs(@n.x1.xr_1.nsg13_lv_pmos[vdss])
+let mg_xcr = abs(@n.x1.xcr.nsg13_lv_pmos[vds]) - abs(@n.x1.xcr.nsg13_lv_pmos[vdss])
+let mg_xk2_1 = abs(@n.x1.xk2_1.nsg13_lv_pmos[vds]) - abs(@n.x1.xk2_1.nsg13_lv_pmos[vdss])
+let mg_xck = abs(@n.x1.xck.nsg13_lv_pmos[vds]) - abs(@n.x1.xck.nsg13_lv_pmos[vdss])
+let mg_xc2_1 = abs(@n.x1.xc2_1.nsg13_lv_pmos[vds]) - abs(@n.x1.xc2_1.nsg13_lv_pmos[vdss])
+let mg_xcc = abs(@n.x1.xcc.nsg13_lv_pmos[vds]) - abs(@n.x1.xcc.nsg13_lv_pmos[vdss])
+let mg_xm1_1 = abs(@n.x1.xm1_1.nsg13_lv_pmos[vds]) - abs(@n.x1.xm1_1.nsg13_lv_pmos[vdss])
+let mg_xmc = abs(@n.x1.xmc.nsg13_lv_pmos[vds]) - abs(@n.x1.xmc.nsg13_lv_pmos[vdss])
+let mg_xie = abs(@n.x1.xie.nsg13_lv_pmos[vds]) - abs(@n.x1.xie.nsg13_lv_pmos[vdss])
+let mg_xk3y_1 = abs(@n.x1.xk3y_1.nsg13_lv_pmos[vds]) - abs(@n.x1.xk3y_1.nsg13_lv_pmos[vdss])
+let mg_xc3y = abs(@n.x1.xc3y.nsg13_lv_pmos[vds]) - abs(@n.x1.xc3y.nsg13_lv_pmos[vdss])
+let mg_xk3c_1 = abs(@n.x1.xk3c_1.nsg13_lv_pmos[vds]) - abs(@n.x1.xk3c_1.nsg13_lv_pmos[vdss])
+let mg_xc3c = abs(@n.x1.xc3c.nsg13_lv_pmos[vds]) - abs(@n.x1.xc3c.nsg13_lv_pmos[vdss])
+let mg_xj1 = abs(@n.x1.xj1.nsg13_lv_nmos[vds]) - abs(@n.x1.xj1.nsg13_lv_nmos[vdss])
+let mg_xjc = abs(@n.x1.xjc.nsg13_lv_nmos[vds]) - abs(@n.x1.xjc.nsg13_lv_nmos[vdss])
+let mg_xix1 = abs(@n.x1.xix1.nsg13_lv_nmos[vds]) - abs(@n.x1.xix1.nsg13_lv_nmos[vdss])
+let mg_xixc = abs(@n.x1.xixc.nsg13_lv_nmos[vds]) - abs(@n.x1.xixc.nsg13_lv_nmos[vdss])
+let mg_xd1 = abs(@n.x1.xd1.nsg13_lv_nmos[vds]) - abs(@n.x1.xd1.nsg13_lv_nmos[vdss])
+let mg_xdc = abs(@n.x1.xdc.nsg13_lv_nmos[vds]) - abs(@n.x1.xdc.nsg13_lv_nmos[vdss])
+let mg_xo1 = abs(@n.x1.xo1.nsg13_lv_nmos[vds]) - abs(@n.x1.xo1.nsg13_lv_nmos[vdss])
+let mg_xnci = abs(@n.x1.xnci.nsg13_lv_nmos[vds]) - abs(@n.x1.xnci.nsg13_lv_nmos[vdss])
+let mg_xnb1 = abs(@n.x1.xnb1.nsg13_lv_nmos[vds]) - abs(@n.x1.xnb1.nsg13_lv_nmos[vdss])
+let mg_xpb1 = abs(@n.x1.xpb1.nsg13_lv_pmos[vds]) - abs(@n.x1.xpb1.nsg13_lv_pmos[vdss])
+let mg_xpb2 = abs(@n.x1.xpb2.nsg13_lv_pmos[vds]) - abs(@n.x1.xpb2.nsg13_lv_pmos[vdss])
+let mg_xpb3 = abs(@n.x1.xpb3.nsg13_lv_pmos[vds]) - abs(@n.x1.xpb3.nsg13_lv_pmos[vdss])
+print mg_xr_1 mg_xcr mg_xk2_1 mg_xck mg_xc2_1 mg_xcc mg_xm1_1 mg_xmc mg_xie
+print mg_xk3y_1 mg_xc3y mg_xk3c_1 mg_xc3c mg_xj1 mg_xjc mg_xix1 mg_xixc
+print mg_xd1 mg_xdc mg_xo1 mg_xnci mg_xnb1 mg_xpb1 mg_xpb2 mg_xpb3
+let v_fb = v(fb)
+let v_yout = v(yout)
+let v_iin = v(iinx)
+print v_fb v_yout v_iin
+* ---- regulated input: Middlebrook double injection at the gates of the input array.
+* The probe needs a cut inside the cell: a copy with the array gates on their own port XG
+* is made from the cell text and run as a second circuit (same bench, same corner).
+ac dec 40 1e4 1e9
+let tv = -v(xd)/v(xg)
+let ia = i(vpr2)
+let ti = ia/(1-ia)
+let tl = (tv*ti - 1)/(tv + ti + 2)
+let tlm = mag(tl)
+let tlp = 180 + vp(tl)*180/pi
+meas ac fu_hz when tlm=1 fall=1
+meas ac pm_deg find tlp when tlm=1 fall=1
+let fu_mhz = fu_hz/1e6
+print fu_mhz pm_deg
+* ---- power-down leak at IOUT: VDDA and the biases collapsed, IOUT at 0.3 V and VDD - 0.3 V
+alter vdda dc=0
+alter ibn dc=0
+alter ibp dc=0
+alter ia dc=0
+alter vio dc=0.3
+tran 10n 2u
+meas tran ilo avg i(vio) from=1.5u to=2u
+let lo_ua = abs(ilo)*1e6
+set lo_s = "$&lo_ua"
+let vhi = v(par)
+alter vio dc=vhi
+tran 10n 2u
+meas tran ihi avg i(vio) from=1.5u to=2u
+let ipd_hi_ua = abs(ihi)*1e6
+let ipd_lo_ua = $lo_s
+let ipd_iout_ua = ipd_hi_ua
+if ipd_lo_ua > ipd_hi_ua
+  let ipd_iout_ua = ipd_lo_ua
+end
+print ipd_lo_ua ipd_hi_ua
+print ipd_iout_ua
+.endc
+.end

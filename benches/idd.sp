@@ -1,0 +1,46 @@
+* idd: active supply current, running, no tone
+*
+* The whole macro with the sequencer as transistors; RST_N pulsed at t = 0
+* (R7), EN high from 0.5 us, CLK at 2 MHz. The sequencer reaches RUN about
+* 9 us after EN; the figure is the mean VDD current over the last 2 us of a
+* 20 us run (a transient: no latch is left to an operating point). The
+* reference current is checked at the end of the run (R8).
+.include $ROOT/cells/ap_section.sp
+.include $ROOT/cells/aitpass_analog.sp
+.include $ROOT/cells/aitpass.sp
+.include $ROOT/build/seq/aitpass_seq.sp
+
+Vdd vdd 0 {vdd}
+Vclk clk 0 pulse(0 {vdd} 0.25u 2n 2n 248n 500n)
+Vrst rst 0 pwl(0 0 0.2u 0 0.202u {vdd})
+Ven en 0 pwl(0 0 0.5u 0 0.502u {vdd})
+Iin 0 src dc 0
+Rs src 0 100k
+Cs src 0 2p
+Cc src iin 10u
+Vm iout iouts 0
+Vout iouts 0 0.6
+xdut vdd 0 iin iout clk rst en ready aitpass
+
+.options method=gear reltol=1e-4
+.control
+set num_threads=1
+save i(Vdd) v(ready) IFSAVE
+tran 5n 20u
+let idd = -i(Vdd)
+meas tran iavg avg idd from=18u to=20u
+meas tran rdy find v(ready) at=20u
+IFMEAS
+if if_ua lt 2.5
+  echo "reference current $&if_ua uA is under half its design value"
+  quit 1
+end
+if rdy lt 0.6
+  echo "the sequencer never reached RUN"
+  quit 1
+end
+let i_active_ua = iavg*1e6
+print if_ua
+print i_active_ua
+.endc
+.end

@@ -1,0 +1,39 @@
+* noise: in-band output noise against an output of 0.5 I_f peak (stretch row)
+*
+* A current-controlled voltage source senses IOUT (1 V per A, R12), and
+* .noise takes its voltage with the input source Iin as the reference. Its
+* own AC gives f0 and Q; benches/noise_post.py integrates the output noise
+* over f0 +- f0/(2Q) and prints snr_db against 0.5 I_f / sqrt(2), I_f read
+* at the operating point (R8). The default solver: KLU breaks .noise.
+.include $ROOT/cells/ap_section.sp
+.include $ROOT/cells/aitpass_analog.sp
+
+Vdd vdd 0 {vdd}
+Vpwr pwr 0 {vdd}
+Vclamp clamp 0 0
+Iin 0 src dc 0 ac 1
+Rs src 0 100k
+Cs src 0 2p
+Cc src iin 10u
+Vm iout iouts 0
+Vout iouts 0 0.6
+Hsense nout 0 Vm 1
+Rsense nout 0 1G
+xdut vdd 0 iin iout pwr clamp aitpass_analog
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+op
+IFMEAS
+echo "if_ua = $&if_ua" > noise_meta.txt
+ac dec 200 200k 8Meg
+let h = i(Vm)
+wrdata noise_ac.txt h
+noise v(nout) Iin dec 200 200k 8Meg
+setplot noise1
+let sn = onoise_spectrum
+wrdata noise_sp.txt sn
+.endc
+.end

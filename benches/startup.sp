@@ -1,0 +1,61 @@
+* startup: the bias reference from a supply ramp and from EN, to 90% of target
+*
+* The whole macro with the sequencer as transistors (EN reaches the
+* reference through the sequencer's synchroniser as PWR_ON, which also turns
+* the header on). The target is the reference current of an operating point
+* at full supply with the reference forced alive by .nodeset (R8), so a dead
+* reference can never read as settled. One transient, four cases:
+*   A  supply ramp 0 -> VDD over 10 us from t = 0, EN with the supply
+*   B  EN low from 30 us to 80 us (a long power-down), then high
+*   C  EN low from 100 us to 102 us (VDDA still near VDD), then high
+*   D  EN high at 122 us, and a 0.5 us low pulse during the wait (125 us)
+* The reference current is the voltage across the reference's rppd over its
+* value at this corner (a bench copy of that rppd with 1 V across it).
+* benches/startup_post.py takes each case's time from its trigger (the ramp's
+* start, or EN's last rise) to the last time the current was under 90% of
+* the target, and prints the largest as t_ref_us; a case that never gets
+* there prints its window's length (R9).
+.include $ROOT/cells/ap_section.sp
+.include $ROOT/cells/aitpass_analog.sp
+.include $ROOT/cells/aitpass.sp
+.include $ROOT/build/seq/aitpass_seq.sp
+
+.param tr=10u
+Vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})
+Vrst rst 0 dc {vdd} pwl(0 0 1u 0 1.002u {vdd*0.1} 10u {vdd})
+Ven en 0 dc {vdd} pwl(0 0 10u {vdd} 30u {vdd} 30.002u 0 80u 0 80.002u {vdd}
++ 100u {vdd} 100.002u 0 102u 0 102.002u {vdd} 120u {vdd} 120.002u 0 122u 0 122.002u {vdd}
++ 125u {vdd} 125.002u 0 125.5u 0 125.502u {vdd})
+Vclk clk 0 pulse(0 {vdd} 0.25u 2n 2n 248n 500n)
+Iin 0 src dc 0
+Rs src 0 100k
+Cs src 0 2p
+Cc src iin 10u
+Vout iout 0 0.6
+xdut vdd 0 iin iout clk rst en ready aitpass
+
+* instrument: a copy of the reference's resistor (rppd w=1u l=48u) at 1 V
+Vrr rr 0 1
+Xrr rr 0 0 rppd w=1u l=48u
+
+* the forced operating point: reference alive, sequencer in RUN
+.nodeset v(xdut.xana.pb)=0.56 v(xdut.xana.nb)=0.48 v(xdut.pwr_on)={vdd} v(xdut.clamp)=0
+
+.options method=gear reltol=1e-4
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+op
+let target_ua = -v(xdut.xana.xref.ns) * i(Vrr) * 1e6
+echo "target_ua = $&target_ua" > startup_meta.txt
+let pwr = v(xdut.pwr_on)
+echo "pwr_on_op = $&pwr" >> startup_meta.txt
+save v(xdut.xana.xref.ns) i(Vrr) v(en) v(vdd)
+tran 10n 140u
+let if_ua = -v(xdut.xana.xref.ns) * i(Vrr) * 1e6
+let en_v = v(en)
+let vdd_v = v(vdd)
+wrdata startup.txt if_ua en_v vdd_v
+.endc
+.end

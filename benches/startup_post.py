@@ -1,0 +1,65 @@
+#!/usr/bin/env python3
+"""Post script of the startup bench: reference start-up time, worst case.
+
+Reads startup_meta.txt (the target current from the forced operating point)
+and startup.txt (the reference current, EN and VDD against time), and prints
+t_ref_us, the largest of the four cases' times from trigger to the last time
+the current lay under 90% of the target (see benches/startup.sp). A case that
+never reaches 90% counts as its window's length (R9). Fails when the target
+itself is under half the design value of I_f (R8).
+"""
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from aitpass_post import ExtractError, read_meta, read_wrdata  # noqa: E402
+
+IF_DESIGN_UA = 5.0
+# (name, trigger, window end, trigger kind)
+CASES = [("ramp", 0.0, 30e-6), ("long_pd", 80e-6, 100e-6),
+         ("short_pd", 102e-6, 120e-6), ("pulse_in_wait", 125.5e-6, 140e-6)]
+
+
+def settle_time(t, i, t0, t1, thr):
+    m = (t >= t0) & (t <= t1)
+    tt, ii = t[m], i[m]
+    if len(tt) < 10:
+        raise ExtractError("too few points in a window")
+    low = np.where(ii < thr)[0]
+    if len(low) == 0:
+        return 0.0
+    k = low[-1]
+    if k == len(ii) - 1:
+        return t1 - t0  # never settled in its window (R9)
+    # interpolate the last upward crossing
+    tc = tt[k] + (thr - ii[k]) * (tt[k + 1] - tt[k]) / (ii[k + 1] - ii[k])
+    return tc - t0
+
+
+def main(folder):
+    try:
+        meta = read_meta(os.path.join(folder, "startup_meta.txt"))
+        target = meta["target_ua"]
+        if not target >= 0.5 * IF_DESIGN_UA:
+            print(f"target reference current {target:.3g} uA is under half its design value")
+            return 1
+        t, v = read_wrdata(os.path.join(folder, "startup.txt"))
+        if t[-1] < CASES[-1][2] * 0.999:
+            raise ExtractError("the run ended early")
+        times = {}
+        for name, t0, t1 in CASES:
+            times[name] = settle_time(t, v["if_ua"], t0, t1, 0.9 * target)
+    except (ExtractError, OSError, KeyError) as e:
+        print(f"startup_post: {e}")
+        return 1
+    for name, _, _ in CASES:
+        print(f"t_{name}_us = {times[name] * 1e6:.4g}")
+    print(f"target_ua = {target:.4g}")
+    print(f"t_ref_us = {max(times.values()) * 1e6:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(os.environ.get("SIGNOFF_DIR", os.getcwd())))
