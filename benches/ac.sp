@@ -20,7 +20,7 @@ Vclamp clamp 0 0
 Iin 0 src dc 0 ac 1
 Rs src 0 100k
 Cs src 0 2p
-Cc src iin 10u
+Cc src iin 1n
 * load: IOUT into 0.6 V, current sensed by Vm
 Vm iout iouts 0
 Vout iouts 0 0.6

@@ -17,20 +17,27 @@ Ven en 0 pwl(0 0 0.5u 0 0.502u {vdd})
 Iin 0 src dc 0
 Rs src 0 100k
 Cs src 0 2p
-Cc src iin 10u
+Cc src iin 1n
 Vm iout iouts 0
 Vout iouts 0 0.6
 xdut vdd 0 iin iout clk rst en ready aitpass
 
+* instrument: a copy of the reference's resistor (rppd w=1u l=48u) at 1 V;
+* the reference current is the voltage across the real one over its value
+Vrr rr 0 1
+Xrr rr 0 0 rppd w=1u l=48u
+
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
-save i(Vdd) v(ready) IFSAVE
-tran 5n 20u
+save i(Vdd) v(ready) v(xdut.xana.xref.ns) i(Vrr)
+tran 20n 20u
 let idd = -i(Vdd)
 meas tran iavg avg idd from=18u to=20u
 meas tran rdy find v(ready) at=20u
-IFMEAS
+let if_t = -v(xdut.xana.xref.ns) * i(Vrr) * 1e6
+* the running reference current, at the end of the run
+let if_ua = if_t[length(if_t)-1]
 if if_ua lt 2.5
   echo "reference current $&if_ua uA is under half its design value"
   quit 1

@@ -24,7 +24,7 @@ Vclkg clkg 0 pwl(0 0 10u 0 10.001u {vdd} 20u {vdd} 20.001u 0 30u 0 30.001u {vdd}
 Iin 0 src dc 0
 Rs src 0 100k
 Cs src 0 2p
-Cc src iinc 10u
+Cc src iinc 1n
 Vmi iinc iin 0
 Vm iout iouts 0
 Vout iouts 0 pwl(0 0.3 20u 0.3 20.5u {vdd-0.3})
@@ -34,7 +34,7 @@ xdut vdd 0 iin iout clkr rst en ready aitpass
 .control
 set num_threads=1
 save i(Vdd) i(Vmi) i(Vm)
-tran 5n 40u
+tran 20n 40u
 * currents into the macro: from VDD, into IIN, into IOUT
 let idd = -i(Vdd)
 let iiin = i(Vmi)

@@ -18,8 +18,8 @@ from aitpass_post import ExtractError, read_meta, read_wrdata  # noqa: E402
 
 IF_DESIGN_UA = 5.0
 # (name, trigger, window end, trigger kind)
-CASES = [("ramp", 0.0, 30e-6), ("long_pd", 80e-6, 100e-6),
-         ("short_pd", 102e-6, 120e-6), ("pulse_in_wait", 125.5e-6, 140e-6)]
+CASES = [("ramp", 0.0, 20e-6), ("long_pd", 32e-6, 42e-6),
+         ("short_pd", 44e-6, 52e-6), ("pulse_in_wait", 56.5e-6, 66e-6)]
 
 
 def settle_time(t, i, t0, t1, thr):

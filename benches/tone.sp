@@ -15,10 +15,15 @@ Vclamp clamp 0 0
 Iin 0 src dc 0 ac 1 sin(0 1n 1.3Meg)
 Rs src 0 100k
 Cs src 0 2p
-Cc src iin 10u
+Cc src iin 1n
 Vm iout iouts 0
 Vout iouts 0 0.6
 xdut vdd 0 iin iout pwr clamp aitpass_analog
+
+* instrument: a copy of the reference's resistor (rppd w=1u l=48u) at 1 V;
+* the reference current is the voltage across the real one over its value
+Vrr rr 0 1
+Xrr rr 0 0 rppd w=1u l=48u
 
 .options method=gear reltol=1e-4
 .control
@@ -26,7 +31,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 op
-IFMEAS
+let if_a = -v(xdut.xref.ns) * i(Vrr)
 set ifv = "$&if_a"
 ac dec 400 200k 8Meg
 let mag = mag(i(Vm))

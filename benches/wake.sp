@@ -21,7 +21,7 @@ Ven en 0 pwl(0 0 5u 0 5.002u {vdd})
 Iin 0 src dc 0 sin(0 1n 1.3Meg)
 Rs src 0 100k
 Cs src 0 2p
-Cc src iin 10u
+Cc src iin 1n
 Vm iout iouts 0
 Vout iouts 0 0.6
 xdut vdd 0 iin iout clk rst en ready aitpass
@@ -33,10 +33,15 @@ Vcl2 cl2 0 0
 Iin2 0 src2 dc 0 ac 1
 Rs2 src2 0 100k
 Cs2 src2 0 2p
-Cc2 src2 iin2 10u
+Cc2 src2 iin2 1n
 Vm2 iout2 iouts2 0
 Vout2 iouts2 0 0.6
 xac vdd2 0 iin2 iout2 pwr2 cl2 aitpass_analog
+
+* instrument: a copy of the reference's resistor (rppd w=1u l=48u) at 1 V;
+* the reference current is the voltage across the real one over its value
+Vrr rr 0 1
+Xrr rr 0 0 rppd w=1u l=48u
 
 .options method=gear reltol=1e-4
 .control
@@ -67,13 +72,15 @@ let per = 1/f0
 let tstop = 5e-6 + 9.5e-6 + 5*tau + 2e-6
 let tstep = per/100
 alter @Iin[sin] = [ 0 $&amp $&f0 ]
-save i(Vm) v(en) v(ready) IFSAVE
+save i(Vm) v(en) v(ready) v(xdut.xana.xref.ns) i(Vrr)
 tran $&tstep $&tstop
 let yo = i(Vm)
 let en_v = v(en)
 let rdy = v(ready)
 wrdata wake.txt yo en_v rdy
-IFMEAS
+let if_t = -v(xdut.xana.xref.ns) * i(Vrr) * 1e6
+* the running reference current, at the end of the run
+let if_ua = if_t[length(if_t)-1]
 set ifv = "$&if_ua"
 setplot const
 echo "f0_hz = $&f0" > wake_meta.txt

@@ -40,14 +40,14 @@ Xcore Y1 Y2 Y3 X X Z VDDA VSS NB ddcc_plus_core
 XMB0 PBI NB   VSS  VSS  sg13_lv_nmos w=1u l=2u
 XMB1 PBI PBI  VDDA VDDA sg13_lv_pmos w=6u l=1u
 * VCP: a quarter unit (w=1u l=8u at NB, about 1.2 uA) into a long narrow pMOS
-* diode: VDDA - VCP about 0.95 V at tt, so the drivers keep 0.3 V of V_SD and
+* diode: VDDA - VCP about 0.9 V at tt, so the drivers keep 0.3 V of V_SD and
 * the cascodes stay saturated with X at 0.07 V and Z up to 0.9 V.
 XMB2 VCP NB   VSS  VSS  sg13_lv_nmos w=1u l=8u
-XMB3 VCP VCP  VDDA VDDA sg13_lv_pmos w=0.5u l=6u
+XMB3 VCP VCP  VDDA VDDA sg13_lv_pmos w=0.5u l=4u
 * VCN: a quarter of PBI into a narrow nMOS diode: the mirror's cascode gate,
 * leaving the bottom devices about 0.12 V of V_DS.
 XMB4 VCN PBI  VDDA VDDA sg13_lv_pmos w=1.5u l=1u
-XMB5 VCN VCN  VSS  VSS  sg13_lv_nmos w=0.7u l=2u
+XMB5 VCN VCN  VSS  VSS  sg13_lv_nmos w=0.4u l=2u
 
 * --- stage 1 ------------------------------------------------------------------
 * tails: I_f each (2.5 uA per pair device at rest)

@@ -6,7 +6,7 @@
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
-.include /work/main/cells/adder.sp
+.include ../../cells/adder.sp
 .param VDDV=1.2
 * IOUT level for the power-down leak check: VDD - 0.3 V
 Vpar PAR 0 {VDDV-0.3}
@@ -52,7 +52,7 @@ VioP IOUTP 0 0.6
 RsP SRCP 0 100k
 CsP SRCP 0 2p
 CcplP SRCP IINP 1u
-XP XG XD IINP FBP YP IOUTP VDDP 0 NBP PBP adder_brk
+XP IINP FBP YP IOUTP VDDP 0 NBP PBP XD XG adder_core
 Vpr XG XD dc 0 ac 1
 Ipr 0 XG dc 0 ac 0
 VDDP2 VDDP2 0 {VDDV}
@@ -67,169 +67,9 @@ VioP2 IOUTP2 0 0.6
 RsP2 SRCP2 0 100k
 CsP2 SRCP2 0 2p
 CcplP2 SRCP2 IINP2 1u
-XP2 XG2 XD2 IINP2 FBP2 YP2 IOUTP2 VDDP2 0 NBP2 PBP2 adder_brk
+XP2 IINP2 FBP2 YP2 IOUTP2 VDDP2 0 NBP2 PBP2 XD2 XG2 adder_core
 Vpr2 XG2 XD2 dc 0 ac 0
 Ipr2 0 XG2 dc 0 ac 1
-.subckt adder_brk XG X IIN FB YOUT IOUT VDDA VSS NB PB
-XNB1  VCP NB VSS VSS sg13_lv_nmos w=1u l=8u
-XPB1  VCP VCP VDDA VDDA sg13_lv_pmos w=0.3u l=3u
-XPB2  VCN PB VDDA VDDA sg13_lv_pmos w=3u l=8u
-XNB2  VCN VCN VN1 VSS sg13_lv_nmos w=0.5u l=0.5u
-XNB3  VN1 VN1 VSS VSS sg13_lv_nmos w=3u l=8u
-XPB3  VCO PB VDDA VDDA sg13_lv_pmos w=3u l=8u
-XNB4  VCO VCO VN2 VSS sg13_lv_nmos w=1u l=0.5u
-XNB5  VN2 VN2 VSS VSS sg13_lv_nmos w=4u l=4u
-XJ1   FJ NB VSS VSS sg13_lv_nmos w=1u l=2u
-XJ2   FJ NB VSS VSS sg13_lv_nmos w=1u l=2u
-XJC   FB VCN FJ VSS sg13_lv_nmos w=4u l=0.5u
-XR_1   RD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XR_2   RD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XR_3   RD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XR_4   RD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XR_5   RD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XR_6   RD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XR_7   RD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XR_8   RD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XR_9   RD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XR_10  RD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XR_11  RD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XR_12  RD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XR_13  RD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XR_14  RD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XR_15  RD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XR_16  RD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XR_17  RD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XR_18  RD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XR_19  RD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XR_20  RD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XR_21  RD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XR_22  RD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XR_23  RD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XR_24  RD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XR_25  RD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XR_26  RD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XR_27  RD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XR_28  RD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XR_29  RD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XR_30  RD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XR_31  RD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XCR   FB VCP RD VDDA sg13_lv_pmos w=2u l=0.5u
-XK2_1   KD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XK2_2   KD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XK2_3   KD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XK2_4   KD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XK2_5   KD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XK2_6   KD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XK2_7   KD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XK2_8   KD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XK2_9   KD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XK2_10  KD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XK2_11  KD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XK2_12  KD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XK2_13  KD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XK2_14  KD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XK2_15  KD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XK2_16  KD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XK2_17  KD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XK2_18  KD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XK2_19  KD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XK2_20  KD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XK2_21  KD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XK2_22  KD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XK2_23  KD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XK2_24  KD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XK2_25  KD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XK2_26  KD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XK2_27  KD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XK2_28  KD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XK2_29  KD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XCK   YOUT VCP KD VDDA sg13_lv_pmos w=2u l=0.5u
-XC2_1   CD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XC2_2   CD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XC2_3   CD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XC2_4   CD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XC2_5   CD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XC2_6   CD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XC2_7   CD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XC2_8   CD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XC2_9   CD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XC2_10  CD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XC2_11  CD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XC2_12  CD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XC2_13  CD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XC2_14  CD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XC2_15  CD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XC2_16  CD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XC2_17  CD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XC2_18  CD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XC2_19  CD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XC2_20  CD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XC2_21  CD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XC2_22  CD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XC2_23  CD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XC2_24  CD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XC2_25  CD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XC2_26  CD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XC2_27  CD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XC2_28  CD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XC2_29  CD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XCC   D VCP CD VDDA sg13_lv_pmos w=2u l=0.5u
-XIE   IIN PB VDDA VDDA sg13_lv_pmos w=3u l=2u
-XMC   X VCP IIN VDDA sg13_lv_pmos w=15.5u l=0.5u
-XIX1  XJ NB VSS VSS sg13_lv_nmos w=1u l=2u
-XIX2  XJ NB VSS VSS sg13_lv_nmos w=1u l=2u
-XIXC  X VCN XJ VSS sg13_lv_nmos w=4u l=0.5u
-XCX   X VDDA cap_cmim w=25u l=25u
-XM1_1   IIN XG VDDA VDDA sg13_lv_pmos w=0.3u l=4u
-XM1_2   IIN XG VDDA VDDA sg13_lv_pmos w=0.3u l=4u
-XM1_3   IIN XG VDDA VDDA sg13_lv_pmos w=0.3u l=4u
-XM1_4   IIN XG VDDA VDDA sg13_lv_pmos w=0.3u l=4u
-XM1_5   IIN XG VDDA VDDA sg13_lv_pmos w=0.3u l=4u
-XM1_6   IIN XG VDDA VDDA sg13_lv_pmos w=0.3u l=4u
-XM1_7   IIN XG VDDA VDDA sg13_lv_pmos w=0.3u l=4u
-XM1_8   IIN XG VDDA VDDA sg13_lv_pmos w=0.3u l=4u
-XM1_9   IIN XG VDDA VDDA sg13_lv_pmos w=0.3u l=4u
-XM1_10  IIN XG VDDA VDDA sg13_lv_pmos w=0.3u l=4u
-XM1_11  IIN XG VDDA VDDA sg13_lv_pmos w=0.3u l=4u
-XM1_12  IIN XG VDDA VDDA sg13_lv_pmos w=0.3u l=4u
-XM1_13  IIN XG VDDA VDDA sg13_lv_pmos w=0.3u l=4u
-XM1_14  IIN XG VDDA VDDA sg13_lv_pmos w=0.3u l=4u
-XM1_15  IIN XG VDDA VDDA sg13_lv_pmos w=0.3u l=4u
-XM1_16  IIN XG VDDA VDDA sg13_lv_pmos w=0.3u l=4u
-XM1_17  IIN XG VDDA VDDA sg13_lv_pmos w=0.3u l=4u
-XM1_18  IIN XG VDDA VDDA sg13_lv_pmos w=0.3u l=4u
-XM1_19  IIN XG VDDA VDDA sg13_lv_pmos w=0.3u l=4u
-XM1_20  IIN XG VDDA VDDA sg13_lv_pmos w=0.3u l=4u
-XM1_21  IIN XG VDDA VDDA sg13_lv_pmos w=0.3u l=4u
-XM1_22  IIN XG VDDA VDDA sg13_lv_pmos w=0.3u l=4u
-XM1_23  IIN XG VDDA VDDA sg13_lv_pmos w=0.3u l=4u
-XM1_24  IIN XG VDDA VDDA sg13_lv_pmos w=0.3u l=4u
-XM1_25  IIN XG VDDA VDDA sg13_lv_pmos w=0.3u l=4u
-XM1_26  IIN XG VDDA VDDA sg13_lv_pmos w=0.3u l=4u
-XM1_27  IIN XG VDDA VDDA sg13_lv_pmos w=0.3u l=4u
-XM1_28  IIN XG VDDA VDDA sg13_lv_pmos w=0.3u l=4u
-XM1_29  IIN XG VDDA VDDA sg13_lv_pmos w=0.3u l=4u
-XM1_30  IIN XG VDDA VDDA sg13_lv_pmos w=0.3u l=4u
-XM1_31  IIN XG VDDA VDDA sg13_lv_pmos w=0.3u l=4u
-XK3Y_1 K3Y XG VDDA VDDA sg13_lv_pmos w=0.3u l=4u
-XK3Y_2 K3Y XG VDDA VDDA sg13_lv_pmos w=0.3u l=4u
-XC3Y  YOUT VCP K3Y VDDA sg13_lv_pmos w=0.5u l=0.5u
-XK3C_1 K3C XG VDDA VDDA sg13_lv_pmos w=0.3u l=4u
-XK3C_2 K3C XG VDDA VDDA sg13_lv_pmos w=0.3u l=4u
-XC3C  D VCP K3C VDDA sg13_lv_pmos w=0.5u l=0.5u
-XYT   YOUT PB VDDA VDDA sg13_lv_pmos w=0.75u l=8u
-XDT   D PB VDDA VDDA sg13_lv_pmos w=0.75u l=8u
-XD1   DD D VSS VSS sg13_lv_nmos w=1u l=4u
-XD2   DD D VSS VSS sg13_lv_nmos w=1u l=4u
-XD3   DD D VSS VSS sg13_lv_nmos w=1u l=4u
-XD4   DD D VSS VSS sg13_lv_nmos w=1u l=4u
-XDC   D VCO DD VSS sg13_lv_nmos w=4u l=0.5u
-XO1   OD D VSS VSS sg13_lv_nmos w=1u l=4u
-XO2   OD D VSS VSS sg13_lv_nmos w=1u l=4u
-XO3   OD D VSS VSS sg13_lv_nmos w=1u l=4u
-XO4   OD D VSS VSS sg13_lv_nmos w=1u l=4u
-XNCI  IOUT VCO OD VSS sg13_lv_nmos w=4u l=0.5u
-.ends adder_brk
 
 .control
 set num_threads=1

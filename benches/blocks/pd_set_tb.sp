@@ -1,7 +1,8 @@
 * pd_set_tb: block bench of the power-down set pd_set.
-* Transient: power-down, PWR_ON rises at 2 us with CLAMP = 1 (VQ1 into the
-* section's 5 kOhm switch and 15 pF from 0 V, VQ2 unloaded), CLAMP falls at
-* 25 us, 350 uA drawn from VDDA at 34..38 us, PWR_ON falls at 42 us.
+* Transient: power-down, PWR_ON rises at 2 us (VQ1 into a section's clamp,
+* 5 kOhm and 15 pF from 0 V, VQ2 unloaded), 350 uA drawn from VDDA at
+* 34..38 us, PWR_ON falls at 42 us. (The buffers run whenever VDDA is up;
+* pd_set has no CLAMP port since the sections' state is referred to VQ.)
 * AC: loop gain of one buffer, broken at its inverting input, with and
 * without the 15 pF load. Prints name = value lines.
 * Corner: edit the three .lib lines, vdd and .temp (tt: 1.2 V, 27 C).
@@ -9,15 +10,14 @@
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
-.include /work/main/cells/pd_set.sp
+.include ../../cells/pd_set.sp
 .param vdd=1.2
 .temp 27
 .option method=gear reltol=1e-4
 
 VVDD VDD 0 {vdd}
 VPON PON 0 PWL(0 0 2u 0 2.1u {vdd} 42u {vdd} 42.1u 0)
-VCLP CLP 0 PWL(0 {vdd} 25u {vdd} 25.1u 0)
-XPD VDD VDDA 0 PON CLP VQ1 VQ2 PB pd_set
+XPD VDD VDDA 0 PON VQ1 VQ2 PB pd_set
 * bench: PB from an ideal I_f into a PB unit on VDDA (on with PWR_ON);
 * 20 pF of VDDA decoupling; 100 kOhm keeps the off rail near 0 V (the
 * header's worst leakage); 350 uA load 34..38 us.
@@ -37,15 +37,16 @@ VAA  VAA 0 {vdd}
 IPB2 PB2 0 5u
 XPB2 PB2 PB2 VAA VAA sg13_lv_pmos w=3u l=2u
 XRP2 VR2 PB2 VAA VAA sg13_lv_pmos w=3u l=2u
-XRN2 VR2 VR2 0 0 sg13_lv_nmos w=20u l=0.5u
+XRQ2 VR2 VRU2 0 rppd w=1u l=110u
+XRN2 VRU2 VRU2 0 0 sg13_lv_nmos w=40u l=1u
 * loaded: OUT -> 5 kOhm -> 15 pF
-XBL VR2 INL OUTL VAA 0 PB2 0 pd_set_buf
+XBL VR2 INL OUTL VAA 0 PB2 pd_set_buf
 VIL OUTL INL DC 0 AC 1
 IIL 0 OUTL DC 0 AC 0
 RLL OUTL CL 5k
 CLL CL 0 15p
 * unloaded
-XBU VR2 INU OUTU VAA 0 PB2 0 pd_set_buf
+XBU VR2 INU OUTU VAA 0 PB2 pd_set_buf
 VIU OUTU INU DC 0 AC 1
 IIU 0 OUTU DC 0 AC 0
 

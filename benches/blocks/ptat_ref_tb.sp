@@ -6,7 +6,7 @@
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
-.include /work/main/cells/ptat_ref.sp
+.include ../../cells/ptat_ref.sp
 .param vdd=1.2
 .temp 27
 .option method=gear reltol=1e-4

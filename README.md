@@ -1,0 +1,105 @@
+# Aitpass
+
+Aitpass is a hard IF band-pass macro for the wake-up receiver of a low-power
+radio on IHP SG13G2: a current-mode companding (log-domain) filter centred at
+1.3 MHz with a Q of 15, drawing under 350 uA at 1.2 V, back in band within
+35 us of leaving power-down, for 1.08 to 1.32 V and -40 to 105 C, untrimmed.
+The specification is `../shared/specification.md` (its limits are locked in
+`signoff/aitpass.limits.toml`), the plan `../shared/architecture.md`.
+
+This is the first cut: the whole macro in transistors, working at the typical
+corner and signed off there by `signoff`; corners, mismatch, the drawn core,
+the model and the sequencer's own benches are the next issues, and every row
+they still miss stands in `signoff/pending`.
+
+## Block diagram
+
+```
+  IIN (Norton source 100k || 2p, AC-coupled)
+   |
+ +-v----------+  YIN = Y0 - K3 IIN - K2 A   +------------+  S1  +------------+
+ | adder      |---------------------------->| ap_section |----->| ap_section |--+ A
+ | K3 = 2/31  |<----------------------------+     #1     |      |     #2     |  |
+ | K2 = 25/31 |<---------------------------------------------------------------+
+ +-+----------+   FB = A
+   | IOUT (class A copy of YIN, nMOS pin devices only)
+ ptat_ref: I_f = V_T ln 8 / R (5 uA), 2 I_f per section, NB, PB
+ pd_set:   header VDD -> VDDA, VQ1 and VQ2 (state reference and clamp level)
+ aitpass_seq (CLK, RST_N, EN) -> PWR_ON, CLAMP, READY    (sg13g2_stdcell)
+```
+
+Each `ap_section` is a first-order companding all-pass,
+H(s) = -(s - w0)/(s + w0), w0 = I_f/(C n V_T): a compressor, two DDCC+
+(`ddcc_plus`), nMOS exponential units in weak inversion, one 17 pF cap_cmim
+and a clamp switch. Two in a loop of gain K = K1 K2 give
+Q = (1 + K)/(2 (1 - K)); K2 is set from the simulated sections' K1 so that
+K = 29/31 at tt.
+
+| file | block |
+|---|---|
+| `cells/ddcc_plus.sp` | DDCC+: V_X = V_Y1 - V_Y2 + V_Y3, I_Z = I_X (two-stage, Miller) |
+| `cells/ap_section.sp` | companding all-pass section |
+| `cells/adder.sp` | ratioed mirror adder, regulated input, IOUT |
+| `cells/ptat_ref.sp` | subthreshold beta-multiplier reference, static start-up |
+| `cells/pd_set.sp` | header, VQ replica and buffers |
+| `cells/aitpass_analog.sp`, `cells/aitpass.sp` | wiring |
+| `rtl/aitpass_seq.sv` | wake-up sequencer (OFF, WAIT for 16 CLK, RUN) |
+
+## Results (first cut)
+
+Figures from `signoff run signoff/aitpass.toml` on the schematic
+(transistors), run of 2026-12-24 (see `docs/results.md` for each run's
+figures, and `signoff/pending` for what is unmet).
+
+| row | limit | tt | other corners | run |
+|---|---|---|---|---|
+| f0_typical (schematic, core not yet drawn) | 1.235 to 1.365 MHz | 1.286 | - | ac |
+| f0 | 0.91 to 1.69 MHz, every corner and 16 samples | 1.286 | see pending | ac |
+| q | 8 to 30, every corner and 16 samples | 15.4 | see pending | ac |
+| thd | at most 3% | 1.81 | see pending | tone |
+| wake | at most 35 us | 16.3 | see pending | wake |
+| i_pd (ff_hot) | at most 1 uA | - | 0.60 (ff_hot) | pd |
+| i_active | at most 350 uA | 267 | - | idd |
+| noise (stretch) | at least 40 dB | 25.3 | - | noise |
+| stability | at least 60 degrees | 62.6 | see pending | stab |
+| startup | at most 20 us | see pending | see pending | startup |
+| gain_f0 (project row) | -1 to +1 dB | -0.30 | - | ac |
+
+The tt figures above were made by `signoff sim signoff/aitpass.toml BENCH
+--corner tt --samples 0` during the design of this cut; the CI run's own
+figures are in its log and in `build/signoff/aitpass/report.json`.
+
+## Make targets
+
+| target | does |
+|---|---|
+| `make test` | the test command: extractor tests, then `signoff run` on each configuration in `signoff/` |
+| `make sim CORNER=tt VDD=1.2 TEMP=27` | ac, tone and wake at one corner: f0, Q, THD and wake-up time |
+| `make corners` | the benches at every corner (nominal) |
+| `make mc` | the ac bench over its 16 fixed-seed mismatch samples at tt |
+| `make seq-netlist` | Yosys synthesis of the sequencer to sg13g2_stdcell, as a SPICE subcircuit |
+| `make cases` | rewrite the extractor's test cases (`tests/gen_cases.py`) |
+| `make layout drc lvs pex model seq` | not built yet (they fail, saying so) |
+
+## Tools the project needs
+
+- `signoff` (installed on this kind of machine; `signoff help`) is the
+  project's sign-off. Only its last line `SIGNOFF PASS` is signed off;
+  `SIGNOFF OPEN` means that everything that failed stands in
+  `signoff/pending`.
+- ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Yosys with
+  read_slang, Python 3 with numpy and pytest (`.ci/run` installs the Python
+  packages in a venv under `build/`).
+
+## Layout of the repository
+
+- `cells/` hand-written SPICE subcircuits, one block a file
+- `benches/` plain ngspice decks, one per bench, and their post scripts
+  (`aitpass_post.py` holds the extractors); `benches/blocks/` the blocks'
+  own design benches (run by hand with `.spiceinit` beside them)
+- `rtl/`, `scripts/` the sequencer and its synthesis
+- `signoff/` the configuration, the locked limits and the pending list
+- `tests/` extractor tests; `tests/cases/` their inputs, written by
+  `tests/gen_cases.py`
+- `docs/design-notes.md` design failures, the in-loop device table, headroom;
+  `docs/review.md` the design review's findings and the runs that show them

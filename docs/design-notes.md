@@ -1,0 +1,207 @@
+# Aitpass design notes (first cut)
+
+What the first cut is, why its sizes are what they are, and each design
+failure met on the way: what failed, its cause, its fix. Figures name the run
+that made them: `sim BENCH CORNER` is `signoff sim signoff/aitpass.toml BENCH
+--corner CORNER --samples 0` on the committed netlists of this cut,
+`mc` the same with the 16 fixed-seed samples; block benches are the decks in
+`benches/blocks/`, run by hand. The blocks' first cuts came from three
+helpers; their notes are kept whole in `docs/notes/` (ddcc_plus.md for the
+first two DDCC+ cuts, which this cut replaced; adder.md; ptat_ref.md for the
+reference and the power-down set).
+
+## The section as built
+
+`cells/ap_section.sp` computes the all-pass in the log domain with the state
+referred to VQ, a quiet DC level from pd_set:
+
+- conveyor A: V_XA = VQ - VC + v_u, so I_XA = I_f u/x into the state node;
+  an I_f sink takes I_f out: C dVC/dt = I_XA - I_f;
+- conveyor B: V_XB = VC - VQ + VF2 on two units: I_XB = 2x, which Z sends
+  out; the u copy takes u back: OUT = 2x - u.
+
+VQ cancels between the conveyors, so its value is free. It is set near
+0.31 V (VR = V_GS of one unit at I_f plus I_f R_Q) so that the state node
+has room for a cascoded I_f sink (a leak there lowers the section's gain by
+(n V_T/I_f)/R_out). Each conveyor's pairs then sit balanced at rest: (VQ,
+VC) in one pair, (v_u or VF2, V_X) in the other. The clamp holds VC at VQ,
+where x = I_f, until the counted wait ends.
+
+Measured section DC gain (R1): the broken loop's gain at 100 kHz is 0.856 at
+tt with K2 = 25/31 (0.806), so each section's DC gain x/u is 1.031 (sim ac
+tt, this cut; the figure is the square root of T(100 kHz)/K2).
+
+## Design failures met
+
+### Section and loop (lead)
+
+1. **A cascoded I_f sink did not fit under the state node.** With the state
+   on the exponential units' gates directly, VC rests at one unit's V_GS
+   (0.155 V at tt, 0.07 V at ff_hot), where an nMOS sink has no room for a
+   cascode, and this kit's nMOS output resistance (180 to 500 kOhm at 5 uA,
+   any length) leaks 2.7% of the section's gain. Fix: refer the state to VQ
+   (above), so VC rests at VQ.
+2. **The section lost 3.4% of its output at DC.** Cause: the u copy's output
+   resistance (184 kOhm) against the next compressor's 1/gm (7 kOhm), and its
+   V_DS differing from the compressor's: at l = 1u the unit's current rises
+   5.6% per 50 mV of V_DS (into the adder's FB at 0.7 V the u copy carried
+   54% too much). Fix: a cascode on the u copy whose gate is the same device,
+   diode-connected at the same density, stacked on the VF2 diode and fed by
+   IF2: the u copy's drain sits at VF2 (the compressor's rest voltage). Into
+   section 1's load it works in triode, as intended.
+3. **The first conveyors made the loop oscillate.** With the first DDCC+
+   (docs/notes/ddcc_plus.md), the loop gain at the -180 degree point was
+   1.38 (sim ac tt): each section's gain rose to 1.14 at f0 (section bench).
+   Cause: a phase lag phi in the x path against the direct u path raises an
+   all-pass's gain at f0 to about 1 + phi; the first conveyor's V_X/V_Y lagged
+   0.116 rad at 1.3 MHz (its loop crossed unity near 14 MHz, with a low-gain
+   second stage and a Miller cap from X into a fold node). The ac extractor
+   refused the response (R5: its phase rose through the peak). Fix: a new
+   conveyor (`cells/ddcc_plus.sp`, this cut): two gain stages (pairs into a
+   low-voltage cascode nMOS mirror, then an nMOS common source), Miller
+   compensation with a nulling resistor, unity gain near 40 MHz: 0.047 rad
+   at 1.3 MHz, loop gain 59 dB, 80 degrees at rest (benches/blocks/
+   ddcc_plus_tb.sp at tt).
+4. **Systematic offset 1.1 mV in the new conveyor.** Cause: M5 at two mirror
+   widths for twice the current put N above D, and the pair devices on N and
+   D then differ in V_SD. Fix: M5 at 1.2 widths: 0.09 mV at rest, 0.31 mV
+   over 0.3 to 3 times the rest current (ddcc_plus_tb, tt).
+5. **The conveyor's mirror ran in triode.** The bottom devices had 0.075 V
+   of V_DS at ss_cold against 0.107 V of V_DSsat (scripts/headroom.py on
+   sim ac ss_cold). Cause: the cascode-gate diode VCN too wide. Fix: VCN
+   diode w=0.4u (was 0.7u): margin +8 mV at ss_cold, +12 mV at tt. The VCP
+   bias sink was 21 mV short of saturation at ss_cold: VCP diode l=4u (was
+   6u): +61 mV.
+6. **K2 = 29/31 gave K = 1.09.** The plan's K2 assumed sections of gain near
+   1 at f0; the conveyors' remaining lag puts them near 1.04. Fix: K2 from
+   the measured broken loop: 25/31 (sim ac tt: loop gain 0.937 at the -180
+   degree point, Q 15.4 before the last bias changes, 15.1 after).
+7. **C from the formula put f0 at 1.45 MHz.** 15 pF from w0 = I_f/(C n V_T)
+   less the expected excess-phase shift; the measured f0 with 15 pF was
+   1.45 MHz, so C went to 17.3 pF (cap_cmim 107.5 um square): 1.284 MHz
+   (sim ac tt).
+8. **pd_set's buffers were off while the filter ran.** The first pd_set cut
+   turned them off with CLAMP = 0 and made VR one exponential unit's V_GS
+   (0.2 V), as the brief then said. With the state referred to VQ the
+   buffers are the sections' reference and must run, and VR must leave room
+   for the sink: the buffers now run whenever VDDA is up, and VR has I_f R_Q
+   (rppd w=1u l=110u) on top of the unit: 0.30 V at tt. CLAMP is no longer
+   a pd_set port.
+
+### Benches and tools (lead)
+
+9. **Transients stopped with 'timestep too small' at node src.** Cause: the
+   source's AC-coupling capacitor (10 uF, then 100 nF) against the source's
+   2 pF. Fix: 10 nF (12 Ohm at f0, against 2.5 kOhm at IIN; the coupling
+   corner falls near 9 kHz).
+10. **The start-up transient stopped with 'timestep too small' at the header
+    gate or at src** after a power-down (sim startup tt). Trap integration
+    and slower clock edges did not help; Gear of order 2 did: `maxord=2` in
+    the configuration's [spice] options.
+11. **The AC analyses' operating points failed at ss_cold** after a bias
+    change (source stepping: singular matrix at a conveyor's compensation
+    node); the first operating point of the same deck converged. Fix:
+    `rshunt=1e12` (1 TOhm from every node to ground: 1 pA per volt; under
+    1 nA on the whole macro in power-down, against the 1 uA row).
+12. **The start-up target read zero.** The target is an operating point with
+    the reference forced alive by .nodeset, but at an operating point the
+    sequencer's flops have no defined state and PWR_ON came out low. Fix: the
+    target is the reference current of a second copy of the analog part,
+    held running, in the same deck (no mismatch samples in that bench, so it
+    is the same circuit).
+13. ngspice control-language traps: vectors made by `let` after one analysis
+    are not seen from the next analysis's plot (scalars now go through the
+    `const` plot or variables); `>` in an expression is an output redirect
+    (the pd bench uses `gt`); `m=` copies share one mismatch draw.
+
+### Blocks (helpers' first cuts; each in its notes file in docs/notes/)
+
+- DDCC+ first cut: fold sinks carried 9.3 uA, not 7.5 (long device's
+  threshold against the NB unit's): own bias diode of the sinks' finger;
+  1 mV systematic offset from a plain mirror: cascoded mirror; the loop-gain
+  bench coupled its copies through shared bias nodes: buffered bias; phase
+  figures wrapped by multiples of 360 degrees: unwrapped from DC.
+- DDCC+ second cut (not taken): the nMOS output resistance capped the gain
+  near 45 dB at any length: regulated cascodes gave 65 dB, but the light-load
+  phase margin stayed near 28 degrees.
+- adder: K2 3.6% low from uncascoded J sinks shunting the reference:
+  cascoded; y_dc 7% high from channel-length modulation: cascodes and a
+  replica bias; IOUT gain 0.966 from the D diode's low intrinsic gain:
+  cascoded diode; 57 degrees on the regulated input: 0.94 pF on its node;
+  K2 2.3% low at ss_cold (J cascode in triode): lower cascode gate and a PB
+  trim of y_dc.
+- ptat_ref: 0.21 uA of power-down leakage through M2: cascode gate pulled
+  low; start-up node at 0.17 V while running: weaker pull-up, stronger
+  sense; I_f moved +-8% with process from DIBL: nMOS cascodes (+-2.7% left);
+  M2 near triode at ff_hot: upper cascode three times wider.
+- pd_set: buffer at 50 degrees unloaded: 1 pF on its output; VQ offset
+  +2.9 mV at ff_hot: mirror W/L 3.
+
+## In-loop devices (R4, R15)
+
+Per section at tt (operating point of sim ac tt; capacitances from the
+models' Cgg; sigma from 3.9 mV um for nMOS, 2.2 mV um for pMOS, and a gain
+slope of gm/I = 28/V for the exponential units, 2.8% per mV). Share of
+sigma(K) is that device's share of the section's gain error at f0, where a
+section's gain moves 1:1 with its DC gain error.
+
+| device | size | area um2 | I at rest | node, its C and pole | sigma(V_T) | share of sigma(K) |
+|---|---|---|---|---|---|---|
+| compressor | n 40/1 | 40 | 4.75 uA | IN: 0.23 pF (two units, Y3 gate 40 fF), 1/gm 7.5 kOhm: 92 MHz (71 f0) | 0.62 mV | 1.7% |
+| u copy | n 40/1 | 40 | 4.62 uA | IN (above) | 0.62 mV | about 0 at f0 (moves phase only) |
+| X device | n 40/1 | 40 | 5.0 uA | XA: about 0.15 pF, 7.1 kOhm, 150 MHz (inside conveyor A's loop) | 0.62 mV | 1.7% |
+| expander | 2 x n 40/1 | 80 | 2 x 4.7 uA | XB: about 0.23 pF, 3.8 kOhm, 180 MHz (inside B's loop) | 0.44 mV | 1.2% |
+| VF2 diode | 2 x n 40/1 | 80 | 2 x 5.0 uA | DC node | 0.44 mV | 1.2% |
+| conveyor pairs | p 20/0.5, 4 per conveyor | 10 each | 2.6 uA | Y3 gate 40 fF on IN | 0.70 mV each | with the mirror: 7% per conveyor (below) |
+| conveyor mirror | n 4/1, cascoded | 4 each | 5.0 uA | inside the conveyor | 1.95 mV each | (offset 2.5 mV sigma per conveyor, 7%) |
+| I_f sink | n 20/8, cascoded | 160 each | 5.0 uA | VC (joins C) | 0.31 mV | 0.65% |
+| IF2/(2 IF) | ptat_ref outputs | 88 per unit | | DC | | 0.15% (helper's 12 draws) |
+| K2 array | p 0.15/1.5, 25 of 31 | 0.225 each | 0.16 uA | FB: 51 MHz (adder bench) | 4.6 mV each | 1.2% (adder) |
+
+On paper the section sums to about 10% (sigma), the conveyors' offsets
+(pairs and mirror, 2.5 mV each) carrying most of it, and sigma(K) is near
+15% against the 1.2% budget; the 16 samples agree (mc at tt: 3 of 16
+unstable, the other Q from 0.84 to 33.5). The levers, in order of cost:
+larger conveyor mirror and pairs where no node limits them (the (VQ, VC)
+pair sits on the state node and a DC node; the mirror is inside the
+conveyor, where its pole sets the limit), larger exponential units with
+L over 1 um (also for DIBL), the adder's K2 array at larger units with a
+follower on FB (adder notes). This is the principal risk of the plan, and
+the next issue's work.
+
+## Headroom at ss_cold, 1.08 V, -40 C (R3)
+
+`python3 scripts/headroom.py RUN 40` on sim ac ss_cold (an operating point
+of the whole analog part; V_DS and V_DSsat in magnitude, as the models give
+them). Smallest margins, switches and logic left out:
+
+| device | V_DS | V_DSsat | margin | note |
+|---|---|---|---|---|
+| u copy cascode (xs1.xmuc) | 0.021 | 0.091 | -69 mV | into the next compressor: triode by design |
+| sink input cascode (xs1/xs2.xmci) | 0.062 | 0.089 | -27 mV | diode side of the sink mirror: copies the output side's V_DS only roughly |
+| adder IOUT diode cascode (xadd.xdc) | 0.085 | 0.099 | -14 mV | gm only (adder notes) |
+| conveyor mirror (xmd, xmn) | 0.114 | 0.105 | +8 mV | after failure 5 |
+| adder J and I_X cascodes | 0.130 | 0.108 | +22 mV | |
+| sink output cascode (xmco) | 0.113 | 0.089 | +24 mV | |
+| conveyor VCP bias sink (xmb2) | 0.253 | 0.192 | +61 mV | after failure 5 |
+| VQ buffers' tails | 0.281 | 0.189 | +92 mV | |
+
+The tightest planned stack, a conveyor pMOS pair whose gates sit at VQ
+(0.36 V at ss_cold), keeps its tail over 0.1 V: every conveyor device has a
+positive margin there. At ff_hot the exponential units' V_GS is only 0.07 V,
+under 4 V_T, and several sink and cascode devices leave saturation
+(headroom.py on sim ac ff_hot): the unit's W/L of 40 is too wide for the
+hot fast corner, a lever for the corners issue.
+
+## What is weak (and stands in signoff/pending)
+
+- K over corners: with K2 fixed at tt, the loop gain at -180 degrees is
+  0.926 (tt), 0.939 (ss_cold), 0.872 (ss_hot), 0.952 (ff_cold), 0.823
+  (ff_hot) (sim ac at each corner, before failure 5's last fix): the
+  conveyors' lag against w0 shrinks when hot, and at ff_hot the units leave
+  saturation. Q then runs from 5.6 (ff_hot) to 21 (ff_cold).
+- f0 over corners: 1.06 MHz (ss_cold) to 2.22 MHz (ff_hot): the hot corners
+  gain both from less excess phase and from deeper weak inversion of the
+  units (n_eff falls); ff_hot misses its limit of 1.69 MHz.
+- Mismatch (above).
+- Noise: snr 25 dB at tt (stretch row, 40 dB): not yet studied.
