@@ -15,7 +15,9 @@
 .include $ROOT/build/seq/aitpass_seq.sp
 
 Vdd vdd 0 {vdd}
-Vclk clk 0 pulse(0 {vdd} 0.25u 2n 2n 248n 500n)
+* CLK at 2 MHz with 50 ns edges: with 2 ns and 20 ns edges ngspice stalled
+* (timestep too small) at clock edges soon after power-up (design notes)
+Vclk clk 0 pulse(0 {vdd} 0.25u 50n 50n 200n 500n)
 Vrst rst 0 pwl(0 0 0.2u 0 0.202u {vdd})
 Ven en 0 pwl(0 0 5u 0 5.002u {vdd})
 Iin 0 src dc 0 sin(0 1n 1.3Meg)

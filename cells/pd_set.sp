@@ -24,6 +24,11 @@
 * l=0.3u; l=0.3u w=100u: 17 mV there, off-current 0.09 uA at ff_hot (l=0.13u
 * would leak 0.3 uA at the width it needs).
 XHDR VDDA HG VDD VDD sg13_lv_pmos w=100u l=0.3u ng=20
+* VDDA decoupling: 20 pF cap_cmim (115 um square). Without it VDDA was a
+* node of device capacitances only, behind a switch carrying 270 uA, and every
+* clock edge's feedthrough into the header's gate moved it (and stalled the
+* simulator). The header charges it in a few ns at wake-up.
+XCDA VDDA VSS cap_cmim w=115u l=115u
 * gate driver on VDD: PWR_ON = 1 -> HG = 0 (header on). Gate about 0.4 pF:
 * the pull-down turns it on in a few ns, the pull-up turns it off.
 XHIP HG PWR_ON VDD VDD sg13_lv_pmos w=2u l=0.13u

@@ -94,10 +94,17 @@ tt, this cut; the figure is the square root of T(100 kHz)/K2).
    source's AC-coupling capacitor (10 uF, then 100 nF) against the source's
    2 pF. Fix: 10 nF (12 Ohm at f0, against 2.5 kOhm at IIN; the coupling
    corner falls near 9 kHz).
-10. **The start-up transient stopped with 'timestep too small' at the header
-    gate or at src** after a power-down (sim startup tt). Trap integration
-    and slower clock edges did not help; Gear of order 2 did: `maxord=2` in
-    the configuration's [spice] options.
+10. **Transients with the sequencer stopped with 'timestep too small'** at a
+    clock edge 0.5 to 4 us after PWR_ON rose (sim startup tt, sim wake
+    ss_hot and ff_cold), the named node varying (src, the header gate, VDDA,
+    PWR_ON). The same deck with the sequencer replaced by ideal levels ran
+    through; so did the clock with 50 ns edges, or a tighter truncation
+    tolerance (trtol 1 or 3) or a 5 ns step limit; trapezoidal integration,
+    KLU, itl4 = 100, a looser abstol, ideal resistors in place of the rppd
+    and smaller coupling capacitors did not. Fix for now: the benches' clock
+    has 50 ns edges (10% of its period), and the configuration's [spice]
+    options add Gear of order 2, trtol = 1 and itl4 = 100. The cause
+    (a device model at the edge's bias) is not found yet.
 11. **The AC analyses' operating points failed at ss_cold** after a bias
     change (source stepping: singular matrix at a conveyor's compensation
     node); the first operating point of the same deck converged. Fix:

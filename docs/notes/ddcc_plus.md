@@ -1,3 +1,11 @@
+> Note (lead): this file keeps a helper's notes on the first DDCC+ cut and on
+> a second cut that was not taken. Neither is the conveyor in
+> `cells/ddcc_plus.sp` now: the third cut (two gain stages, Miller
+> compensation with a nulling resistor) is described in the cell's comments
+> and in `docs/design-notes.md` (failures 3 to 5); its bench is
+> `benches/blocks/ddcc_plus_tb.sp`. The device names and figures below are
+> the first and second cuts'.
+
 # DDCC+ (cells/ddcc_plus.sp): notes, first cut
 
 Ports: `ddcc_plus Y1 Y2 Y3 X Z VDDA VSS NB`. V_X = V_Y1 - V_Y2 + V_Y3; X and Z
