@@ -11,9 +11,7 @@
 .include $ROOT/build/seq/aitpass_seq.sp
 
 Vdd vdd 0 {vdd}
-* CLK at 2 MHz with 50 ns edges: with 2 ns and 20 ns edges ngspice stalled
-* (timestep too small) at clock edges soon after power-up (design notes)
-Vclk clk 0 pulse(0 {vdd} 0.25u 50n 50n 200n 500n)
+Vclk clk 0 pulse(0 {vdd} 0.25u 2n 2n 248n 500n)
 Vrst rst 0 pwl(0 0 0.2u 0 0.202u {vdd})
 Ven en 0 pwl(0 0 0.5u 0 0.502u {vdd})
 Iin 0 src dc 0
@@ -33,7 +31,9 @@ Xrr rr 0 0 rppd w=1u l=48u
 .control
 set num_threads=1
 save i(Vdd) v(ready) v(xdut.xana.xref.ns) i(Vrr)
-tran 20n 20u
+* largest step 5 ns: with longer steps ngspice stalled at clock edges after
+* power-up (design notes, failure 10)
+tran 20n 20u 0 5n
 let idd = -i(Vdd)
 meas tran iavg avg idd from=18u to=20u
 meas tran rdy find v(ready) at=20u

@@ -19,8 +19,7 @@ Vrst rst 0 pwl(0 0 0.2u 0 0.202u {vdd})
 Ven en 0 0
 * CLK held low in windows 1 and 3, running in 2 and 4
 Bclk clkr 0 V = v(clkg) * v(ck2m)
-* 2 MHz with 50 ns edges, as in the other benches with the sequencer
-Vck2m ck2m 0 pulse(0 1 0.25u 50n 50n 200n 500n)
+Vck2m ck2m 0 pulse(0 1 0.25u 2n 2n 248n 500n)
 Vclkg clkg 0 pwl(0 0 10u 0 10.001u {vdd} 20u {vdd} 20.001u 0 30u 0 30.001u {vdd})
 Iin 0 src dc 0
 Rs src 0 100k
@@ -35,7 +34,8 @@ xdut vdd 0 iin iout clkr rst en ready aitpass
 .control
 set num_threads=1
 save i(Vdd) i(Vmi) i(Vm)
-tran 20n 40u
+* largest step 5 ns (design notes, failure 10)
+tran 20n 40u 0 5n
 * currents into the macro: from VDD, into IIN, into IOUT
 let idd = -i(Vdd)
 let iiin = i(Vmi)

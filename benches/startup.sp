@@ -27,9 +27,7 @@ Vrst rst 0 dc {vdd} pwl(0 0 1u 0 1.002u {vdd*0.1} 10u {vdd})
 Ven en 0 dc {vdd} pwl(0 0 10u {vdd} 20u {vdd} 20.002u 0 32u 0 32.002u {vdd}
 + 42u {vdd} 42.002u 0 44u 0 44.002u {vdd} 52u {vdd} 52.002u 0 54u 0 54.002u {vdd}
 + 56u {vdd} 56.002u 0 56.5u 0 56.502u {vdd})
-* CLK at 2 MHz with 50 ns edges: with 2 ns and 20 ns edges ngspice stalled
-* (timestep too small) at clock edges soon after power-up (design notes)
-Vclk clk 0 pulse(0 {vdd} 0.25u 50n 50n 200n 500n)
+Vclk clk 0 pulse(0 {vdd} 0.25u 2n 2n 248n 500n)
 Iin 0 src dc 0
 Rs src 0 100k
 Cs src 0 2p
@@ -62,9 +60,9 @@ op
 let target_ua = -v(xtgt.xref.ns) * i(Vrr) * 1e6
 echo "target_ua = $&target_ua" > startup_meta.txt
 save v(xdut.xana.xref.ns) i(Vrr) v(en) v(vdd)
-* 50 ns of largest step: the reference has no faster signal, and the
-* clock edges are breakpoints
-tran 50n 66u
+* largest step 5 ns: with longer steps ngspice stalled at clock edges after
+* power-up (design notes, failure 10)
+tran 50n 66u 0 5n
 let if_ua = -v(xdut.xana.xref.ns) * i(Vrr) * 1e6
 let en_v = v(en)
 let vdd_v = v(vdd)

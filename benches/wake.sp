@@ -15,9 +15,7 @@
 .include $ROOT/build/seq/aitpass_seq.sp
 
 Vdd vdd 0 {vdd}
-* CLK at 2 MHz with 50 ns edges: with 2 ns and 20 ns edges ngspice stalled
-* (timestep too small) at clock edges soon after power-up (design notes)
-Vclk clk 0 pulse(0 {vdd} 0.25u 50n 50n 200n 500n)
+Vclk clk 0 pulse(0 {vdd} 0.25u 2n 2n 248n 500n)
 Vrst rst 0 pwl(0 0 0.2u 0 0.202u {vdd})
 Ven en 0 pwl(0 0 5u 0 5.002u {vdd})
 Iin 0 src dc 0 sin(0 1n 1.3Meg)
@@ -75,7 +73,8 @@ let tstop = 5e-6 + 9.5e-6 + 5*tau + 2e-6
 let tstep = per/100
 alter @Iin[sin] = [ 0 $&amp $&f0 ]
 save i(Vm) v(en) v(ready) v(xdut.xana.xref.ns) i(Vrr)
-tran $&tstep $&tstop
+* largest step 5 ns (design notes, failure 10)
+tran $&tstep $&tstop 0 5n
 let yo = i(Vm)
 let en_v = v(en)
 let rdy = v(ready)

@@ -95,21 +95,24 @@ tt, this cut; the figure is the square root of T(100 kHz)/K2).
    2 pF. Fix: 10 nF (12 Ohm at f0, against 2.5 kOhm at IIN; the coupling
    corner falls near 9 kHz).
 10. **Transients with the sequencer stopped with 'timestep too small'** at a
-    clock edge 0.5 to 4 us after PWR_ON rose (sim startup tt, sim wake
-    ss_hot and ff_cold), the named node varying (src, the header gate, VDDA,
-    PWR_ON). The same deck with the sequencer replaced by ideal levels ran
-    through; so did the clock with 50 ns edges, or a tighter truncation
-    tolerance (trtol 1 or 3) or a 5 ns step limit; trapezoidal integration,
-    KLU, itl4 = 100, a looser abstol, ideal resistors in place of the rppd
-    and smaller coupling capacitors did not. Fix for now: the benches' clock
-    has 50 ns edges (10% of its period), and the configuration's [spice]
-    options add Gear of order 2, trtol = 1 and itl4 = 100. The cause
-    (a device model at the edge's bias) is not found yet.
+    clock edge 0.5 to 4 us after PWR_ON rose (sim startup, wake and idd at
+    several corners), the named node varying (src, the header gate, VDDA,
+    PWR_ON, a gate's inner node). In a deck that failed every time (idd at
+    tt, stopped at 7.75 us): trapezoidal integration, KLU, itl4 = 100, gmin
+    1e-10, a looser abstol, ideal resistors in place of the rppd, no source
+    network at IIN, no VDDA decoupling, a shunt of 1e10 Ohm from every node
+    did not help; reltol 1e-3 did, and so did a largest step of 5 ns or
+    2 ns (also in a wake deck that failed every time). Fix: the benches with
+    the sequencer (wake, pd, idd, startup) limit the step to 5 ns, and the
+    configuration's options keep reltol 1e-4, Gear of order 2, itl4 = 100
+    and rshunt = 1e10 (100 pA per volt from every node to ground; it only
+    adds to the power-down figure, by under 0.05 uA). The cause, a Newton
+    step that a long time step leaves too far from the solution at a clock
+    edge, is not pinned to one device.
 11. **The AC analyses' operating points failed at ss_cold** after a bias
     change (source stepping: singular matrix at a conveyor's compensation
-    node); the first operating point of the same deck converged. Fix:
-    `rshunt=1e12` (1 TOhm from every node to ground: 1 pA per volt; under
-    1 nA on the whole macro in power-down, against the 1 uA row).
+    node); the first operating point of the same deck converged. A shunt
+    from every node to ground fixed it (rshunt, now 1e10: failure 10).
 12. **The start-up target read zero.** The target is an operating point with
     the reference forced alive by .nodeset, but at an operating point the
     sequencer's flops have no defined state and PWR_ON came out low. Fix: the
