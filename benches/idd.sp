@@ -27,7 +27,7 @@ xdut vdd 0 iin iout clk rst en ready aitpass
 Vrr rr 0 1
 Xrr rr 0 0 rppd w=1u l=48u
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-3
 .control
 set num_threads=1
 save i(Vdd) v(ready) v(xdut.xana.xref.ns) i(Vrr)
