@@ -30,7 +30,7 @@ Vm iout iouts 0
 Vout iouts 0 pwl(0 0.3 20u 0.3 20.5u {vdd-0.3})
 xdut vdd 0 iin iout clkr rst en ready aitpass
 
-.options method=gear reltol=1e-3
+.options method=gear reltol=1e-4
 .control
 set num_threads=1
 save i(Vdd) i(Vmi) i(Vm)

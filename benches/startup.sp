@@ -51,7 +51,7 @@ Iin2 0 iin2 0
 Rin2 iin2 0 100k
 .nodeset v(xtgt.pb)=0.56 v(xtgt.nb)=0.48
 
-.options method=gear reltol=1e-3
+.options method=gear reltol=1e-4
 .control
 set num_threads=1
 set wr_singlescale

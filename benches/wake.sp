@@ -43,7 +43,7 @@ xac vdd2 0 iin2 iout2 pwr2 cl2 aitpass_analog
 Vrr rr 0 1
 Xrr rr 0 0 rppd w=1u l=48u
 
-.options method=gear reltol=1e-3
+.options method=gear reltol=1e-4
 .control
 set num_threads=1
 set wr_singlescale
