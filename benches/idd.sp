@@ -27,7 +27,10 @@ xdut vdd 0 iin iout clk rst en ready aitpass
 Vrr rr 0 1
 Xrr rr 0 0 rppd w=1u l=48u
 
-.options method=gear reltol=1e-4
+* Backward Euler (Gear of order 1): the stiffest-stable integration; this
+* bench has no tone whose amplitude its damping could bend, and with Gear of
+* order 2 ngspice stalled at clock edges (design notes, failure 10)
+.options method=gear maxord=1 reltol=1e-4
 .control
 set num_threads=1
 save i(Vdd) v(ready) v(xdut.xana.xref.ns) i(Vrr)

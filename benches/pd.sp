@@ -30,7 +30,10 @@ Vm iout iouts 0
 Vout iouts 0 pwl(0 0.3 20u 0.3 20.5u {vdd-0.3})
 xdut vdd 0 iin iout clkr rst en ready aitpass
 
-.options method=gear reltol=1e-4
+* Backward Euler (Gear of order 1): the stiffest-stable integration; this
+* bench has no tone whose amplitude its damping could bend, and with Gear of
+* order 2 ngspice stalled at clock edges (design notes, failure 10)
+.options method=gear maxord=1 reltol=1e-4
 .control
 set num_threads=1
 save i(Vdd) i(Vmi) i(Vm)

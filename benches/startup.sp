@@ -51,7 +51,10 @@ Iin2 0 iin2 0
 Rin2 iin2 0 100k
 .nodeset v(xtgt.pb)=0.56 v(xtgt.nb)=0.48
 
-.options method=gear reltol=1e-4
+* Backward Euler (Gear of order 1): the stiffest-stable integration; this
+* bench has no tone whose amplitude its damping could bend, and with Gear of
+* order 2 ngspice stalled at clock edges (design notes, failure 10)
+.options method=gear maxord=1 reltol=1e-4
 .control
 set num_threads=1
 set wr_singlescale

@@ -73,8 +73,10 @@ let tstop = 5e-6 + 9.5e-6 + 5*tau + 2e-6
 let tstep = per/100
 alter @Iin[sin] = [ 0 $&amp $&f0 ]
 save i(Vm) v(en) v(ready) v(xdut.xana.xref.ns) i(Vrr)
-* largest step 5 ns (design notes, failure 10)
-tran $&tstep $&tstop 0 5n
+* largest step 2 ns, Gear of order 2 (the tone needs its accuracy); with
+* 5 ns steps ngspice stalled at clock edges at some corners (design notes,
+* failure 10)
+tran $&tstep $&tstop 0 2n
 let yo = i(Vm)
 let en_v = v(en)
 let rdy = v(ready)

@@ -106,16 +106,19 @@ tt, this cut; the figure is the square root of T(100 kHz)/K2).
     tt at 2.75 us, wake ss_cold and ss_hot), and reltol 1e-3 broke the
     sequencer instead: with it the wake bench's release came 3 clock periods
     early at ff_hot and 2 late at ss_hot (the flops' regeneration is not
-    resolved at that tolerance), so reltol stays 1e-4. What is in place: a
-    largest step of 5 ns (and a 5 ns output step in idd) in the benches with
-    the sequencer (wake, pd, idd, startup), Gear of order 2, itl4 = 100 and
-    rshunt = 1e10 (100 pA per volt from every node to ground; it only adds to
-    the power-down figure, by under 0.05 uA). The stall is not cured: it
-    depends on the exact time steps, so a bench may run at one corner and
-    stop at the next; ngspice is deterministic, so each stop is the same in
-    every run of the same files, and each stands in signoff/pending. The
-    cause, a Newton step that a time step leaves too far from the solution
-    at a clock edge, is not pinned to one device.
+    resolved at that tolerance), so reltol stays 1e-4. Backward Euler (Gear
+    of order 1) ran through a deck that stalled every time with Gear of order
+    2. What is in place: Backward Euler with a largest step of 5 ns in the
+    benches without a tone (pd, idd, startup: its damping bends no
+    amplitude there); Gear of order 2 with a largest step of 2 ns in wake,
+    whose tone needs the accuracy (Backward Euler at 1 ns would add about
+    12% to the loop's damping); itl4 = 100 and rshunt = 1e10 everywhere
+    (100 pA per volt from every node to ground; it only adds to the
+    power-down figure, by under 0.05 uA). ngspice is deterministic, so a
+    stall that remains is the same in every run of the same files, and
+    stands in signoff/pending. The cause, a Newton step that a time step
+    leaves too far from the solution at a clock edge, is not pinned to one
+    device.
 11. **The AC analyses' operating points failed at ss_cold** after a bias
     change (source stepping: singular matrix at a conveyor's compensation
     node); the first operating point of the same deck converged. A shunt
