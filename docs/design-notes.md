@@ -110,9 +110,12 @@ tt, this cut; the figure is the square root of T(100 kHz)/K2).
     of order 1) ran through a deck that stalled every time with Gear of order
     2. What is in place: Backward Euler with a largest step of 5 ns in the
     benches without a tone (pd, idd, startup: its damping bends no
-    amplitude there); Gear of order 2 with a largest step of 2 ns in wake,
-    whose tone needs the accuracy (Backward Euler at 1 ns would add about
-    12% to the loop's damping); itl4 = 100 and rshunt = 1e10 everywhere
+    amplitude there). Wake stalled with Gear of order 2 even at 2 ns steps
+    (tt, ss_hot, ff_cold), so it runs Backward Euler too, at 1 ns: its
+    damping adds about 12% to the loop's (33e3/s against 264e3/s at tt), so
+    wake's t_wake reads about 12% short and its settled amplitude about 12%
+    low (the post script's 20% check against the AC still holds); the
+    wake row's margin (35 us against at most 25 us) covers that. itl4 = 100 and rshunt = 1e10 everywhere
     (100 pA per volt from every node to ground; it only adds to the
     power-down figure, by under 0.05 uA). ngspice is deterministic, so a
     stall that remains is the same in every run of the same files, and
