@@ -47,27 +47,31 @@ K = 29/31 at tt.
 
 ## Results (first cut)
 
-Figures from `signoff run signoff/aitpass.toml` on the schematic
-(transistors), run of 2026-12-24 (see `docs/results.md` for each run's
-figures, and `signoff/pending` for what is unmet).
+Figures of the run `make test` (CI, `.ci/run` on a clean clone of this
+commit, 2026-12-24), on the schematic (transistors), unless marked; every
+figure of that run, corner by corner, is in `docs/results.md`, and what is
+unmet stands in `signoff/pending` with its reason.
 
-| row | limit | tt | other corners | run |
+| row | limit | tt | other corners and samples | bench |
 |---|---|---|---|---|
-| f0_typical (schematic, core not yet drawn) | 1.235 to 1.365 MHz | 1.286 | - | ac |
-| f0 | 0.91 to 1.69 MHz, every corner and 16 samples | 1.286 | see pending | ac |
-| q | 8 to 30, every corner and 16 samples | 15.4 | see pending | ac |
-| thd | at most 3% | 1.81 | see pending | tone |
-| wake | at most 35 us | 16.3 | see pending | wake |
-| i_pd (ff_hot) | at most 1 uA | - | 0.60 (ff_hot) | pd |
-| i_active | at most 350 uA | 267 | - | idd |
-| noise (stretch) | at least 40 dB | 25.3 | - | noise |
-| stability | at least 60 degrees | 62.6 | see pending | stab |
-| startup | at most 20 us | see pending | see pending | startup |
-| gain_f0 (project row) | -1 to +1 dB | -0.30 | - | ac |
+| f0_typical | 1.235 to 1.365 MHz, extracted core | 1.286 MHz (schematic: the core is not drawn yet) | - | ac |
+| f0 | 0.91 to 1.69 MHz, 16 samples | 1.286 MHz | samples: 5 of 16 unstable, the rest 1.095 to 1.324 | ac |
+| f0_corners (project) | 0.91 to 1.69 MHz, every corner | 1.286 MHz | 1.06 (ss_cold) to 2.22 (ff_hot) (sim ac per corner) | ac |
+| q | 8 to 30, 16 samples | 15.5 | samples: 5 of 16 unstable, the rest 1.6 to 42.9 | ac |
+| q_corners (project) | 8 to 30, every corner | 15.5 | 5.6 (ff_hot) to 21 (ff_cold) (sim ac per corner) | ac |
+| thd | at most 3% | 1.54% | 1.14 (ss_cold) to 7.13 (ff_hot) | tone |
+| wake | at most 35 us | stalled (ngspice) | 8.36 (ss_hot), 10.7 (ff_hot); stalled at ss_cold, ff_cold | wake |
+| i_pd | at most 1 uA at ff_hot | - | 0.631 uA (ff_hot) | pd |
+| i_active | at most 350 uA | 268.7 uA | - | idd |
+| noise (stretch) | at least 40 dB | 24.7 dB | - | noise |
+| stability | at least 60 degrees | 64.3 | 53.8 (ff_cold) to 79.3 (ff_hot) | stab |
+| startup | at most 20 us | see docs/results.md | stalled at ff_cold | startup |
+| gain_f0 (project) | -1 to +1 dB | -0.27 dB | - | ac |
+| model_f0, seq_* | | not built yet (third issue) | | |
 
-The tt figures above were made by `signoff sim signoff/aitpass.toml BENCH
---corner tt --samples 0` during the design of this cut; the CI run's own
-figures are in its log and in `build/signoff/aitpass/report.json`.
+The corner figures marked "sim ac per corner" come from `signoff sim
+signoff/aitpass.toml ac --corner ... --samples 0` on this cut; the CI run
+that adds the two project rows prints them as well.
 
 ## Make targets
 
