@@ -65,7 +65,7 @@ unmet stands in `signoff/pending` with its reason.
 | i_active | at most 350 uA | 268.7 uA | - | idd |
 | noise (stretch) | at least 40 dB | 24.7 dB | - | noise |
 | stability | at least 60 degrees | 64.3 | 53.8 (ff_cold) to 79.3 (ff_hot) | stab |
-| startup | at most 20 us | see docs/results.md | stalled at ff_cold | startup |
+| startup | at most 20 us | 6.6 us | 7.6 (ss_cold), 9.9 (ss_hot); stalled at ff_cold | startup |
 | gain_f0 (project) | -1 to +1 dB | -0.27 dB | - | ac |
 | model_f0, seq_* | | not built yet (third issue) | | |
 

@@ -227,4 +227,12 @@ hot fast corner, a lever for the corners issue.
   gain both from less excess phase and from deeper weak inversion of the
   units (n_eff falls); ff_hot misses its limit of 1.69 MHz.
 - Mismatch (above).
-- Noise: snr 25 dB at tt (stretch row, 40 dB): not yet studied.
+- Noise: snr 24.7 dB at tt (CI run; stretch row, 40 dB). A .noise summary
+  at f0 (the noise bench's deck with `noise ... 1`) puts pd_set's VQ path
+  first: the replica's PB unit, R_Q and the VQ buffers' pairs, then the
+  conveyors' pairs and mirrors. VQ enters both conveyors of a section, but
+  the state capacitor is grounded, so its noise reaches the state at f0.
+  Lever: the conveyors' VQ through an RC low-pass in the section (the
+  buffer kept for the clamp).
+- Transients with the sequencer stall in ngspice at some corners (failure
+  10): wake at tt, ss_cold and ff_cold, startup at ff_cold (CI run).
