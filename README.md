@@ -47,10 +47,12 @@ K = 29/31 at tt.
 
 ## Results (first cut)
 
-Figures of the run `make test` (CI, `.ci/run` on a clean clone of this
-commit, 2026-12-24), on the schematic (transistors), unless marked; every
-figure of that run, corner by corner, is in `docs/results.md`, and what is
-unmet stands in `signoff/pending` with its reason.
+Figures of the run `make test` (`.ci/run` on a clean clone of commit
+a771d4c, 2026-12-24: the circuits and benches of this commit, before the two
+project rows for f0 and Q at every corner were added), on the schematic
+(transistors), unless marked; every figure of that run, corner by corner,
+is in `docs/results.md` (written from the run by `scripts/results_table.py`),
+and what is unmet stands in `signoff/pending` with its reason.
 
 | row | limit | tt | other corners and samples | bench |
 |---|---|---|---|---|
