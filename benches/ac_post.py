@@ -16,18 +16,14 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from aitpass_post import ExtractError, at, bandpass, loop_gain, read_wrdata  # noqa: E402
-
-IF_DESIGN_UA = 5.0
+from aitpass_post import ExtractError, check_reference, at, bandpass, loop_gain, read_wrdata  # noqa: E402
 
 
 def main(folder):
     try:
         with open(os.path.join(folder, "if.txt")) as f:
             if_ua = float(f.read().split("=")[-1])
-        if not if_ua >= 0.5 * IF_DESIGN_UA:
-            print(f"reference current {if_ua:.3g} uA is under half its design value")
-            return 1
+        check_reference(if_ua)
         freq, cl = read_wrdata(os.path.join(folder, "cl.txt"))
         f0, q, gain_db = bandpass(freq, cl["h"])
         fv, lv = read_wrdata(os.path.join(folder, "lv.txt"))

@@ -17,6 +17,16 @@ class ExtractError(Exception):
     """The data cannot give the figure."""
 
 
+IF_DESIGN_UA = 5.0
+
+
+def check_reference(if_ua):
+    """Every bench fails when its reference current is under half its design
+    value at its operating point (design review R8)."""
+    if not if_ua >= 0.5 * IF_DESIGN_UA:
+        raise ExtractError(f"reference current {if_ua:.3g} uA is under half its design value (R8)")
+
+
 def read_wrdata(path):
     """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames.
 

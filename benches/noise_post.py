@@ -12,18 +12,14 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from aitpass_post import ExtractError, bandpass, read_meta, read_wrdata  # noqa: E402
-
-IF_DESIGN_UA = 5.0
+from aitpass_post import ExtractError, check_reference, bandpass, read_meta, read_wrdata  # noqa: E402
 
 
 def main(folder):
     try:
         meta = read_meta(os.path.join(folder, "noise_meta.txt"))
         if_ua = meta["if_ua"]
-        if not if_ua >= 0.5 * IF_DESIGN_UA:
-            print(f"reference current {if_ua:.3g} uA is under half its design value")
-            return 1
+        check_reference(if_ua)
         f, ac = read_wrdata(os.path.join(folder, "noise_ac.txt"))
         f0, q, _ = bandpass(f, ac["h"])
         fn, sp = read_wrdata(os.path.join(folder, "noise_sp.txt"))

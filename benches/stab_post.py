@@ -17,9 +17,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from aitpass_post import ExtractError, loop_gain, read_meta, read_wrdata  # noqa: E402
-
-IF_DESIGN_UA = 5.0
+from aitpass_post import ExtractError, check_reference, loop_gain, read_meta, read_wrdata  # noqa: E402
 
 
 def margins(freq, t):
@@ -45,9 +43,7 @@ def margins(freq, t):
 def main(folder):
     try:
         meta = read_meta(os.path.join(folder, "stab_meta.txt"))
-        if not meta["if_ua"] >= 0.5 * IF_DESIGN_UA:
-            print(f"reference current {meta['if_ua']:.3g} uA is under half its design value")
-            return 1
+        check_reference(meta["if_ua"])
         fv, v = read_wrdata(os.path.join(folder, "stab_v.txt"))
         fi, i = read_wrdata(os.path.join(folder, "stab_i.txt"))
         if len(fv) != len(fi):

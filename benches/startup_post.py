@@ -14,9 +14,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from aitpass_post import ExtractError, read_meta, read_wrdata  # noqa: E402
-
-IF_DESIGN_UA = 5.0
+from aitpass_post import ExtractError, check_reference, read_meta, read_wrdata  # noqa: E402
 # (name, trigger, window end, trigger kind)
 CASES = [("ramp", 0.0, 20e-6), ("long_pd", 32e-6, 42e-6),
          ("short_pd", 44e-6, 52e-6), ("pulse_in_wait", 56.5e-6, 66e-6)]
@@ -42,9 +40,7 @@ def main(folder):
     try:
         meta = read_meta(os.path.join(folder, "startup_meta.txt"))
         target = meta["target_ua"]
-        if not target >= 0.5 * IF_DESIGN_UA:
-            print(f"target reference current {target:.3g} uA is under half its design value")
-            return 1
+        check_reference(target)
         t, v = read_wrdata(os.path.join(folder, "startup.txt"))
         if t[-1] < CASES[-1][2] * 0.999:
             raise ExtractError("the run ended early")

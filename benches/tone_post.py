@@ -11,17 +11,13 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from aitpass_post import ExtractError, read_meta, read_wrdata, thd_pct  # noqa: E402
-
-IF_DESIGN_UA = 5.0
+from aitpass_post import ExtractError, check_reference, read_meta, read_wrdata, thd_pct  # noqa: E402
 
 
 def main(folder):
     try:
         meta = read_meta(os.path.join(folder, "tone_meta.txt"))
-        if not meta["if_ua"] >= 0.5 * IF_DESIGN_UA:
-            print(f"reference current {meta['if_ua']:.3g} uA is under half its design value")
-            return 1
+        check_reference(meta["if_ua"])
         if not abs(meta["err"]) < 0.02:
             print(f"tone level not within 2% of 0.5 I_f after three corrections ({meta['err']:+.3f})")
             return 1

@@ -16,9 +16,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from aitpass_post import ExtractError, read_meta, read_wrdata, wake_time  # noqa: E402
-
-IF_DESIGN_UA = 5.0
+from aitpass_post import ExtractError, check_reference, read_meta, read_wrdata, wake_time  # noqa: E402
 
 
 def crossing(t, v, level):
@@ -33,9 +31,7 @@ def crossing(t, v, level):
 def main(folder):
     try:
         meta = read_meta(os.path.join(folder, "wake_meta.txt"))
-        if not meta["if_ua"] >= 0.5 * IF_DESIGN_UA:
-            print(f"reference current {meta['if_ua']:.3g} uA is under half its design value")
-            return 1
+        check_reference(meta["if_ua"])
         t, v = read_wrdata(os.path.join(folder, "wake.txt"))
         vdd = float(np.max(v["en_v"]))
         t_en = crossing(t, v["en_v"], vdd / 2)

@@ -111,3 +111,10 @@ def test_double_injection_recovers_a_known_loop():
     iy = (-a * v - v) / zs
     t = ap.loop_gain(np.array([va_v]), np.array([vb_v]), np.array([iy]))[0]
     assert t == pytest.approx(a * zl / (zs + zl), rel=1e-9)
+
+
+def test_dead_reference_fails_the_run():
+    # R8: a bench whose reference runs under half its design value fails
+    ap.check_reference(4.9)
+    with pytest.raises(ap.ExtractError, match="under half"):
+        ap.check_reference(0.0)
