@@ -58,9 +58,9 @@ and what is unmet stands in `signoff/pending` with its reason.
 |---|---|---|---|---|
 | f0_typical | 1.235 to 1.365 MHz, extracted core | 1.286 MHz (schematic: the core is not drawn yet) | - | ac |
 | f0 | 0.91 to 1.69 MHz, 16 samples | 1.286 MHz | samples: 5 of 16 unstable, the rest 1.095 to 1.324 | ac |
-| f0_corners (project) | 0.91 to 1.69 MHz, every corner | 1.286 MHz | 1.06 (ss_cold) to 2.22 (ff_hot) (sim ac per corner) | ac |
+| f0_corners (project) | 0.91 to 1.69 MHz, every corner | 1.286 MHz | 1.066 (ss_cold), 1.078 (ss_hot), 1.615 (ff_cold), 2.24 (ff_hot) | ac |
 | q | 8 to 30, 16 samples | 15.5 | samples: 5 of 16 unstable, the rest 1.6 to 42.9 | ac |
-| q_corners (project) | 8 to 30, every corner | 15.5 | 5.6 (ff_hot) to 21 (ff_cold) (sim ac per corner) | ac |
+| q_corners (project) | 8 to 30, every corner | 15.5 | 17.8 (ss_cold), 7.8 (ss_hot), 25.6 (ff_cold), 6.1 (ff_hot) | ac |
 | thd | at most 3% | 1.54% | 1.14 (ss_cold) to 7.13 (ff_hot) | tone |
 | wake | at most 35 us | stalled (ngspice) | 8.36 (ss_hot), 10.7 (ff_hot); stalled at ss_cold, ff_cold | wake |
 | i_pd | at most 1 uA at ff_hot | - | 0.631 uA (ff_hot) | pd |
@@ -71,9 +71,8 @@ and what is unmet stands in `signoff/pending` with its reason.
 | gain_f0 (project) | -1 to +1 dB | -0.27 dB | - | ac |
 | model_f0, seq_* | | not built yet (third issue) | | |
 
-The corner figures marked "sim ac per corner" come from `signoff sim
-signoff/aitpass.toml ac --corner ... --samples 0` on this cut; the CI run
-that adds the two project rows prints them as well.
+The f0_corners and q_corners figures come from the next CI run (of commit
+be8f6dd, which added those rows; the circuits and benches are the same).
 
 ## Make targets
 
