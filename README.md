@@ -8,9 +8,11 @@ The specification is `../shared/specification.md` (its limits are locked in
 `signoff/aitpass.limits.toml`), the plan `../shared/architecture.md`.
 
 This is the first cut: the whole macro in transistors, working at the typical
-corner and signed off there by `signoff`; corners, mismatch, the drawn core,
-the model and the sequencer's own benches are the next issues, and every row
-they still miss stands in `signoff/pending`.
+corner and judged by `signoff`, whose verdict is SIGNOFF OPEN (not signed
+off): every row that fails stands in `signoff/pending` with its figure and
+reason. Corners, mismatch, the drawn core, the model and the sequencer's own
+benches are the next issues; the wake bench still stops in ngspice at three
+corners, tt among them (docs/design-notes.md, failure 10).
 
 ## Block diagram
 
