@@ -222,8 +222,9 @@ hot fast corner, a lever for the corners issue.
   0.926 (tt), 0.939 (ss_cold), 0.872 (ss_hot), 0.952 (ff_cold), 0.823
   (ff_hot) (sim ac at each corner, before failure 5's last fix): the
   conveyors' lag against w0 shrinks when hot, and at ff_hot the units leave
-  saturation. Q then runs from 5.6 (ff_hot) to 21 (ff_cold).
-- f0 over corners: 1.06 MHz (ss_cold) to 2.22 MHz (ff_hot): the hot corners
+  saturation. Q then runs from 6.1 (ff_hot) and 7.8 (ss_hot) to 25.6
+  (ff_cold) (CI run of commit be8f6dd).
+- f0 over corners: 1.066 MHz (ss_cold) to 2.24 MHz (ff_hot) (CI run): the hot corners
   gain both from less excess phase and from deeper weak inversion of the
   units (n_eff falls); ff_hot misses its limit of 1.69 MHz.
 - Mismatch (above).
