@@ -29,8 +29,8 @@ Vout iouts 0 0.6
 xpd  vdd vdda 0 pwr vq1 vq2 pb pd_set
 xref vdda 0 pwr ifa if2a ifb if2b nb pb ptat_ref
 xadd iin fbb yin iout vdda 0 nb pb adder
-xs1  yin s1 vdda 0 ifa if2a vq1 clamp nb ap_section
-xs2  s1 fba vdda 0 ifb if2b vq2 clamp nb ap_section
+xs1  yin s1 vdda 0 ifa if2a vq1 vq1 clamp nb ap_section
+xs2  s1 fba vdda 0 ifb if2b vq2 vq2 clamp nb ap_section
 Vx fba fbb 0 ac 0
 Ix 0 fbb 0 ac 0
 

@@ -11,6 +11,6 @@
 xpd  VDD VDDA VSS PWR_ON VQ1 VQ2 PB pd_set
 xref VDDA VSS PWR_ON IFA IF2A IFB IF2B NB PB ptat_ref
 xadd IIN A YIN IOUT VDDA VSS NB PB adder
-xs1  YIN S1 VDDA VSS IFA IF2A VQ1 CLAMP NB ap_section
-xs2  S1  A  VDDA VSS IFB IF2B VQ2 CLAMP NB ap_section
+xs1  YIN S1 VDDA VSS IFA IF2A VQ1 VQ1 CLAMP NB ap_section
+xs2  S1  A  VDDA VSS IFB IF2B VQ2 VQ2 CLAMP NB ap_section
 .ends aitpass_analog

@@ -17,7 +17,7 @@
 * Ports: IN (input current u, sourced in), OUT (2x - u, sourced out), IF
 * (I_f sourced in by ptat_ref), IF2 (2 I_f sourced in), VQ, CLAMP (VDD-level
 * logic, 1 = hold VC at VQ), NB (bias of the conveyors).
-.subckt ap_section IN OUT VDDA VSS IF IF2 VQ CLAMP NB
+.subckt ap_section IN OUT VDDA VSS IF IF2 VQ VQA CLAMP NB
 
 * --- exponential units: one device, one current density (R1) ---------------
 * unit sg13_lv_nmos w=40u l=1u: 5 uA at V_GS 0.155 V (tt), gm/I 28/V (n 1.38),
@@ -48,7 +48,7 @@ XMcd2 IF2 IF2 VF2 VSS sg13_lv_nmos w=20u l=0.5u
 
 * --- conveyors -------------------------------------------------------------------
 *       Y1  Y2  Y3  X   Z
-XDA     VQ  VC  IN  XA  VC  VDDA VSS NB ddcc_plus
+XDA     VQA VC  IN  XA  VC  VDDA VSS NB ddcc_plus
 XDB     VC  VQ  VF2 XB  OUT VDDA VSS NB ddcc_plus
 
 * --- state capacitor -----------------------------------------------------------------
