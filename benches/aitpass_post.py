@@ -63,52 +63,99 @@ def read_wrdata(path):
     return scale, out
 
 
+def resonance_fit(freq, h, k):
+    """Fit N(s)/D(s), both of second order with real coefficients, to the
+    points of h around its coarse peak k, where |h| is within 9 dB of it.
+
+    Sanathanan-Koerner iteration of Levy's linear fit, with s scaled by the
+    coarse peak's frequency. Returns the fitted response as a function of
+    frequency, and D's coefficients (d0, d1) in the scaled s: a negative d1
+    is a pole pair in the right half-plane.
+    """
+    mag = np.abs(h)
+    m = mag >= mag[k] * 10 ** (-9 / 20)
+    lo, hi = k, k
+    while lo > 0 and m[lo - 1]:
+        lo -= 1
+    while hi < len(h) - 1 and m[hi + 1]:
+        hi += 1
+    lo, hi = max(0, min(lo, k - 3)), min(len(h) - 1, max(hi, k + 3))
+    ws = freq[k]
+    s = 1j * freq[lo:hi + 1] / ws
+    y = h[lo:hi + 1]
+    den = np.ones(len(s))
+    for _ in range(8):
+        # unknowns n0 n1 n2 d0 d1 of n0 + n1 s + n2 s^2 - y (d0 + d1 s) = y s^2
+        a = np.stack([np.ones_like(s), s, s * s, -y, -y * s], axis=1) / den[:, None]
+        b = y * s * s / den
+        a = np.concatenate([a.real, a.imag])
+        b = np.concatenate([b.real, b.imag])
+        scale = np.linalg.norm(a, axis=0)
+        scale[scale == 0] = 1.0
+        c, *_ = np.linalg.lstsq(a / scale, b, rcond=None)
+        c = c / scale
+        den = np.abs(c[3] + c[4] * s + s * s)
+        if not np.all(np.isfinite(c)) or np.min(den) <= 0:
+            raise ExtractError("the resonance fit failed")
+    n0, n1, n2, d0, d1 = c
+    err = np.abs((n0 + n1 * s + n2 * s * s) / (d0 + d1 * s + s * s) - y) / np.abs(y)
+    if np.max(err) > 0.03:
+        raise ExtractError(f"the response is not a resonance near its peak (fit off by {100 * np.max(err):.1f}%)")
+
+    def model(f):
+        sf = 1j * np.asarray(f, float) / ws
+        return (n0 + n1 * sf + n2 * sf * sf) / (d0 + d1 * sf + sf * sf)
+
+    return model, (d0, d1), (freq[lo], freq[hi])
+
+
 def bandpass(freq, h):
     """f0 (Hz), Q and the gain at f0 (dB) of a band-pass response h(freq).
 
-    f0 is the peak of |h| (refined by a parabola in log f); Q is f0 over the
-    distance between the -3 dB points (interpolated in log f). Refuses a
-    response whose phase rises from the lower to the upper -3 dB point.
+    The coarse peak of |h| on the sweep's grid is resolved by a fit of a
+    second-order resonance to the points around it (resonance_fit); f0 is the
+    fitted response's peak, Q is f0 over the distance between its -3 dB
+    points, both read on a fine grid of the fit. Refuses a response whose
+    phase rises from below to above the peak, or whose fitted poles lie in
+    the right half-plane (R5).
     """
     freq = np.asarray(freq, float)
     h = np.asarray(h, complex)
-    if len(freq) < 5 or len(freq) != len(h):
+    if len(freq) < 7 or len(freq) != len(h):
         raise ExtractError("response too short")
     if np.any(np.diff(freq) <= 0):
         raise ExtractError("frequencies not increasing")
     mag = np.abs(h)
     if not np.all(np.isfinite(mag)) or np.max(mag) <= 0:
         raise ExtractError("response not finite")
-    db = 20 * np.log10(np.maximum(mag, 1e-300))
-    lf = np.log10(freq)
-    k = int(np.argmax(db))
-    if k == 0 or k == len(db) - 1:
+    k = int(np.argmax(mag))
+    if k < 3 or k > len(mag) - 4:
         raise ExtractError("peak at the edge of the sweep")
-    # parabola through the three points around the peak
-    x0, x1, x2 = lf[k - 1:k + 2]
-    y0, y1, y2 = db[k - 1:k + 2]
-    den = (x0 - x1) * (x0 - x2) * (x1 - x2)
-    a = (x2 * (y1 - y0) + x1 * (y0 - y2) + x0 * (y2 - y1)) / den
-    b = (x2 * x2 * (y0 - y1) + x1 * x1 * (y2 - y0) + x0 * x0 * (y1 - y2)) / den
-    xp = -b / (2 * a) if a < 0 else x1
-    xp = min(max(xp, x0), x2)
-    f0 = 10 ** xp
-    peak = float(np.interp(xp, lf, db)) if a >= 0 else a * xp * xp + b * xp + (y1 - a * x1 * x1 - b * x1)
-    level = peak - 3.0103
-    lo = np.where(db[:k] < level)[0]
-    hi = np.where(db[k + 1:] < level)[0]
-    if len(lo) == 0 or len(hi) == 0:
+    model, (d0, d1), (f_a, f_b) = resonance_fit(freq, h, k)
+    if d1 <= 0 or d0 <= 0:
+        raise ExtractError("the fitted poles lie in the right half-plane: unstable response (R5)")
+    ff = np.logspace(math.log10(f_a), math.log10(f_b), 20001)
+    fm = np.abs(model(ff))
+    j = int(np.argmax(fm))
+    if j == 0 or j == len(ff) - 1:
+        raise ExtractError("the fitted peak lies outside the fitted points")
+    level = fm[j] / math.sqrt(2)
+    below = np.where(fm[:j] < level)[0]
+    above = np.where(fm[j + 1:] < level)[0]
+    if len(below) == 0 or len(above) == 0:
         raise ExtractError("no -3 dB point inside the sweep")
-    i = lo[-1]
-    x_lo = lf[i] + (level - db[i]) * (lf[i + 1] - lf[i]) / (db[i + 1] - db[i])
-    j = k + 1 + hi[0]
-    x_hi = lf[j - 1] + (level - db[j - 1]) * (lf[j] - lf[j - 1]) / (db[j] - db[j - 1])
-    f_lo, f_hi = 10 ** x_lo, 10 ** x_hi
+    i = below[-1]
+    f_lo = ff[i] + (level - fm[i]) * (ff[i + 1] - ff[i]) / (fm[i + 1] - fm[i])
+    i = j + 1 + above[0]
+    f_hi = ff[i - 1] + (level - fm[i - 1]) * (ff[i] - ff[i - 1]) / (fm[i] - fm[i - 1])
+    f0 = float(ff[j])
     q = f0 / (f_hi - f_lo)
+    # the measured phase across the band: an unstable pole pair turns it upward
+    lf = np.log10(freq)
     ph = np.unwrap(np.angle(h))
-    if np.interp(x_hi, lf, ph) > np.interp(x_lo, lf, ph):
+    if np.interp(math.log10(f_hi), lf, ph) > np.interp(math.log10(f_lo), lf, ph):
         raise ExtractError("phase rises through the peak: unstable response (R5)")
-    return f0, q, peak
+    return f0, q, 20 * math.log10(fm[j])
 
 
 def loop_gain(va, vb, iy, iinj=1.0):

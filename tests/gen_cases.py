@@ -11,6 +11,12 @@ columns of each complex vector):
 - rlc_unstable.txt: the same magnitude with the phase mirrored, as a pole pair
   in the right half-plane gives it (design review R5).
 - rlc_garbled.txt: the stable case cut short mid-line, with a stray word.
+- bandpass_grid.txt: second-order band-pass responses H = (s/(Q w0)) /
+  (1 + s/(Q w0) + (s/w0)^2) for Q from 5 to 100, each at three places of f0
+  between two points of the ac bench's grid (100 points a decade from
+  100 kHz to 10 MHz, R24); bandpass_grid.json holds each vector's f0 and Q.
+  bandpass_grid_unstable.txt: the Q = 30 case with its poles mirrored into
+  the right half-plane.
 - wake_en5us.txt: a 1 MHz tone whose envelope is 0.3 before 12 us, then
   settles exponentially (time constant 2 us) to 1.0; EN rises at 5 us. The
   envelope enters 1 dB of 1.0 at 12 us + 2 us ln(0.7/(1-10^(-1/20))).
@@ -37,11 +43,28 @@ def rlc():
 
 
 def write_ac(name, f, h, vec="h"):
+    write_vectors(name, f, {vec: h})
+
+
+def write_vectors(name, f, vecs):
     with open(os.path.join(HERE, name), "w") as fo:
         fo.write(NOTE)
-        fo.write(f" frequency {vec} {vec}\n")
-        for fi, hi in zip(f, h):
-            fo.write(f" {fi:.8e} {hi.real:.8e} {hi.imag:.8e}\n")
+        fo.write(" frequency" + "".join(f" {n} {n}" for n in vecs) + "\n")
+        for i, fi in enumerate(f):
+            fo.write(f" {fi:.8e}" + "".join(f" {h[i].real:.8e} {h[i].imag:.8e}" for h in vecs.values()) + "\n")
+
+
+def grid_bandpass():
+    f = np.logspace(5, 7, 201)
+    vecs, want = {}, {}
+    for q in (5, 8, 15, 30, 60, 100):
+        for k, off in enumerate((0.0, 1 / 3, 1 / 2)):
+            f0 = 1.3e6 * 10 ** (off / 100)
+            s = 1j * f / f0
+            name = f"q{q}_{k}"
+            vecs[name] = (s / q) / (1 + s / q + s * s)
+            want[name] = {"f0_hz": f0, "q": q}
+    return f, vecs, want
 
 
 def main():
@@ -57,6 +80,13 @@ def main():
         fo.writelines(lines[:200])
         fo.write(" 1.0e6 oops\n")
         fo.write(lines[200][:17] + "\n")
+
+    fg, vecs, want = grid_bandpass()
+    write_vectors("bandpass_grid.txt", fg, vecs)
+    with open(os.path.join(HERE, "bandpass_grid.json"), "w") as fo:
+        json.dump({"cases": want, "note": NOTE.strip("# \n")}, fo, indent=1)
+    s = 1j * fg / 1.3e6
+    write_ac("bandpass_grid_unstable.txt", fg, (-s / 30) / (1 - s / 30 + s * s))
 
     # wake-up case
     ftone, t_en, t_rel, tc = 1e6, 5e-6, 12e-6, 2e-6

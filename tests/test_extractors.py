@@ -34,6 +34,25 @@ def test_rlc_f0_and_q():
     assert q == pytest.approx(want["q"], rel=5e-3)
 
 
+def test_q_within_one_percent_on_the_bench_grid():
+    # R24: Q from 5 to 100, f0 anywhere between two points of the ac grid
+    with open(case("bandpass_grid.json")) as f:
+        want = json.load(f)["cases"]
+    freq, v = ap.read_wrdata(case("bandpass_grid.txt"))
+    assert len(freq) == 201 and len(want) == 18
+    for name, w in want.items():
+        f0, q, gain_db = ap.bandpass(freq, v[name])
+        assert q == pytest.approx(w["q"], rel=0.01), name
+        assert f0 == pytest.approx(w["f0_hz"], rel=1e-3), name
+        assert gain_db == pytest.approx(0.0, abs=0.05), name
+
+
+def test_unstable_pole_pair_on_the_bench_grid_is_refused():
+    freq, v = ap.read_wrdata(case("bandpass_grid_unstable.txt"))
+    with pytest.raises(ap.ExtractError, match="unstable"):
+        ap.bandpass(freq, v["h"])
+
+
 def test_rlc_gain_at_f0():
     freq, v = ap.read_wrdata(case("rlc_bandpass.txt"))
     _, _, gain_db = ap.bandpass(freq, v["h"])
