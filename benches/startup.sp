@@ -1,73 +1,61 @@
-* startup: the bias reference from a supply ramp and from EN, to 90% of target
+* startup: the bias reference from a supply ramp and from PWR_ON, to 90% of target
 *
-* The whole macro with the sequencer as transistors (EN reaches the
-* reference through the sequencer's synchroniser as PWR_ON, which also turns
-* the header on). The target is the reference current of an operating point
-* at full supply with the reference forced alive by .nodeset (R8), so a dead
-* reference can never read as settled. One transient, four cases:
-*   A  supply ramp 0 -> VDD over 10 us from t = 0, EN with the supply
-*   B  EN low from 20 us to 32 us (a long power-down), then high
-*   C  EN low from 42 us to 44 us (VDDA still near VDD), then high
-*   D  EN low from 52 us, high at 54 us, and a 0.5 us low pulse during the
-*      wait (56 us to 56.5 us)
-* The reference current is the voltage across the reference's rppd over its
-* value at this corner (a bench copy of that rppd with 1 V across it).
-* benches/startup_post.py takes each case's time from its trigger (the ramp's
-* start, or EN's last rise) to the last time the current was under 90% of
-* the target, and prints the largest as t_ref_us; a case that never gets
-* there prints its window's length (R9).
-.include $ROOT/cells/ap_section.sp
-.include $ROOT/cells/aitpass_analog.sp
-.include $ROOT/cells/aitpass.sp
-.include $ROOT/build/seq/aitpass_seq.sp
+* The reference and the power-down set alone, with PWR_ON driven by the bench
+* through a kit buffer on VDD (real edges); the sequencer's part is wake's.
+* Four cases in one transient:
+*   ramp      supply 0 to VDD over 10 us from t = 0, PWR_ON with the supply
+*   long_pd   PWR_ON low from 20 us to 32 us, then high
+*   short_pd  PWR_ON low from 42 us to 44 us (VDDA still near VDD), then high
+*   pulse     PWR_ON low from 52 us to 54 us, high, then a 0.5 us low pulse
+*             at 56 us (EN pulsed during the wait)
+* The target is the reference current of a second copy held running, its
+* reference forced alive by .nodeset (R8); the current is read across the
+* reference's rppd, over its value at this corner (a bench copy of that rppd
+* at 1 V). benches/startup_post.py prints the largest case's time to the last
+* crossing of 90% of the target; a case that never gets there counts its
+* window's length (R9).
+.include $ROOT/cells/ptat_ref.sp
+.include $ROOT/cells/pd_set.sp
 
-.param tr=10u
 Vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})
-Vrst rst 0 dc {vdd} pwl(0 0 1u 0 1.002u {vdd*0.1} 10u {vdd})
-Ven en 0 dc {vdd} pwl(0 0 10u {vdd} 20u {vdd} 20.002u 0 32u 0 32.002u {vdd}
+Vpw pws 0 dc {vdd} pwl(0 0 10u {vdd} 20u {vdd} 20.002u 0 32u 0 32.002u {vdd}
 + 42u {vdd} 42.002u 0 44u 0 44.002u {vdd} 52u {vdd} 52.002u 0 54u 0 54.002u {vdd}
 + 56u {vdd} 56.002u 0 56.5u 0 56.502u {vdd})
-Vclk clk 0 pulse(0 {vdd} 0.25u 2n 2n 248n 500n)
-Iin 0 src dc 0
-Rs src 0 100k
-Cs src 0 2p
-Cc src iin 1n
-Vout iout 0 0.6
-xdut vdd 0 iin iout clk rst en ready aitpass
-
-* instrument: a copy of the reference's resistor (rppd w=1u l=48u) at 1 V
+xbuf pwr pws vdd 0 sg13g2_buf_1
+xpd  vdd vdda 0 pwr vq1 vq2 pb pd_set
+xref vdda 0 pwr ifa if2a ifb if2b nb pb ptat_ref
+* the sections' bias inputs: I_f and 2 I_f into cascoded nMOS diodes
+xla  ifa ifa 0 0 sg13_lv_nmos w=20u l=8u
+xlb  ifb ifb 0 0 sg13_lv_nmos w=20u l=8u
+xl2a if2a if2a 0 0 sg13_lv_nmos w=40u l=1u
+xl2b if2b if2b 0 0 sg13_lv_nmos w=40u l=1u
+* the rest of the macro on VDDA: 250 uA at VDD
+rrest vdda 0 4.8k
 Vrr rr 0 1
 Xrr rr 0 0 rppd w=1u l=48u
 
-* the target: a second copy of the analog part at full supply, held running
-* (PWR_ON high, CLAMP low), with its reference forced alive by .nodeset (R8);
-* this bench has no mismatch samples, so the copy is the same circuit
+* the target copy, held running
 Vdd2 vdd2 0 {vdd}
-Vpwr2 pwr2 0 {vdd}
-Vcl2 cl2 0 0
-Vout2 iout2 0 0.6
-xtgt vdd2 0 iin2 iout2 pwr2 cl2 aitpass_analog
-Iin2 0 iin2 0
-Rin2 iin2 0 100k
-.nodeset v(xtgt.pb)=0.56 v(xtgt.nb)=0.48
+xpd2  vdd2 vdda2 0 vdd2 vq12 vq22 pb2 pd_set
+xref2 vdda2 0 vdd2 ifa2 if2a2 ifb2 if2b2 nb2 pb2 ptat_ref
+xla2  ifa2 ifa2 0 0 sg13_lv_nmos w=20u l=8u
+xlb2  ifb2 ifb2 0 0 sg13_lv_nmos w=20u l=8u
+xl2a2 if2a2 if2a2 0 0 sg13_lv_nmos w=40u l=1u
+xl2b2 if2b2 if2b2 0 0 sg13_lv_nmos w=40u l=1u
+rrest2 vdda2 0 4.8k
+.nodeset v(pb2)=0.56 v(nb2)=0.48
 
-* Backward Euler (Gear of order 1): the stiffest-stable integration; this
-* bench has no tone whose amplitude its damping could bend, and with Gear of
-* order 2 ngspice stalled at clock edges (design notes, failure 10)
-.options method=gear maxord=1 reltol=1e-4
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 op
-let target_ua = -v(xtgt.xref.ns) * i(Vrr) * 1e6
+let target_ua = -v(xref2.ns) * i(Vrr) * 1e6
 echo "target_ua = $&target_ua" > startup_meta.txt
-save v(xdut.xana.xref.ns) i(Vrr) v(en) v(vdd)
-* largest step 5 ns: with longer steps ngspice stalled at clock edges after
-* power-up (design notes, failure 10)
-tran 50n 66u 0 5n
-let if_ua = -v(xdut.xana.xref.ns) * i(Vrr) * 1e6
-let en_v = v(en)
+save v(xref.ns) i(Vrr) v(pwr) v(vdd)
+tran 20n 66u 0 20n
+let if_ua = -v(xref.ns) * i(Vrr) * 1e6
+let en_v = v(pwr)
 let vdd_v = v(vdd)
 wrdata startup.txt if_ua en_v vdd_v
 .endc
