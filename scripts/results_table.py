@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
-"""Write docs/results.md from a signoff run's spec/values.csv.
+"""Write doc/results.md from a signoff run's spec/values.csv.
 
-Usage: results_table.py VALUES_CSV RUN_NAME > docs/results.md
+Usage: results_table.py VALUES_CSV RUN_NAME > doc/results.md
 
 VALUES_CSV is the spec/values.csv that `signoff run` (or `signoff sim`) left
 in its output folder; RUN_NAME says which run it was (the command and date),

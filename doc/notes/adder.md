@@ -1,5 +1,5 @@
 > Note (lead): since these notes, K2 is 25/31 (set from the measured broken
-> loop, `docs/design-notes.md` failure 6), the y_dc trim XYT/XDT is w=2.3u
+> loop, `doc/design-notes.md` failure 6), the y_dc trim XYT/XDT is w=2.3u
 > l=8u (0.19 I_f) to keep y_dc at I_f, and the cell is a wrapper `adder`
 > around `adder_core`, whose regulated-input loop is open between X and XG
 > for the stab bench and the block bench (which no longer holds a copy of

@@ -6,7 +6,7 @@ that made them: `sim BENCH CORNER` is `signoff sim signoff/aitpass.toml BENCH
 --corner CORNER --samples 0` on the committed netlists of this cut,
 `mc` the same with the 16 fixed-seed samples; block benches are the decks in
 `benches/blocks/`, run by hand. The blocks' first cuts came from three
-helpers; their notes are kept whole in `docs/notes/` (ddcc_plus.md for the
+helpers; their notes are kept whole in `doc/notes/` (ddcc_plus.md for the
 first two DDCC+ cuts, which this cut replaced; adder.md; ptat_ref.md for the
 reference and the power-down set).
 
@@ -50,7 +50,7 @@ tt, this cut; the figure is the square root of T(100 kHz)/K2).
    IF2: the u copy's drain sits at VF2 (the compressor's rest voltage). Into
    section 1's load it works in triode, as intended.
 3. **The first conveyors made the loop oscillate.** With the first DDCC+
-   (docs/notes/ddcc_plus.md), the loop gain at the -180 degree point was
+   (doc/notes/ddcc_plus.md), the loop gain at the -180 degree point was
    1.38 (sim ac tt): each section's gain rose to 1.14 at f0 (section bench).
    Cause: a phase lag phi in the x path against the direct u path raises an
    all-pass's gain at f0 to about 1 + phi; the first conveyor's V_X/V_Y lagged
@@ -137,7 +137,7 @@ tt, this cut; the figure is the square root of T(100 kHz)/K2).
     `const` plot or variables); `>` in an expression is an output redirect
     (the pd bench uses `gt`); `m=` copies share one mismatch draw.
 
-### Blocks (helpers' first cuts; each in its notes file in docs/notes/)
+### Blocks (helpers' first cuts; each in its notes file in doc/notes/)
 
 - DDCC+ first cut: fold sinks carried 9.3 uA, not 7.5 (long device's
   threshold against the NB unit's): own bias diode of the sinks' finger;

@@ -1,5 +1,5 @@
 > Note (lead): pd_set changed after these notes were written (see
-> `docs/design-notes.md`, failure 8, and the VDDA decoupling in the cell):
+> `doc/design-notes.md`, failure 8, and the VDDA decoupling in the cell):
 > it has no CLAMP port, its buffers run whenever VDDA is up, its replica is
 > one exponential unit w=40u l=1u plus I_f through an rppd R_Q (VR 0.30 V at
 > tt), and it holds a 20 pF VDDA decoupling capacitor. The pd_set figures

@@ -2,7 +2,7 @@
 > a second cut that was not taken. Neither is the conveyor in
 > `cells/ddcc_plus.sp` now: the third cut (two gain stages, Miller
 > compensation with a nulling resistor) is described in the cell's comments
-> and in `docs/design-notes.md` (failures 3 to 5); its bench is
+> and in `doc/design-notes.md` (failures 3 to 5); its bench is
 > `benches/blocks/ddcc_plus_tb.sp`. The device names and figures below are
 > the first and second cuts'.
 
