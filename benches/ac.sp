@@ -1,15 +1,6 @@
-* ac: the macro's small-signal response and its broken loop at f0
-*
-* AC current into IIN through the source of the architecture (a Norton
-* source, 100 kOhm || 2 pF, AC-coupled), IOUT into a 0.6 V source. The blocks
-* are wired as in cells/aitpass_analog.sp, with one addition: a 0 V source Vx
-* between section 2's output (fba, the high-impedance driver) and the
-* adder's FB input (fbb, the low-impedance load), so that one circuit gives
-* the closed-loop response (all injections off) and the loop gain by
-* Middlebrook's double injection (voltage in Vx, then current in Ix).
-* benches/ac_post.py extracts f0, Q and the gain at f0 (refusing a response
-* whose phase rises through the peak, R5) and the loop's gain and phase at f0
-* (R2). The deck prints the reference current first (R8).
+* ac: closed-loop response and the broken loop at f0
+* Vx breaks the loop between section 2 (fba, high impedance) and the adder's
+* FB (fbb) for double injection; ac_post.py extracts f0, Q, gain and loop.
 .include $ROOT/cells/ap_section.sp
 
 Vdd vdd 0 {vdd}

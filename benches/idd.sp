@@ -1,10 +1,5 @@
 * idd: active supply current, running, no tone
-*
-* The whole macro with the sequencer as transistors; RST_N pulsed at t = 0
-* (R7), EN high from 0.5 us, CLK at 2 MHz. The sequencer reaches RUN about
-* 9 us after EN; the figure is the mean VDD current over the last 2 us of a
-* 20 us run (a transient: no latch is left to an operating point). The
-* reference current is checked at the end of the run (R8).
+* mean VDD current over the last 2 us of a 20 us run (RUN from about 9 us)
 .include $ROOT/cells/ap_section.sp
 .include $ROOT/cells/aitpass_analog.sp
 .include $ROOT/cells/aitpass.sp

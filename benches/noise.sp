@@ -1,10 +1,5 @@
-* noise: in-band output noise against an output of 0.5 I_f peak (stretch row)
-*
-* A current-controlled voltage source senses IOUT (1 V per A, R12), and
-* .noise takes its voltage with the input source Iin as the reference. Its
-* own AC gives f0 and Q; benches/noise_post.py integrates the output noise
-* over f0 +- f0/(2Q) and prints snr_db against 0.5 I_f / sqrt(2), I_f read
-* at the operating point (R8). The default solver: KLU breaks .noise.
+* noise: in-band output noise against 0.5 I_f peak (stretch row)
+* Hsense reads IOUT as a voltage (R12); default solver, KLU breaks .noise
 .include $ROOT/cells/ap_section.sp
 .include $ROOT/cells/aitpass_analog.sp
 

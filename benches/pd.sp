@@ -1,14 +1,7 @@
 * pd: power-down current of the macro and its sequencer
-*
-* EN low throughout, RST_N pulsed at t = 0, the whole macro with the
-* sequencer as transistors. Four windows, each averaged over its last 5 us
-* (a transient, not an operating point, so no latch is left metastable):
-*   IOUT at 0.3 V, CLK held | IOUT at 0.3 V, CLK at 2 MHz |
-*   IOUT at VDD-0.3 V, CLK held | IOUT at VDD-0.3 V, CLK at 2 MHz
-* (CLK may keep running in power-down: second review, case 2). Each window's
-* figure is the VDD current plus only the inward parts of the IIN and IOUT
-* currents: an outward pin current never subtracts (second review, case 1;
-* R10). The larger window is printed as i_pd_ua.
+* EN low; four windows (IOUT at 0.3 V and VDD - 0.3 V, CLK held and
+* running); each counts the VDD current and only the inward IIN and IOUT
+* currents (R10, second review cases 1 and 2); the largest is printed
 .include $ROOT/cells/ap_section.sp
 .include $ROOT/cells/aitpass_analog.sp
 .include $ROOT/cells/aitpass.sp

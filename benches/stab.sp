@@ -1,20 +1,7 @@
 * stab: phase margin of every feedback amplifier in the macro
-*
-* The macro runs (PWR_ON high, CLAMP low) and gives every operating point.
-* Each feedback amplifier is copied into a fixture whose inputs, supplies and
-* biases are the macro's own node voltages (ideal voltage followers, so no
-* AC reaches the macro), with its loads as in the macro, and its loop broken
-* at one point for Middlebrook's double injection (a voltage source Vx_*,
-* then a current source Ix_* into its load side). benches/stab_post.py
-* computes each loop gain and its phase margin at every crossing of unity,
-* and prints the least as pm_min_deg.
-*   conveyors (4): broken between X and the feedback gate (ddcc_plus_core),
-*     each at rest and with its Y1 moved by -40 mV and +40 mV (I_X about
-*     0.3 and 3 times its rest value: the tone's swing and more)
-*   the adder's regulated input: broken between X and the input array's
-*     gates (adder_core), IIN loaded by the source as in the ac bench
-*   the two VQ buffers: broken between OUT and INN (pd_set_buf), unloaded
-*     (CLAMP = 0: the conveyors' gates) and clamping 17 pF through the switch
+* each amplifier is copied into a fixture fed the running macro's node
+* voltages through ideal followers, its loop broken at one point for double
+* injection (Vx_*, then Ix_*); stab_post.py prints the least margin
 .include $ROOT/cells/ap_section.sp
 .include $ROOT/cells/aitpass_analog.sp
 

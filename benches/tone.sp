@@ -1,11 +1,6 @@
 * tone: THD at f0 with an output peak of 0.5 I_f, through the source impedance
-*
-* Its own AC first (f0 and the gain at f0), then a tone at that f0 from the
-* Norton source (100 kOhm || 2 pF, AC-coupled) into IIN, IOUT into 0.6 V. The
-* tone's level is set from the AC gain and corrected at most three times until
-* the output peak is 0.5 I_f within 2% (R6); I_f is this corner's own, read at
-* the operating point. The last run's IOUT over whole cycles after 10 tau
-* (tau = Q/(pi f0)) goes to tone.txt for benches/tone_post.py (THD by FFT).
+* the level is corrected at most three times to 0.5 I_f within 2% (R6); FFT
+* of IOUT over whole cycles after 10 tau in tone_post.py
 .include $ROOT/cells/ap_section.sp
 .include $ROOT/cells/aitpass_analog.sp
 
