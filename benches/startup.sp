@@ -1,19 +1,7 @@
 * startup: the bias reference from a supply ramp and from PWR_ON, to 90% of target
-*
-* The reference and the power-down set alone, with PWR_ON driven by the bench
-* through a kit buffer on VDD (real edges); the sequencer's part is wake's.
-* Four cases in one transient:
-*   ramp      supply 0 to VDD over 10 us from t = 0, PWR_ON with the supply
-*   long_pd   PWR_ON low from 20 us to 32 us, then high
-*   short_pd  PWR_ON low from 42 us to 44 us (VDDA still near VDD), then high
-*   pulse     PWR_ON low from 52 us to 54 us, high, then a 0.5 us low pulse
-*             at 56 us (EN pulsed during the wait)
-* The target is the reference current of a second copy held running, its
-* reference forced alive by .nodeset (R8); the current is read across the
-* reference's rppd, over its value at this corner (a bench copy of that rppd
-* at 1 V). benches/startup_post.py prints the largest case's time to the last
-* crossing of 90% of the target; a case that never gets there counts its
-* window's length (R9).
+* reference and power-down set alone, PWR_ON through a kit buffer (the
+* sequencer's part is wake's); cases: ramp over 10 us, 12 us and 2 us
+* power-downs, a 0.5 us pulse in the wait; target from a copy forced alive (R8)
 .include $ROOT/cells/ptat_ref.sp
 .include $ROOT/cells/pd_set.sp
 
