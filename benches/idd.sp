@@ -22,15 +22,9 @@ xdut vdd 0 iin iout clk rst en ready aitpass
 Vrr rr 0 1
 Xrr rr 0 0 rppd w=1u l=48u
 
-* Backward Euler (Gear of order 1): the stiffest-stable integration; this
-* bench has no tone whose amplitude its damping could bend, and with Gear of
-* order 2 ngspice stalled at clock edges (design notes, failure 10)
-.options method=gear maxord=1 reltol=1e-4
 .control
 set num_threads=1
 save i(Vdd) v(ready) v(xdut.xana.xref.ns) i(Vrr)
-* largest step 5 ns: with longer steps ngspice stalled at clock edges after
-* power-up (design notes, failure 10)
 tran 5n 20u 0 5n
 let idd = -i(Vdd)
 meas tran iavg avg idd from=18u to=20u

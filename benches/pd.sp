@@ -23,14 +23,9 @@ Vm iout iouts 0
 Vout iouts 0 pwl(0 0.3 20u 0.3 20.5u {vdd-0.3})
 xdut vdd 0 iin iout clkr rst en ready aitpass
 
-* Backward Euler (Gear of order 1): the stiffest-stable integration; this
-* bench has no tone whose amplitude its damping could bend, and with Gear of
-* order 2 ngspice stalled at clock edges (design notes, failure 10)
-.options method=gear maxord=1 reltol=1e-4
 .control
 set num_threads=1
 save i(Vdd) i(Vmi) i(Vm)
-* largest step 5 ns (design notes, failure 10)
 tran 20n 40u 0 5n
 * currents into the macro: from VDD, into IIN, into IOUT
 let idd = -i(Vdd)

@@ -43,12 +43,6 @@ xac vdd2 0 iin2 iout2 pwr2 cl2 aitpass_analog
 Vrr rr 0 1
 Xrr rr 0 0 rppd w=1u l=48u
 
-* Backward Euler (Gear of order 1): with Gear of order 2, ngspice stalled at
-* clock edges at three corners (design notes, failure 10). Its damping at the
-* largest step of 1 ns adds about 33e3/s to the loop's 264e3/s at tt (the
-* transient's Q about 13 in place of 15): t_wake reads about 12% short and
-* the settled amplitude about 12% low (within the 20% check against the AC).
-.options method=gear maxord=1 reltol=1e-4
 .control
 set num_threads=1
 set wr_singlescale
@@ -78,8 +72,8 @@ let tstop = 5e-6 + 9.5e-6 + 5*tau + 2e-6
 let tstep = per/100
 alter @Iin[sin] = [ 0 $&amp $&f0 ]
 save i(Vm) v(en) v(ready) v(xdut.xana.xref.ns) i(Vrr)
-* largest step 1 ns (see the integration method above)
-tran $&tstep $&tstop 0 1n
+* largest step 5 ns: 150 steps a cycle of f0
+tran $&tstep $&tstop 0 5n
 let yo = i(Vm)
 let en_v = v(en)
 let rdy = v(ready)
