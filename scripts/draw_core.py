@@ -1,0 +1,348 @@
+"""Draw ap_core (both all-pass sections, four DDCC+) with the kit's PCells.
+
+    python3 scripts/draw_core.py [build/layout/ap_core.gds]
+
+Each block is rows of devices. Every pin rises on Metal3 to a Metal4 track of
+its net in the channel above its row; nets in several channels, and ports, are
+joined by Metal5 trunks at the block's right side, and ports end on Metal3
+columns there, which the level above reaches. Each row group sits on a tie
+strip: p+ to the substrate under nMOS (LU.b), n+ to the well under pMOS.
+"""
+import math
+import os
+import sys
+
+import klayout.db as db
+
+# device sizes, as in cells/ddcc_plus.sp and cells/ap_section.sp:
+# name: (n or p, "d g s", w um, l um, units); a device of several units is
+# drawn as separate parallel units, w/units each
+DDCC = {
+    "MB0": ("n", "PBI NB VSS", 1, 2, 1),
+    "MB1": ("p", "PBI PBI VDDA", 6, 1, 1),
+    "MB2": ("n", "VCP NB VSS", 1, 8, 1),
+    "MB3": ("p", "VCP VCP VDDA", 0.5, 4, 1),
+    "MB4": ("p", "VCN PBI VDDA", 1.5, 1, 1),
+    "MB5": ("n", "VCN VCN VSS", 0.4, 2, 1),
+    "TA": ("p", "CA PBI VDDA", 6, 1, 1),
+    "TB": ("p", "CB PBI VDDA", 6, 1, 1),
+    "A1": ("p", "D Y1 CA", 20, 0.5, 2),
+    "A2": ("p", "N Y2 CA", 20, 0.5, 2),
+    "B1": ("p", "D Y3 CB", 20, 0.5, 2),
+    "B2": ("p", "N X CB", 20, 0.5, 2),
+    "MDC": ("n", "D VCN DB", 8, 0.5, 1),
+    "MD": ("n", "DB D VSS", 4, 1, 1),
+    "MNC": ("n", "N VCN NBT", 8, 0.5, 1),
+    "MN": ("n", "NBT D VSS", 4, 1, 1),
+    "M5": ("n", "G N VSS", 4.8, 1, 1),
+    "L5": ("p", "G PBI VDDA", 12, 1, 1),
+    "MX": ("p", "DX G VDDA", 10, 0.5, 1),
+    "MXC": ("p", "X VCP DX", 10, 0.5, 1),
+    "MZ": ("p", "DZ G VDDA", 10, 0.5, 1),
+    "MZC": ("p", "Z VCP DZ", 10, 0.5, 1),
+    "dA": ("p", "CA CA CA", 10, 0.5, 1),
+    "dB": ("p", "CB CB CB", 10, 0.5, 1),
+}
+DDCC_CC = ("CCN G", 12)             # cap_cmim top bottom, side um
+DDCC_RZ = ("N CCN", 0.5, 60)        # rppd ends, w, l um
+SECTION = {
+    "Mc": ("n", "IN IN VSS", 40, 1, 2),
+    "Mu": ("n", "MU IN VSS", 40, 1, 2),
+    "Mx": ("n", "XA XA VSS", 40, 1, 2),
+    "Me1": ("n", "XB XB VSS", 40, 1, 2),
+    "Me2": ("n", "XB XB VSS", 40, 1, 2),
+    "Mf1": ("n", "VF2 VF2 VSS", 40, 1, 2),
+    "Mf2": ("n", "VF2 VF2 VSS", 40, 1, 2),
+    "Muc": ("n", "OUT IF2 MU", 20, 0.5, 1),
+    "Mcd1": ("n", "IF2 IF2 VF2", 20, 0.5, 1),
+    "Mcd2": ("n", "IF2 IF2 VF2", 20, 0.5, 1),
+    "Mbi": ("n", "IFC IF VSS", 20, 8, 1),
+    "Mci": ("n", "IF IF2 IFC", 20, 0.5, 1),
+    "Mbo": ("n", "SC IF VSS", 20, 8, 1),
+    "Mco": ("n", "VC IF2 SC", 20, 0.5, 1),
+    "Msw": ("n", "VC CLAMP VQ", 2, 0.13, 1),
+    "dE": ("n", "VSS VSS VSS", 20, 1, 1),
+}
+SECTION_C = ("VC VSS", 107.5)
+DDCC_PORTS = "Y1 Y2 Y3 X Z VDDA VSS NB"
+SECTION_PORTS = "IN OUT VDDA VSS IF IF2 VQ VQA CLAMP NB"
+CORE_PORTS = "YIN S1 A VDDA VSS IFA IF2A IFB IF2B VQ1 VQ2 VQA1 VQA2 CLAMP NB"
+
+# placement: rows from the bottom, each a list of groups (tie net, [units]);
+# a unit is NAME (its next unit) or a cap/resistor/block; a common-centroid
+# row reads the same from both ends
+CC_PAIR = ["dA", "A1", "A2", "A2", "A1", "dA"]
+DDCC_ROWS = [
+    [(None, ["cc", "rz"])],
+    [("VSS", ["MB0", "MB2", "MB5", "MDC", "MD", "MN", "MNC", "M5"])],
+    [("VDDA", ["MB1", "MB3", "MB4", "TA", "TB", "L5", "MX", "MXC", "MZ", "MZC"])],
+    [("CA", CC_PAIR), ("CB", [u.replace("A", "B") for u in CC_PAIR])],
+]
+EXP = ["Mf1", "Me1", "Mx", "Mf2", "Me2", "Mu", "Mc"]
+SECTION_ROWS = [
+    [(None, ["c"])],
+    [("VSS", ["dE"] + EXP + EXP[::-1] + ["dE"])],
+    [("VSS", ["Mbi", "Mci", "Mco", "Mbo", "Muc", "Mcd1", "Mcd2", "Msw"])],
+    [(None, ["ddcc_a", "ddcc_b"])],
+]
+# block instances: ports in the order of DDCC_PORTS / SECTION_PORTS
+SECTION_BLOCKS = {"ddcc_a": "VQA VC IN XA VC VDDA VSS NB", "ddcc_b": "VC VQ VF2 XB OUT VDDA VSS NB"}
+CORE_BLOCKS = {"s1": "YIN S1 VDDA VSS IFA IF2A VQ1 VQA1 CLAMP NB",
+               "s2": "S1 A VDDA VSS IFB IF2B VQ2 VQA2 CLAMP NB"}
+
+L = {"activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "m1": (8, 0), "v1": (19, 0), "m2": (10, 0),
+     "v2": (29, 0), "m3": (30, 0), "v3": (49, 0), "m4": (50, 0), "v4": (66, 0), "m5": (67, 0),
+     "tv1": (125, 0), "tm1": (126, 0), "nwell": (31, 0), "m4pin": (50, 2)}
+STACK = ["m1", "m2", "m3", "m4", "m5"]
+VIA = {("m1", "m2"): "v1", ("m2", "m3"): "v2", ("m3", "m4"): "v3", ("m4", "m5"): "v4"}
+PITCH = 0.56      # tracks, stubs and trunks; wires 0.26 wide
+WIRE = 0.26
+GAP = 0.7         # between units
+GROUP_GAP = 4.6   # between groups: wells of different nets 1.8 apart
+WF_MAX = 5.0      # finger width
+
+kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout")
+sys.path += [kit + "/python", kit + "/python/pycell4klayout-api/source/python"]
+import sg13g2_pycell_lib  # noqa: E402,F401  (registers SG13_dev)
+
+ly = db.Layout()
+ly.dbu = 0.001
+ly.technology_name = "sg13g2"
+LI = {k: ly.layer(*v) for k, v in L.items()}
+
+
+def um(x):
+    return f"{x:g}u"
+
+
+def box(cell, layer, x0, y0, x1, y1):
+    cell.shapes(LI[layer]).insert(db.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
+
+
+def pad(cell, layer, x, y, w=WIRE, h=0.56):
+    box(cell, layer, x - w / 2, y - h / 2, x + w / 2, y + h / 2)
+
+
+def via(cell, frm, to, x, y):
+    """Stacked vias and pads from metal frm to metal to at (x, y)."""
+    a, b = sorted((STACK.index(frm), STACK.index(to)))
+    for i in range(a, b + 1):
+        if STACK[i] == "m4":
+            pad(cell, "m4", x, y, 0.56, WIRE)
+        else:
+            pad(cell, STACK[i], x, y)
+    for i in range(a, b):
+        pad(cell, VIA[STACK[i], STACK[i + 1]], x, y, 0.19, 0.19)
+
+
+class Unit:
+    """A placed thing's cell, its pins [(x, y, layer, net)] and its box."""
+
+    def __init__(self, cell, pins):
+        self.cell, self.pins = cell, pins
+        self.box = cell.dbbox()
+
+
+PCELLS = {}
+
+
+def pcell(name, **p):
+    key = (name, tuple(sorted(p.items())))
+    if key not in PCELLS:
+        PCELLS[key] = ly.create_cell(name, "SG13_dev", {k: v for k, v in p.items()})
+    return PCELLS[key]
+
+
+def shapes(cell, layer):
+    return sorted((b.bbox().to_dtype(ly.dbu) for b in db.Region(cell.begin_shapes_rec(ly.layer(*L[layer]))).merged().each()),
+                  key=lambda b: b.left)
+
+
+MOS = {}
+
+
+def mos(kind, w, l):
+    """One unit: the PCell, its source bar (Metal1, below), drain bar (Metal2)
+    and gate bar (poly, above) with a contact at its right end."""
+    key = (kind, w, l)
+    if key in MOS:
+        return MOS[key]
+    nf = max(1, math.ceil(w / WF_MAX - 1e-9))
+    while abs(round(w / nf, 2) * nf - w) > 1e-6:
+        nf += 1
+    dev = pcell("nmos" if kind == "n" else "pmos", w=um(w), l=um(l), ng=str(nf))
+    cell = ly.create_cell(f"{kind}mos_w{w:g}_l{l:g}".replace(".", "p"))
+    cell.insert(db.DCellInstArray(dev.cell_index(), db.DTrans()))
+    act = shapes(dev, "activ")[-1]
+    strips = [b for b in shapes(dev, "m1") if b.height() >= act.height() - 1e-6][: nf + 1]
+    polys = shapes(dev, "poly")
+    wf, right = act.height(), act.right
+    xs = [b.center().x for b in strips]
+    ys, yd, yg = -0.49, wf / 2, wf + 0.33
+    for x in xs[::2]:
+        box(cell, "m1", x - 0.08, ys, x + 0.08, 0.1)
+    box(cell, "m1", xs[0] - 0.13, ys - 0.13, xs[::2][-1] + 0.13, ys + 0.13)
+    for x in xs[1::2]:
+        pad(cell, "m1", x, yd, 0.21, 0.5)
+        pad(cell, "v1", x, yd, 0.19, 0.19)
+    box(cell, "m2", xs[1] - 0.13, yd - 0.145, xs[1::2][-1] + 0.13, yd + 0.145)
+    pad(cell, "m2", xs[1], yd)
+    xg = right + 0.5
+    for p in polys:
+        box(cell, "poly", p.left, wf, p.right, yg + 0.15)
+    box(cell, "poly", polys[0].left, yg - 0.15, xg + 0.15, yg + 0.15)
+    pad(cell, "cont", xg, yg, 0.16, 0.16)
+    pad(cell, "m1", xg, yg)
+    MOS[key] = (cell, [(xs[0], ys, "m1", 2), (xs[1], yd, "m2", 0), (xg, yg, "m1", 1)])
+    return MOS[key]
+
+
+def device(table, name):
+    kind, nets, w, l, units = table[name]
+    cell, pins = mos(kind, w / units, l)
+    nets = nets.split()
+    return Unit(cell, [(x, y, layer, nets[i]) for x, y, layer, i in pins])
+
+
+def cap(nets, side):
+    """cap_cmim, as n x n parallel squares where one would pass 5625 um2
+    (MIM.g), with a Metal5 tab on its bottom plate and a TopMetal1 tab down to
+    a Metal5 pad for its top plate, both above it."""
+    top, bot = nets.split()
+    cell = ly.create_cell(f"cap_{side:g}".replace(".", "p"))
+    n = math.ceil(side / 75 - 1e-9)
+    s, pitch = side / n, side / n + 1.2
+    unit = pcell("cmim", w=um(s), l=um(s))
+    for i in range(n):
+        for j in range(n):
+            cell.insert(db.DCellInstArray(unit.cell_index(), db.DTrans(db.DVector(i * pitch, j * pitch))))
+    for i in range(n - 1):
+        for j in range(n):
+            box(cell, "tm1", i * pitch + s - 1, j * pitch + s / 2 - 1, (i + 1) * pitch + 1, j * pitch + s / 2 + 1)
+            box(cell, "tm1", j * pitch + s / 2 - 1, i * pitch + s - 1, j * pitch + s / 2 + 1, (i + 1) * pitch + 1)
+    side = n * pitch - 1.2
+    xb, xt = 1.5, side - 1.5
+    box(cell, "m5", xb - 0.5, side, xb + 0.5, side + 1.6)
+    box(cell, "tm1", xt - 1, side - 1, xt + 1, side + 3.6)
+    pad(cell, "tv1", xt, side + 2.8, 0.42, 0.42)
+    pad(cell, "m5", xt, side + 2.8, 1.0, 1.0)
+    return Unit(cell, [(xb, side + 1.2, "m5", bot), (xt, side + 2.8, "m5", top)])
+
+
+def resistor(nets, w, l):
+    """rppd, turned to lie along x."""
+    a, b = nets.split()
+    cell = ly.create_cell(f"rppd_w{w:g}_l{l:g}".replace(".", "p"))
+    cell.insert(db.DCellInstArray(pcell("rppd", w=um(w), l=um(l)).cell_index(), db.DTrans(db.DTrans.R90)))
+    return Unit(cell, [(0.28, w / 2, "m1", a), (-l - 0.28, w / 2, "m1", b)])
+
+
+def tie(cell, net, x0, x1, y0):
+    """A tap strip along a group: p+ to the substrate, or n+ in the well."""
+    well = net != "VSS"
+    strip = pcell("ntap1" if well else "ptap1", w=um(round(x1 - x0, 2)), l="1u" if well else "0.78u")
+    cell.insert(db.DCellInstArray(strip.cell_index(), db.DTrans(db.DVector(x0, y0))))
+    return (x0 + 0.45, y0 + 0.39, "m1", net)
+
+
+def block(name, rows, units, ports):
+    """Place rows of units, each with its channel above, and wire every pin."""
+    cell = ly.create_cell(name)
+    channels, y = [], 0.0
+    xmax = 0.0
+    for row in rows:
+        x, pins, top = 0.0, [], y
+        for net, names in row:
+            gx0 = x
+            ybase = y + (2.0 if net else 0.0)
+            for n in names:
+                u = units(n)
+                t = db.DTrans(db.DVector(x - u.box.left, ybase - u.box.bottom))
+                if isinstance(u, Mirrored):
+                    t = db.DTrans(db.DTrans.M90, db.DVector(x + u.box.right, ybase - u.box.bottom))
+                cell.insert(db.DCellInstArray(u.cell.cell_index(), t))
+                pins += [(t * db.DPoint(px, py), layer, pn) for px, py, layer, pn in u.pins]
+                x += u.box.width() + GAP
+                top = max(top, ybase + u.box.height())
+            x -= GAP
+            if net:
+                pins.append(tie(cell, net, gx0 - 1.2, x + 0.4, y))
+                pins[-1] = (db.DPoint(*pins[-1][:2]), "m1", net)
+                if net != "VSS":
+                    box(cell, "nwell", gx0 - 1.6, y - 0.4, x + 0.8, top + 0.5)
+            xmax = max(xmax, x)
+            x += GROUP_GAP
+        nets = list(dict.fromkeys(n for _, _, n in pins))
+        y0 = top + 1.2
+        tracks = {n: y0 + PITCH * i for i, n in enumerate(nets)}
+        for p, layer, n in pins:
+            via(cell, layer, "m3", p.x, p.y)
+            box(cell, "m3", p.x - WIRE / 2, p.y, p.x + WIRE / 2, tracks[n] + 0.145)
+            pad(cell, "v3", p.x, tracks[n], 0.19, 0.19)
+        channels.append((tracks, {n: [p.x for p, _, m in pins if m == n] for n in nets}))
+        y = y0 + PITCH * len(nets) + 1.0
+    # ports get a track in the top channel
+    tracks, xs = channels[-1]
+    for n in ports.split():
+        if n not in tracks:
+            tracks[n] = y0 + PITCH * len(tracks)
+            xs[n] = []
+    y = max(t for t in tracks.values()) + 1.0
+    xport = xmax + 1.5
+    out = []
+    for i, n in enumerate(ports.split()):
+        xp = xport + PITCH * i
+        xs[n].append(xp)
+        out.append((xp, tracks[n], "m4", n))
+    xtrunk = xport + PITCH * len(ports.split()) + 1.0
+    multi = [n for n in dict.fromkeys(n for t, _ in channels for n in t) if sum(n in t for t, _ in channels) > 1]
+    for i, n in enumerate(multi):
+        xt = xtrunk + PITCH * i
+        ys = [t[n] for t, _ in channels if n in t]
+        box(cell, "m5", xt - WIRE / 2, min(ys) - 0.145, xt + WIRE / 2, max(ys) + 0.145)
+        for t, x in channels:
+            if n in t:
+                x[n].append(xt)
+                pad(cell, "m4", xt, t[n], 0.56, WIRE)
+                pad(cell, "v4", xt, t[n], 0.19, 0.19)
+    for t, x in channels:
+        for n, yt in t.items():
+            x0, x1 = min(x[n]), max(max(x[n]), min(x[n]) + 0.3)
+            box(cell, "m4", x0 - 0.145, yt - WIRE / 2, x1 + 0.145, yt + WIRE / 2)
+    u = Unit(cell, out)
+    return u
+
+
+class Mirrored(Unit):
+    def __init__(self, u):
+        super().__init__(u.cell, u.pins)
+
+
+def renamed(u, nets, ports):
+    m = dict(zip(ports.split(), nets.split()))
+    return Unit(u.cell, [(x, y, layer, m[n]) for x, y, layer, n in u.pins])
+
+
+def main(path):
+    cc = cap(*DDCC_CC)
+    rz = resistor(*DDCC_RZ)
+    ddcc = block("ddcc_plus", DDCC_ROWS,
+                 lambda n: {"cc": cc, "rz": rz}.get(n) or device(DDCC, n), DDCC_PORTS)
+    c = cap(*SECTION_C)
+    sec = block("ap_section", SECTION_ROWS,
+                lambda n: c if n == "c" else renamed(ddcc, SECTION_BLOCKS[n], DDCC_PORTS)
+                if n in SECTION_BLOCKS else device(SECTION, n), SECTION_PORTS)
+    s1 = renamed(sec, CORE_BLOCKS["s1"], SECTION_PORTS)
+    s2 = Mirrored(renamed(sec, CORE_BLOCKS["s2"], SECTION_PORTS))
+    core = block("ap_core", [[(None, ["s1", "s2"])]], lambda n: {"s1": s1, "s2": s2}[n], CORE_PORTS)
+    for x, y, _, n in core.pins:
+        pad(core.cell, "m4pin", x, y, WIRE, WIRE)
+        core.cell.shapes(LI["m4pin"]).insert(db.DText(n, db.DTrans(db.DVector(x, y))))
+    os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
+    ly.write(path)
+    b = core.cell.dbbox()
+    print(f"{path}: {b.width():.1f} x {b.height():.1f} um")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1] if len(sys.argv) > 1 else "build/layout/ap_core.gds")
