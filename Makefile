@@ -6,8 +6,10 @@
 #   make mc                            the ac bench over 16 fixed-seed mismatch samples
 #   make seq-netlist                   synthesise the sequencer to kit cells
 #   make cases                         rewrite the extractor's test cases
+#   make layout                        draw the core, build/layout/ap_core.gds
+#   make drc lvs pex                   signoff's checks on the drawn core (drc: and the own rule check)
 #
-# Not built yet (later issues): layout drc lvs pex model seq.
+# Not built yet (later issues): model seq.
 
 SHELL      := /bin/bash
 PYTHON     ?= python3
@@ -20,6 +22,8 @@ CORNER     ?= tt
 VDD        ?= 1.2
 TEMP       ?= 27
 CORNERS    := tt ss_cold ss_hot ff_cold ff_hot
+CORE       := signoff/ap_core.toml
+CORE_GDS   := build/layout/ap_core.gds
 
 .PHONY: all test unit signoff sim corners mc seq-netlist cases clean \
         layout drc lvs pex model seq
@@ -44,7 +48,7 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 # every configuration in signoff/, whole; the pending list is printed first
-signoff: seq-netlist
+signoff: seq-netlist layout
 	@echo "== signoff/pending (unmet figures, unbuilt rows, cells and faults)"
 	@cat signoff/pending
 	@rc=0; for c in signoff/*.toml; do \
@@ -71,7 +75,19 @@ corners: seq-netlist
 mc: seq-netlist
 	$(SIGNOFF) sim $(CONFIG) ac --corner tt
 
-layout drc lvs pex model seq:
+# --- layout ----------------------------------------------------------------------
+# The drawing takes a second: always redrawn, so a changed script or patch shows.
+layout:
+	$(PYTHON) scripts/draw_core.py $(CORE_GDS)
+
+drc: layout
+	$(SIGNOFF) run $(CORE) --only drc
+	$(PYTHON) scripts/rule_check.py --clean $(CORE_GDS)
+
+lvs pex: layout
+	$(SIGNOFF) run $(CORE) --only $@
+
+model seq:
 	@echo "make $@: not built yet (see signoff/pending)"; exit 1
 
 clean:
