@@ -44,7 +44,7 @@ DDCC = {
     "dB": ("p", "CB CB CB", 10, 0.5, 1),
 }
 DDCC_CC = ("CCN G", 12)             # cap_cmim top bottom, side um
-DDCC_RZ = ("N CCN", 0.5, 60)        # rppd ends, w, l um
+DDCC_RZ = ("N CCN", 0.5, 60)        # rppd ends, w, l um (total)
 SECTION = {
     "Mc": ("n", "IN IN VSS", 40, 1, 2),
     "Mu": ("n", "MU IN VSS", 40, 1, 2),
@@ -229,12 +229,16 @@ def cap(nets, side):
     return Unit(cell, [(xb, side + 1.2, "m5", bot), (xt, side + 2.8, "m5", top)])
 
 
-def resistor(nets, w, l):
-    """rppd, turned to lie along x."""
+def resistor(nets, w, l, segments=4):
+    """rppd as segments in series (the PCell's serial segments), both ends
+    below."""
     a, b = nets.split()
     cell = ly.create_cell(f"rppd_w{w:g}_l{l:g}".replace(".", "p"))
-    cell.insert(db.DCellInstArray(pcell("rppd", w=um(w), l=um(l)).cell_index(), db.DTrans(db.DTrans.R90)))
-    return Unit(cell, [(0.28, w / 2, "m1", a), (-l - 0.28, w / 2, "m1", b)])
+    res = pcell("rppd", w=um(w), l=um(l / segments), NumberOfSegments=segments, SegmentConnection="Serial")
+    cell.insert(db.DCellInstArray(res.cell_index(), db.DTrans()))
+    ends = [e for e in shapes(res, "m1") if e.top < 0]
+    return Unit(cell, [(ends[0].center().x, ends[0].center().y, "m1", a),
+                       (ends[-1].center().x, ends[-1].center().y, "m1", b)])
 
 
 def tie(cell, net, x0, x1, y0):
