@@ -246,7 +246,7 @@ def tie(cell, net, x0, x1, y0):
     well = net != "VSS"
     strip = pcell("ntap1" if well else "ptap1", w=um(round(x1 - x0, 2)), l="1u" if well else "0.78u")
     cell.insert(db.DCellInstArray(strip.cell_index(), db.DTrans(db.DVector(x0, y0))))
-    return (x0 + 0.45, y0 + 0.39, "m1", net)
+    return db.DPoint(x0 + 0.45, y0 + 0.39), "m1", net
 
 
 def block(name, rows, units, ports):
@@ -271,7 +271,6 @@ def block(name, rows, units, ports):
             x -= GAP
             if net:
                 pins.append(tie(cell, net, gx0 - 1.2, x + 0.4, y))
-                pins[-1] = (db.DPoint(*pins[-1][:2]), "m1", net)
                 if net != "VSS":
                     box(cell, "nwell", gx0 - 1.6, y - 0.4, x + 0.8, top + 0.5)
             xmax = max(xmax, x)
@@ -291,7 +290,6 @@ def block(name, rows, units, ports):
         if n not in tracks:
             tracks[n] = y0 + PITCH * len(tracks)
             xs[n] = []
-    y = max(t for t in tracks.values()) + 1.0
     xport = xmax + 1.5
     out = []
     for i, n in enumerate(ports.split()):
@@ -313,11 +311,12 @@ def block(name, rows, units, ports):
         for n, yt in t.items():
             x0, x1 = min(x[n]), max(max(x[n]), min(x[n]) + 0.3)
             box(cell, "m4", x0 - 0.145, yt - WIRE / 2, x1 + 0.145, yt + WIRE / 2)
-    u = Unit(cell, out)
-    return u
+    return Unit(cell, out)
 
 
 class Mirrored(Unit):
+    """A unit placed mirrored about its vertical axis."""
+
     def __init__(self, u):
         super().__init__(u.cell, u.pins)
 
