@@ -2,10 +2,6 @@ import os
 import subprocess
 import sys
 
-import pytest
-
-pytest.importorskip("klayout.db")
-
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
 import gen_rule_cases  # noqa: E402
