@@ -95,7 +95,8 @@ L = {"activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "m1": (8, 0), "v1": (19, 0
      "tv1": (125, 0), "tm1": (126, 0), "nwell": (31, 0), "m4pin": (50, 2)}
 STACK = ["m1", "m2", "m3", "m4", "m5"]
 VIA = {("m1", "m2"): "v1", ("m2", "m3"): "v2", ("m3", "m4"): "v3", ("m4", "m5"): "v4"}
-PITCH = 0.56      # tracks, stubs and trunks; wires 0.26 wide
+PITCH = 0.56      # port columns and trunks; wires 0.26 wide
+TRACK = 1.0       # Metal4 tracks: wider than PITCH, for less coupling between signals
 WIRE = 0.26
 GAP = 0.7         # between units
 GROUP_GAP = 4.6   # between groups: wells of different nets 1.8 apart
@@ -277,18 +278,18 @@ def block(name, rows, units, ports):
             x += GROUP_GAP
         nets = list(dict.fromkeys(n for _, _, n in pins))
         y0 = top + 1.2
-        tracks = {n: y0 + PITCH * i for i, n in enumerate(nets)}
+        tracks = {n: y0 + TRACK * i for i, n in enumerate(nets)}
         for p, layer, n in pins:
             via(cell, layer, "m3", p.x, p.y)
             box(cell, "m3", p.x - WIRE / 2, p.y, p.x + WIRE / 2, tracks[n] + 0.145)
             pad(cell, "v3", p.x, tracks[n], 0.19, 0.19)
         channels.append((tracks, {n: [p.x for p, _, m in pins if m == n] for n in nets}))
-        y = y0 + PITCH * len(nets) + 1.0
+        y = y0 + TRACK * len(nets) + 1.0
     # ports get a track in the top channel
     tracks, xs = channels[-1]
     for n in ports.split():
         if n not in tracks:
-            tracks[n] = y0 + PITCH * len(tracks)
+            tracks[n] = y0 + TRACK * len(tracks)
             xs[n] = []
     xport = xmax + 1.5
     out = []
