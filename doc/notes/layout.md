@@ -27,7 +27,8 @@ and M5; the pMOS on VDDA; the two input pairs, each in its own n-well tied to
 its common source (CA, CB), in the order A1 A2 A2 A1 with a dummy at each end.
 
 Wiring, by the script alone: each pin rises on Metal3 to a Metal4 track of its
-net in the channel above its row; nets in several channels, and ports, are
+net in the channel above its row (tracks 1 um apart, against coupling, see
+failure 5); nets in several channels, and ports, are
 joined by Metal5 trunks at the cell's right side; a cell's ports end on
 Metal3 columns beside the trunks, which the level above reaches. Each row
 group sits on a tap strip: p+ to the substrate under every nMOS group (LU.b
@@ -35,11 +36,10 @@ holds everywhere, with room to spare), n+ to the well net under every pMOS
 group. Device sizes are one table at the top of the script (one line a device,
 with its nets); finger counts follow from a 5 um finger.
 
-Area 296.8 x 232.7 um, 69,056 um2 (`ap_core.area_um2`); wiring 2877 fF
-(`ap_core.wiring_fF`); run `signoff run -j 2 signoff/ap_core.toml`. Heaviest
-nets: VSS 924 fF, VDDA 278, NB 222, S1 221, each VC 174, IFA 160 (capacitors
-in `build/signoff/ap_core/netlists/ap_core.spice`). The space between the two
-capacitors is empty: the sections are as wide as their two conveyors.
+Area 296.8 x 268.3 um, 79,634 um2 (`ap_core.area_um2`); wiring 2248 fF
+(`ap_core.wiring_fF`); run `signoff run -j 2 signoff/ap_core.toml`. The space
+between the two capacitors is empty: the sections are as wide as their two
+conveyors.
 
 ## Checks (run `signoff run -j 2 signoff/ap_core.toml`)
 
@@ -47,7 +47,7 @@ capacitors is empty: the sections are as wide as their two conveyors.
   every wide-line spacing 0 (`python3 scripts/rule_check.py build/layout/ap_core.gds`).
 - lvs: 128 devices and 15 ports match (the four capacitor squares merge into
   one cap_cmim of 11556 um2, the four RZ segments into one resistor).
-- pex: 2877 fF of wiring, capacitance only.
+- pex: 2248 fF of wiring, capacitance only.
 - fault `layout_narrow` (A1 drawn 2 um narrower in every DDCC+): caught by
   lvs, "xs1/XDA/Xcore/XA1 is sg13_lv_pmos W=20 L=0.5 in the schematic and
   W=18 L=0.5 in the layout" and the same for the other three.
@@ -62,24 +62,38 @@ Extracted: `signoff run -j 2 signoff/ap_core.toml` (values.csv). Schematic:
 
 | corner | I_f uA | extracted MHz | schematic MHz |
 |---|---|---|---|
-| tt | 5.000 | 1.3023 | 1.3253 |
-| ss_cold | 3.565 | 1.0969 | |
-| ss_hot | 5.644 | 1.0663 | 1.1247 |
-| ff_cold | 4.352 | 1.5956 | 1.6276 |
-| ff_hot | 6.891 | 1.7379 (max 1.69) | 2.3627 |
+| tt | 5.000 | 1.3071 | 1.3253 |
+| ss_cold | 3.565 | 1.1006 | |
+| ss_hot | 5.644 | 1.0699 | 1.1247 |
+| ff_cold | 4.352 | 1.6020 | 1.6276 |
+| ff_hot | 6.891 | 1.7452 (max 1.69) | 2.3627 |
 
-ff_hot misses the row by 2.8%. In a copy of the ff_hot run folder: without
-junction areas 1.7375 MHz, without wiring capacitors 1.7742; the schematic
+ff_hot misses the row by 3.3%. In a copy of the ff_hot run folder (tracks
+0.56 um apart, 1.7379 MHz): without junction areas 1.7375 MHz, without wiring
+capacitors 1.7742; the schematic
 deck with `ng=8` on the w=40u units alone gives 1.7533. So the gap between
 schematic and layout there is the units' finger width (5 um drawn, one 40 um
 finger in the schematic), at the corner where the diode-connected units sit
 at V_DS = V_GS near 0.07 V, barely saturated; the level-shifted drains under
 way address that corner.
 
-The macro with the extracted core (a scratch copy of this branch, aitpass.toml
-listing ap_core with its layout and the decks instantiating ap_core; `signoff
-sim signoff/aitpass.toml ac --corner tt --samples 0`): f0 1.236 MHz, Q 14.28,
-gain at f0 -1.188 dB; with `--schematic` 1.2863 MHz, 15.51, -0.2697 dB.
+The macro with the extracted core, in a scratch copy of this branch
+(aitpass.toml listing ap_core with its layout in place of ddcc_plus,
+aitpass_analog.sp and benches/ac.sp instantiating ap_core; `signoff sim
+signoff/aitpass.toml ac --corner C --samples 0`):
+
+| corner | f0 MHz | Q | gain at f0 dB |
+|---|---|---|---|
+| tt | 1.2459 | 15.53 | -0.3846 |
+| ss_cold | 1.0381 | 16.16 | 0.0403 |
+| ss_hot | 1.0060 | 10.17 | -4.036 |
+| ff_cold | 1.5534 | 25.73 | 3.804 |
+| ff_hot | 1.6645 | 6.94 | -8.805 |
+
+At tt with `--schematic`: 1.2863 MHz, 15.51, -0.2697 dB. With the tracks
+0.56 um apart: 1.236 MHz, 14.28, -1.188 dB at tt; with every wiring capacitor
+of that core removed, 1.286 MHz: the drop in f0 is wiring (S1 and YIN +1.3%,
+VC +0.9%, A +1.8% when each is freed alone).
 
 ## Failures met
 
@@ -94,7 +108,13 @@ gain at f0 -1.188 dB; with `--schematic` 1.2863 MHz, 15.51, -0.2697 dB.
    0.5 um tall pad.
 4. M4.b (172): stacked-via pads on Metal4 drawn upright, across the
    neighbouring tracks 0.56 um apart. Fix: Metal4 pads lie along the tracks.
-5. LVS matched at its first run.
+5. The macro with the first extracted core (tracks 0.56 um apart) missed its
+   gain at f0: -1.188 dB at tt against 1 dB (scratch run above). Cause:
+   coupling between neighbouring Metal4 tracks of signal nets (S1 to YIN
+   27 fF, XB to VF2 43 fF and to XA 34 fF, A to IFB and NB 22 to 24 fF); the
+   loop's Q of 15 magnifies it. Fix: tracks 1 um apart: wiring 2877 to
+   2248 fF, gain -0.385 dB, Q 15.53; 1.5 um took no more off (2253 fF).
+6. LVS matched at its first run.
 
 ## PCell traps met
 
