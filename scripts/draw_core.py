@@ -250,8 +250,9 @@ def tie(cell, net, x0, x1, y0):
     return db.DPoint(x0 + 0.45, y0 + 0.39), "m1", net
 
 
-def block(name, rows, units, ports):
-    """Place rows of units, each with its channel above, and wire every pin."""
+def block(name, rows, units, ports, top=False):
+    """Place rows of units, each with its channel above, and wire every pin.
+    The top cell's ports are labelled on their tracks, with no columns."""
     cell = ly.create_cell(name)
     channels, y = [], 0.0
     xmax = 0.0
@@ -293,11 +294,11 @@ def block(name, rows, units, ports):
             xs[n] = []
     xport = xmax + 1.5
     out = []
-    for i, n in enumerate(ports.split()):
+    for i, n in enumerate([] if top else ports.split()):
         xp = xport + PITCH * i
         xs[n].append(xp)
         out.append((xp, tracks[n], "m4", n))
-    xtrunk = xport + PITCH * len(ports.split()) + 1.0
+    xtrunk = xport + PITCH * len(out) + 1.0
     multi = [n for n in dict.fromkeys(n for t, _ in channels for n in t) if sum(n in t for t, _ in channels) > 1]
     for i, n in enumerate(multi):
         xt = xtrunk + PITCH * i
@@ -312,6 +313,8 @@ def block(name, rows, units, ports):
         for n, yt in t.items():
             x0, x1 = min(x[n]), max(max(x[n]), min(x[n]) + 0.3)
             box(cell, "m4", x0 - 0.145, yt - WIRE / 2, x1 + 0.145, yt + WIRE / 2)
+    if top:
+        out = [(max(xs[n]), tracks[n], "m4", n) for n in ports.split()]
     return Unit(cell, out)
 
 
@@ -338,7 +341,7 @@ def main(path):
                 if n in SECTION_BLOCKS else device(SECTION, n), SECTION_PORTS)
     s1 = renamed(sec, CORE_BLOCKS["s1"], SECTION_PORTS)
     s2 = Mirrored(renamed(sec, CORE_BLOCKS["s2"], SECTION_PORTS))
-    core = block("ap_core", [[(None, ["s1", "s2"])]], lambda n: {"s1": s1, "s2": s2}[n], CORE_PORTS)
+    core = block("ap_core", [[(None, ["s1", "s2"])]], lambda n: {"s1": s1, "s2": s2}[n], CORE_PORTS, top=True)
     for x, y, _, n in core.pins:
         pad(core.cell, "m4pin", x, y, WIRE, WIRE)
         core.cell.shapes(LI["m4pin"]).insert(db.DText(n, db.DTrans(db.DVector(x, y))))
