@@ -75,7 +75,7 @@ corners: seq-netlist
 mc: seq-netlist
 	$(SIGNOFF) sim $(CONFIG) ac --corner tt
 
-# --- layout ----------------------------------------------------------------------
+# layout
 # The drawing takes a second: always redrawn, so a changed script or patch shows.
 layout:
 	$(PYTHON) scripts/draw_core.py $(CORE_GDS)
