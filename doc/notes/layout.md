@@ -9,7 +9,7 @@ made by `python3 scripts/layout_png.py build/layout/ap_core.gds doc/ap_core.png`
 ## What is drawn
 
 Top cell `ap_core` (ports as `cells/ap_core.sp`, each labelled on Metal4 pin,
-50/2, at its column): section 1 and section 2, the second mirrored about the
+50/2, on its track in the top channel): section 1 and section 2, the second mirrored about the
 core's vertical axis, so the two state capacitors are mirror images.
 
 Section (`ap_section`, one cell placed twice), rows from the bottom:
@@ -36,7 +36,7 @@ holds everywhere, with room to spare), n+ to the well net under every pMOS
 group. Device sizes are one table at the top of the script (one line a device,
 with its nets); finger counts follow from a 5 um finger.
 
-Area 296.8 x 268.3 um, 79,634 um2 (`ap_core.area_um2`); wiring 2248 fF
+Area 259.2 x 268.3 um, 69,542 um2 (`ap_core.area_um2`); wiring 1927 fF
 (`ap_core.wiring_fF`); run `signoff run -j 2 signoff/ap_core.toml`. The space
 between the two capacitors is empty: the sections are as wide as their two
 conveyors.
@@ -47,7 +47,7 @@ conveyors.
   every wide-line spacing 0 (`python3 scripts/rule_check.py build/layout/ap_core.gds`).
 - lvs: 128 devices and 15 ports match (the four capacitor squares merge into
   one cap_cmim of 11556 um2, the four RZ segments into one resistor).
-- pex: 2248 fF of wiring, capacitance only.
+- pex: 1927 fF of wiring, capacitance only.
 - fault `layout_narrow` (A1 drawn 2 um narrower in every DDCC+): caught by
   lvs, "xs1/XDA/Xcore/XA1 is sg13_lv_pmos W=20 L=0.5 in the schematic and
   W=18 L=0.5 in the layout" and the same for the other three.
@@ -62,13 +62,13 @@ Extracted: `signoff run -j 2 signoff/ap_core.toml` (values.csv). Schematic:
 
 | corner | I_f uA | extracted MHz | schematic MHz |
 |---|---|---|---|
-| tt | 5.000 | 1.3071 | 1.3253 |
-| ss_cold | 3.565 | 1.1006 | |
-| ss_hot | 5.644 | 1.0699 | 1.1247 |
-| ff_cold | 4.352 | 1.6020 | 1.6276 |
-| ff_hot | 6.891 | 1.7452 (max 1.69) | 2.3627 |
+| tt | 5.000 | 1.3098 | 1.3253 |
+| ss_cold | 3.565 | 1.1027 | |
+| ss_hot | 5.644 | 1.0720 | 1.1247 |
+| ff_cold | 4.352 | 1.6058 | 1.6276 |
+| ff_hot | 6.891 | 1.7493 (max 1.69) | 2.3627 |
 
-ff_hot misses the row by 3.3%. In a copy of the ff_hot run folder (tracks
+ff_hot misses the row by 3.5%. In a copy of the ff_hot run folder (tracks
 0.56 um apart, 1.7379 MHz): without junction areas 1.7375 MHz, without wiring
 capacitors 1.7742; the schematic
 deck with `ng=8` on the w=40u units alone gives 1.7533. So the gap between
@@ -84,11 +84,11 @@ signoff/aitpass.toml ac --corner C --samples 0`):
 
 | corner | f0 MHz | Q | gain at f0 dB |
 |---|---|---|---|
-| tt | 1.2459 | 15.53 | -0.3846 |
-| ss_cold | 1.0381 | 16.16 | 0.0403 |
-| ss_hot | 1.0060 | 10.17 | -4.036 |
-| ff_cold | 1.5534 | 25.73 | 3.804 |
-| ff_hot | 1.6645 | 6.94 | -8.805 |
+| tt | 1.2532 | 16.03 | -0.1495 |
+| ss_cold | 1.0432 | 16.56 | 0.2323 |
+| ss_hot | 1.0114 | 10.15 | -4.009 |
+| ff_cold | 1.5632 | 22.93 | 3.559 |
+| ff_hot | 1.6739 | 6.965 | -8.761 |
 
 At tt with `--schematic`: 1.2863 MHz, 15.51, -0.2697 dB. With the tracks
 0.56 um apart: 1.236 MHz, 14.28, -1.188 dB at tt; with every wiring capacitor
@@ -114,6 +114,8 @@ VC +0.9%, A +1.8% when each is freed alone).
    27 fF, XB to VF2 43 fF and to XA 34 fF, A to IFB and NB 22 to 24 fF); the
    loop's Q of 15 magnifies it. Fix: tracks 1 um apart: wiring 2877 to
    2248 fF, gain -0.385 dB, Q 15.53; 1.5 um took no more off (2253 fF).
+   Then the top cell's ports labelled on their tracks rather than carried
+   to columns at its side: 1927 fF, f0 1.2532 MHz, gain -0.150 dB.
 6. LVS matched at its first run.
 
 ## PCell traps met
