@@ -9,8 +9,9 @@ made by `python3 scripts/layout_png.py build/layout/ap_core.gds doc/ap_core.png`
 ## What is drawn
 
 Top cell `ap_core` (ports as `cells/ap_core.sp`, each labelled on Metal4 pin,
-50/2, on its track in the top channel): section 1 and section 2, the second mirrored about the
-core's vertical axis, so the two state capacitors are mirror images.
+50/2, on its track in the top channel): section 1 and section 2, the second
+mirrored about the core's vertical axis, so the two state capacitors are
+mirror images.
 
 Section (`ap_section`, one cell placed twice), rows from the bottom:
 
@@ -28,8 +29,8 @@ its common source (CA, CB), in the order A1 A2 A2 A1 with a dummy at each end.
 
 Wiring, by the script alone: each pin rises on Metal3 to a Metal4 track of its
 net in the channel above its row (tracks 1 um apart, against coupling, see
-failure 5); nets in several channels, and ports, are
-joined by Metal5 trunks at the cell's right side; a cell's ports end on
+failure 5); nets in several channels, and ports, are joined by Metal5 trunks
+at the cell's right side; a cell's ports end on
 Metal3 columns beside the trunks, which the level above reaches. Each row
 group sits on a tap strip: p+ to the substrate under every nMOS group (LU.b
 holds everywhere, with room to spare), n+ to the well net under every pMOS
@@ -70,12 +71,12 @@ Extracted: `signoff run -j 2 signoff/ap_core.toml` (values.csv). Schematic:
 
 ff_hot misses the row by 3.5%. In a copy of the ff_hot run folder (tracks
 0.56 um apart, 1.7379 MHz): without junction areas 1.7375 MHz, without wiring
-capacitors 1.7742; the schematic
-deck with `ng=8` on the w=40u units alone gives 1.7533. So the gap between
-schematic and layout there is the units' finger width (5 um drawn, one 40 um
-finger in the schematic), at the corner where the diode-connected units sit
-at V_DS = V_GS near 0.07 V, barely saturated; the level-shifted drains under
-way address that corner.
+capacitors 1.7742; the schematic deck with `ng=8` on the w=40u units alone
+gives 1.7533. So the gap between schematic and layout there is the units'
+finger width (5 um drawn, one 40 um finger in the schematic), at the corner
+where the diode-connected units sit at V_DS = V_GS near 0.07 V. The units'
+drains are being lifted by another change; ff_hot is to be measured again
+after it.
 
 The macro with the extracted core, in a scratch copy of this branch
 (aitpass.toml listing ap_core with its layout in place of ddcc_plus,
@@ -116,7 +117,8 @@ VC +0.9%, A +1.8% when each is freed alone).
    2248 fF, gain -0.385 dB, Q 15.53; 1.5 um took no more off (2253 fF).
    Then the top cell's ports labelled on their tracks rather than carried
    to columns at its side: 1927 fF, f0 1.2532 MHz, gain -0.150 dB.
-6. LVS matched at its first run.
+
+LVS matched at its first run.
 
 ## PCell traps met
 
