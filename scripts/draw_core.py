@@ -207,13 +207,16 @@ def device(table, name):
 
 def cap(nets, side):
     """cap_cmim, as n x n parallel squares where one would pass 5625 um2
-    (MIM.g), with a Metal5 tab on its bottom plate and a TopMetal1 tab down to
-    a Metal5 pad for its top plate, both above it."""
+    (MIM.g), 1.8 um apart on one Metal5 plate (the PCell's TopMetal1 inset
+    varies with size; TM1.b wants 1.64 um between plates), with a Metal5 tab
+    on its bottom plate and a TopMetal1 tab down to a Metal5 pad for its top
+    plate, both above it."""
     top, bot = nets.split()
     cell = ly.create_cell(f"cap_{side:g}".replace(".", "p"))
     n = math.ceil(side / 75 - 1e-9)
-    s, pitch = side / n, side / n + 1.2
+    s, pitch = side / n, side / n + 1.8
     unit = pcell("cmim", w=um(s), l=um(s))
+    box(cell, "m5", -0.6, -0.6, n * pitch - 1.2, n * pitch - 1.2)
     for i in range(n):
         for j in range(n):
             cell.insert(db.DCellInstArray(unit.cell_index(), db.DTrans(db.DVector(i * pitch, j * pitch))))
@@ -221,7 +224,7 @@ def cap(nets, side):
         for j in range(n):
             box(cell, "tm1", i * pitch + s - 1, j * pitch + s / 2 - 1, (i + 1) * pitch + 1, j * pitch + s / 2 + 1)
             box(cell, "tm1", j * pitch + s / 2 - 1, i * pitch + s - 1, j * pitch + s / 2 + 1, (i + 1) * pitch + 1)
-    side = n * pitch - 1.2
+    side = n * pitch - 1.8
     xb, xt = 1.5, side - 1.5
     box(cell, "m5", xb - 0.5, side, xb + 0.5, side + 1.6)
     box(cell, "tm1", xt - 1, side - 1, xt + 1, side + 3.6)
