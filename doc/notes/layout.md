@@ -17,7 +17,7 @@ Section (`ap_section`, one cell placed twice), rows from the bottom:
 
 | row | what |
 |---|---|
-| 0 | state capacitor XC: 2 x 2 cap_cmim of 53.75 um in parallel (11556 um2, as one 107.5 um square; MIM.g allows 5625 um2 a device), bottom plates one Metal5 piece, top plates joined on TopMetal1 |
+| 0 | state capacitor XC: 2 x 2 cap_cmim of 53.75 um in parallel, 1.8 um apart (11556 um2, as one 107.5 um square; MIM.g allows 5625 um2 a device), bottom plates one Metal5 piece, top plates joined on TopMetal1 |
 | 1 | exponential units, each device as two units w=20u l=1u (4 fingers of 5 um), mirror order Mf1 Me1 Mx Mf2 Me2 Mu Mc, Mc Mu Me2 Mf2 Mx Me1 Mf1, a dummy at each end |
 | 2 | I_f sink (Mbi, Mci, Mco, Mbo), u-copy cascode and its gate diodes (Muc, Mcd1, Mcd2), clamp Msw |
 | 3 | conveyors A and B: one `ddcc_plus` cell, placed four times in the core |
@@ -37,7 +37,7 @@ holds everywhere, with room to spare), n+ to the well net under every pMOS
 group. Device sizes are one table at the top of the script (one line a device,
 with its nets); finger counts follow from a 5 um finger.
 
-Area 259.2 x 268.3 um, 69,542 um2 (`ap_core.area_um2`); wiring 1927 fF
+Area 259.2 x 268.9 um, 69,697 um2 (`ap_core.area_um2`); wiring 1933 fF
 (`ap_core.wiring_fF`); run `signoff run -j 2 signoff/ap_core.toml`. The space
 between the two capacitors is empty: the sections are as wide as their two
 conveyors.
@@ -48,7 +48,7 @@ conveyors.
   every wide-line spacing 0 (`python3 scripts/rule_check.py build/layout/ap_core.gds`).
 - lvs: 128 devices and 15 ports match (the four capacitor squares merge into
   one cap_cmim of 11556 um2, the four RZ segments into one resistor).
-- pex: 1927 fF of wiring, capacitance only.
+- pex: 1933 fF of wiring, capacitance only.
 - fault `layout_narrow` (A1 drawn 2 um narrower in every DDCC+): caught by
   lvs, "xs1/XDA/Xcore/XA1 is sg13_lv_pmos W=20 L=0.5 in the schematic and
   W=18 L=0.5 in the layout" and the same for the other three.
@@ -63,11 +63,11 @@ Extracted: `signoff run -j 2 signoff/ap_core.toml` (values.csv). Schematic:
 
 | corner | I_f uA | extracted MHz | schematic MHz |
 |---|---|---|---|
-| tt | 5.000 | 1.3098 | 1.3253 |
-| ss_cold | 3.565 | 1.1027 | |
-| ss_hot | 5.644 | 1.0720 | 1.1247 |
-| ff_cold | 4.352 | 1.6058 | 1.6276 |
-| ff_hot | 6.891 | 1.7493 (max 1.69) | 2.3627 |
+| tt | 5.000 | 1.3096 | 1.3253 |
+| ss_cold | 3.565 | 1.1026 | |
+| ss_hot | 5.644 | 1.0718 | 1.1247 |
+| ff_cold | 4.352 | 1.6055 | 1.6276 |
+| ff_hot | 6.891 | 1.7490 (max 1.69) | 2.3627 |
 
 ff_hot misses the row by 3.5%. In a copy of the ff_hot run folder (tracks
 0.56 um apart, 1.7379 MHz): without junction areas 1.7375 MHz, without wiring
@@ -117,6 +117,10 @@ VC +0.9%, A +1.8% when each is freed alone).
    2248 fF, gain -0.385 dB, Q 15.53; 1.5 um took no more off (2253 fF).
    Then the top cell's ports labelled on their tracks rather than carried
    to columns at its side: 1927 fF, f0 1.2532 MHz, gain -0.150 dB.
+6. TM1.b (16) with 50.75 um capacitor squares (the section branch's 101.5 um
+   capacitor): the PCell insets TopMetal1 0.175 um at that size (0.33 um at
+   53.75), so plates 1.2 um apart left a 1.55 um gap. Fix: squares 1.8 um
+   apart on one Metal5 plate drawn under the array.
 
 LVS matched at its first run.
 
@@ -150,3 +154,14 @@ M3.e 1, and neither M2.f nor TM2.bR (both rules ran, RECOMMENDED on). The
 same separation through klayout.db, shielded as by default, also finds none
 on those two pairs and two edge pairs unshielded: the wide part lies on its
 own line's edges and shields it. The own check runs unshielded.
+
+## With the section branch
+
+A scratch merge of this branch with `section` (commit 1ca6041: cascoded
+units, `ap_lift` followers and sinks, ddcc_plus with XFB, C 101.5 um), with
+the draw script's tables changed to its cells (one line a device; cascodes
+and lift sinks in a row above the units, followers beside the I_f sink) and
+the bench's VQ at 0.45 V (pd_set's new level at tt): drc, lvs, pex, spec and
+the fault pass, `signoff run -j 2 signoff/ap_core.toml`, SIGNOFF PASS. Area
+81,071 um2. f180 on the extracted core: tt 1.2705, ss_cold 1.0803, ss_hot
+1.0206, ff_cold 1.5918, ff_hot 1.5035 MHz. At tt with VQ 0.31 V: 1.2449 MHz.
