@@ -1,13 +1,7 @@
-* core: phase of the two sections in cascade, on the drawn core alone
-*
-* Biases are ideal at the corner's design values: I_f into IFA and IFB, 2 I_f
-* into IF2A and IF2B, VQ and VQA at 0.31 V, NB from a diode-connected NB unit
-* fed I_f, CLAMP low. I_f is ptat_ref's design equation V_T ln K / R at the
-* corner, 5 uA at tt: 5 uA (T/300.15 K) (R_tt/R), R read from a copy of the
-* reference's rppd at 1 V (12.402 kOhm at tt). AC current into YIN on the
-* compressor's rest current I_f; A drives 0.7 V (the adder's FB), current
-* sensed by Vload. benches/core_post.py finds where the phase has turned by
-* 180 degrees.
+* core: phase of the drawn core's two sections in cascade, alone
+* ideal biases at the corner: I_f = 5 uA (T/300.15 K)(R_tt/R), ptat_ref's
+* equation, R from a copy of its rppd (12.402 kOhm at tt); A into 0.7 V (the
+* adder's FB); core_post.py finds where the phase has turned by 180 degrees
 Vdd vdda 0 {vdd}
 Vclamp clamp 0 0
 Vq vq 0 0.31
