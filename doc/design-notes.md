@@ -94,34 +94,33 @@ tt, this cut; the figure is the square root of T(100 kHz)/K2).
    source's AC-coupling capacitor (10 uF, then 100 nF) against the source's
    2 pF. Fix: 10 nF (12 Ohm at f0, against 2.5 kOhm at IIN; the coupling
    corner falls near 9 kHz).
-10. **Transients with the sequencer stopped with 'timestep too small'** at a
-    clock edge 0.5 to 4 us after PWR_ON rose (sim startup, wake and idd at
-    several corners), the named node varying (src, the header gate, VDDA,
-    PWR_ON, a gate's inner node). In a deck that failed every time (idd at
-    tt, stopped at 7.75 us): trapezoidal integration, KLU, itl4 = 100, gmin
-    1e-10, a looser abstol, ideal resistors in place of the rppd, no source
-    network at IIN, no VDDA decoupling, a shunt of 1e10 Ohm from every node
-    did not help; reltol 1e-3 did, and so did a largest step of 5 ns or
-    2 ns, but the step limit alone failed again in the next full run (idd
-    tt at 2.75 us, wake ss_cold and ss_hot), and reltol 1e-3 broke the
-    sequencer instead: with it the wake bench's release came 3 clock periods
-    early at ff_hot and 2 late at ss_hot (the flops' regeneration is not
-    resolved at that tolerance), so reltol stays 1e-4. Backward Euler (Gear
-    of order 1) ran through a deck that stalled every time with Gear of order
-    2. What is in place: Backward Euler with a largest step of 5 ns in the
-    benches without a tone (pd, idd, startup: its damping bends no
-    amplitude there). Wake stalled with Gear of order 2 even at 2 ns steps
-    (tt, ss_hot, ff_cold), so it runs Backward Euler too, at 1 ns: its
-    damping adds about 12% to the loop's (33e3/s against 264e3/s at tt), so
-    wake's t_wake reads about 12% short and its settled amplitude about 12%
-    low (the post script's 20% check against the AC still holds); the
-    wake row's margin (35 us against at most 25 us) covers that. itl4 = 100 and rshunt = 1e10 everywhere
-    (100 pA per volt from every node to ground; it only adds to the
-    power-down figure, by under 0.05 uA). ngspice is deterministic, so a
-    stall that remains is the same in every run of the same files, and
-    stands in signoff/pending. The cause, a Newton step that a time step
-    leaves too far from the solution at a clock edge, is not pinned to one
-    device.
+10. **Transients with the sequencer stopped with 'timestep too small' (R18).**
+    The wake deck of the first cut, rerun with Gear of order 2 and a largest
+    step of 1 ns, stopped every time at 7.50063 us (trouble at the header's gate
+    HG), with the analog part quiet: HG held at 2 uV by its driver, VDDA and
+    PWR_ON steady to the microvolt. Step by step (the last 100 points written
+    before the stop): 1 ns steps up to CLK's falling edge at 7.5 us, then the
+    breakpoint's 0.1, 0.2 and 0.33 ns, while the gated-clock AND (gclk = CLK &
+    EN) switched; the next step's Newton iterations failed at every step size
+    down to 1.25e-21 s. A failure that does not go away as the step shrinks is
+    not a truncation error: the iterations met neither the 1 uV node test nor
+    the 1 pA current test on the nodes held within microvolts of a rail by a
+    switch at V_DS near zero (the stop named HG, VDDA, PWR_ON, READY, src or a
+    gate's inner node in other runs, all of that kind). Each of three changes
+    alone ran through the same deck: the current tolerance abstol at 10 pA (enough at tt, ss_cold and ff_cold; at ff_hot with 5 ns steps the run still stopped, at 7.75 us, node src, and ran through at 100 pA), the
+    node tolerance vntol at 10 uV, or trapezoidal integration; the pivot
+    tolerance (pivrel 1e-2), and the kit's MOS with gate tunnelling or GIDL
+    switched off (swigate = 0, swgidl = 0 in a copy of the model card) did not.
+    Fix: abstol = 100 pA in every run (`signoff/aitpass.toml`, [spice]), which is
+    2e-5 of I_f and 2e-4 of the power-down figure; Gear of order 2 in every
+    transient (no Backward Euler), largest step 5 ns. With 10 pA and 1 ns steps, wake ran at tt
+    (11.66 us), ss_cold (9.40 us) and ff_cold (24.82 us), the three corners
+    where it had stopped; with 100 pA and 5 ns steps ff_hot gives 10.72 us, as
+    do trapezoidal integration and vntol = 10 uV on the same deck. Backward
+    Euler is gone from every bench: its damping had taken the transient's Q
+    from 15 to about 13. Not pinned to one device: the stop moves
+    between nodes of the same kind, and ngspice reports the failing node, not
+    the device.
 11. **The AC analyses' operating points failed at ss_cold** after a bias
     change (source stepping: singular matrix at a conveyor's compensation
     node); the first operating point of the same deck converged. A shunt
