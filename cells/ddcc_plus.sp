@@ -30,8 +30,8 @@
 * ddcc_plus_core has the feedback gate XFB as a pin so that a bench can break
 * the X loop (stab bench); ddcc_plus ties XFB to X.
 
-.subckt ddcc_plus Y1 Y2 Y3 X Z VDDA VSS NB
-Xcore Y1 Y2 Y3 X X Z VDDA VSS NB ddcc_plus_core
+.subckt ddcc_plus Y1 Y2 Y3 X XFB Z VDDA VSS NB
+Xcore Y1 Y2 Y3 X XFB Z VDDA VSS NB ddcc_plus_core
 .ends ddcc_plus
 
 .subckt ddcc_plus_core Y1 Y2 Y3 X XFB Z VDDA VSS NB
@@ -43,7 +43,7 @@ XMB1 PBI PBI  VDDA VDDA sg13_lv_pmos w=6u l=1u
 * diode: VDDA - VCP about 0.9 V at tt, so the drivers keep 0.3 V of V_SD and
 * the cascodes stay saturated with X at 0.07 V and Z up to 0.9 V.
 XMB2 VCP NB   VSS  VSS  sg13_lv_nmos w=1u l=8u
-XMB3 VCP VCP  VDDA VDDA sg13_lv_pmos w=0.5u l=4u
+XMB3 VCP VCP  VDDA VDDA sg13_lv_pmos w=1.5u l=4u
 * VCN: a quarter of PBI into a narrow nMOS diode: the mirror's cascode gate,
 * leaving the bottom devices about 0.12 V of V_DS.
 XMB4 VCN PBI  VDDA VDDA sg13_lv_pmos w=1.5u l=1u

@@ -39,7 +39,7 @@ XHIN HG PWR_ON VSS VSS sg13_lv_nmos w=1u l=0.13u
 XRP  VR  PB  VDDA VDDA sg13_lv_pmos w=3u l=2u
 * R_Q: rppd w=1u l=110u, about 30 kOhm: I_f R_Q = 0.15 V at tt (0.12 V at
 * ss_cold, 0.19 V at ff_hot), so VR = 0.31 V at tt.
-XRQ  VR  VRU VSS rppd w=1u l=110u
+XRQ  VR  VRU VSS rppd w=1u l=205u
 * one exponential unit exactly as in the sections (w=40u l=1u, one finger).
 XRN  VRU VRU VSS  VSS  sg13_lv_nmos w=40u l=1u
 

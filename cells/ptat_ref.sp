@@ -35,10 +35,10 @@ XMNC1 NC  NC NG   VSS  sg13_lv_nmos w=8u l=0.5u
 XMNC2 PB  NC ND   VSS  sg13_lv_nmos w=24u l=0.5u
 * M1: W/L 40 at 5 uA is weak to moderate inversion; l=1u for matching and
 * low DIBL.
-XMN1 NG   NG VSS  VSS  sg13_lv_nmos w=40u l=1u ng=4
+XMN1 NG   NG VSS  VSS  sg13_lv_nmos w=80u l=1u ng=8
 * M2: K = 8 times M1 (area matching not critical: 0.5 mV sigma of the pair
 * against about 70 mV across R is under 1% of I_f).
-XMN2 ND   NG NS   VSS  sg13_lv_nmos w=320u l=1u ng=32
+XMN2 ND   NG NS   VSS  sg13_lv_nmos w=720u l=1u ng=72
 * R: V_T ln(8) / I_f would be 10.8 kOhm in pure weak inversion; M1's
 * moderate inversion raises the delta-VGS to about 2.7 V_T, so R = 14 kOhm
 * (rppd 260 ohm/sq), length tuned for I_f = 5.00 uA at the outputs at tt.
@@ -76,7 +76,7 @@ XMSX X    ENB VDDA VDDA sg13_lv_pmos w=0.15u l=40u
 * MSS: senses the core: a W/L 10 copy of M1 (M1/4) sinks up to I_core/4, so
 * it beats the pull-up once the core carries about 0.6 uA (12%), and holds X
 * within a few mV of VSS at full current (injector off).
-XMSS X    NG  VSS  VSS  sg13_lv_nmos w=10u l=1u
+XMSS X    NG  VSS  VSS  sg13_lv_nmos w=20u l=1u
 * MSXO: holds X low in power-down.
 XMSXO X   ENB VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u
 * MSI: injector, pulls PB down while X is high; off once the core runs.
