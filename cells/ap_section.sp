@@ -9,7 +9,7 @@
 * compressor and u copy; the u copy's drain sits where the compressor's does
 XMc  DC  VU  VSS VSS sg13_lv_nmos w=40u l=1u
 XKc  IN  VQ  DC  VSS sg13_lv_nmos w=40u l=0.5u
-XFc  VDDA IN VU VSS VF2 ap_lift
+XFc  VDDA IN VU VSS VF2 ap_lift c=0
 XMu  MU  VU  VSS VSS sg13_lv_nmos w=40u l=1u
 XKu  OUT VQ  MU  VSS sg13_lv_nmos w=40u l=0.5u
 
@@ -18,7 +18,7 @@ XMf1 DF  VF2 VSS VSS sg13_lv_nmos w=40u l=1u
 XMf2 DF  VF2 VSS VSS sg13_lv_nmos w=40u l=1u
 XKf1 IF2 VQ  DF  VSS sg13_lv_nmos w=40u l=0.5u
 XKf2 IF2 VQ  DF  VSS sg13_lv_nmos w=40u l=0.5u
-XFf  VDDA IF2 VF2 VSS VF2 ap_lift
+XFf  VDDA IF2 VF2 VSS VF2 ap_lift c=0
 
 * conveyors: X into the cascodes, feedback on the units' gates
 *      Y1  Y2  Y3  X   XFB Z
@@ -34,7 +34,7 @@ XKe2 XBD VQ  DB  VSS sg13_lv_nmos w=40u l=0.5u
 XFe  VDDA XBD XB VSS VF2 ap_lift
 
 * state capacitor: cut below I_f/(w0 n V_T) for the loop's excess phase
-XC VC VSS cap_cmim w=101.5u l=101.5u
+XC VC VSS cap_cmim w=94.9u l=94.9u
 
 * I_f sink from VC, cascodes self-biased on the input diode's gate; its
 * output resistance against n V_T/I_f is a gain loss
@@ -49,7 +49,8 @@ XMsw VC CLAMP VQ VSS sg13_lv_nmos w=2u l=0.13u
 
 * ap_lift: follower from the cascodes' drain D to the units' gate G; its
 * sink is one unit on VF2 (I_f, about 80% of it at ff_hot, where G is 2 V_T)
-.subckt ap_lift VDDA D G VSS VB
+.subckt ap_lift VDDA D G VSS VB c=1
 XMF VDDA D  G   VSS sg13_lv_nmos w=1u l=2u
 XMS G    VB VSS VSS sg13_lv_nmos w=40u l=1u
+XCB D    G  cap_cmim w={30u*c+1u} l={30u*c+1u}
 .ends ap_lift

@@ -38,7 +38,7 @@ Xcore Y1 Y2 Y3 X XFB Z VDDA VSS NB ddcc_plus_core
 * --- bias from NB -----------------------------------------------------------
 * PBI: one NB unit (I_f) into a pMOS diode; the tails and M5's load copy it.
 XMB0 PBI NB   VSS  VSS  sg13_lv_nmos w=1u l=2u
-XMB1 PBI PBI  VDDA VDDA sg13_lv_pmos w=6u l=1u
+XMB1 PBI PBI  VDDA VDDA sg13_lv_pmos w=24u l=1u ng=4
 * VCP: a quarter unit (w=1u l=8u at NB, about 1.2 uA) into a long narrow pMOS
 * diode: VDDA - VCP about 0.9 V at tt, so the drivers keep 0.3 V of V_SD and
 * the cascodes stay saturated with X at 0.07 V and Z up to 0.9 V.
@@ -46,40 +46,40 @@ XMB2 VCP NB   VSS  VSS  sg13_lv_nmos w=1u l=8u
 XMB3 VCP VCP  VDDA VDDA sg13_lv_pmos w=1.5u l=4u
 * VCN: a quarter of PBI into a narrow nMOS diode: the mirror's cascode gate,
 * leaving the bottom devices about 0.12 V of V_DS.
-XMB4 VCN PBI  VDDA VDDA sg13_lv_pmos w=1.5u l=1u
+XMB4 VCN PBI  VDDA VDDA sg13_lv_pmos w=6u l=1u
 XMB5 VCN VCN  VSS  VSS  sg13_lv_nmos w=0.4u l=2u
 
 * --- stage 1 ------------------------------------------------------------------
 * tails: I_f each (2.5 uA per pair device at rest)
-XTA CA PBI VDDA VDDA sg13_lv_pmos w=6u l=1u
-XTB CB PBI VDDA VDDA sg13_lv_pmos w=6u l=1u
+XTA CA PBI VDDA VDDA sg13_lv_pmos w=24u l=1u ng=4
+XTB CB PBI VDDA VDDA sg13_lv_pmos w=24u l=1u ng=4
 * pairs w=20u l=0.5u: weak inversion at 2.5 uA (gm/I about 25/V, so gm1 sets
 * a tracking unity gain); 10 um2 (sigma 0.7 mV each, first cut); Y3's gate
 * adds about 50 fF to the section's compressor node.
 * D side: Y1 and Y3 (a rise there lowers D, raises N, raises X);
 * N side: Y2 and the X feedback.
-XA1 D Y1  CA CA sg13_lv_pmos w=20u l=0.5u
-XA2 N Y2  CA CA sg13_lv_pmos w=20u l=0.5u
-XB1 D Y3  CB CB sg13_lv_pmos w=20u l=0.5u
-XB2 N XFB CB CB sg13_lv_pmos w=20u l=0.5u
+XA1 D Y1  CA CA sg13_lv_pmos w=40u l=1u ng=4
+XA2 N Y2  CA CA sg13_lv_pmos w=40u l=1u ng=4
+XB1 D Y3  CB CB sg13_lv_pmos w=40u l=1u ng=4
+XB2 N XFB CB CB sg13_lv_pmos w=40u l=1u ng=4
 * low-voltage cascode mirror: bottom w=4u l=1u (moderate inversion, V_GS
 * about 0.3 V, V_DSsat about 0.1 V), cascodes w=8u l=0.5u on VCN. D and N
 * stay under 0.45 V, below the pairs' gates plus |V_T,p| with Y3 at 0.07 V.
 XMDC D   VCN DB  VSS sg13_lv_nmos w=8u l=0.5u
-XMD  DB  D   VSS VSS sg13_lv_nmos w=4u l=1u
+XMD  DB  D   VSS VSS sg13_lv_nmos w=32u l=2u ng=4
 XMNC N   VCN NBT VSS sg13_lv_nmos w=8u l=0.5u
-XMN  NBT D   VSS VSS sg13_lv_nmos w=4u l=1u
+XMN  NBT D   VSS VSS sg13_lv_nmos w=32u l=2u ng=4
 
 * --- stage 2 ------------------------------------------------------------------
 * M5 on N, load 2 I_f from PBI. Its width (1.2 mirror devices, not the 2 its
 * current suggests) sets N where D sits, which nulls the systematic offset:
 * under 0.3 mV over the load range at tt.
-XM5 G N   VSS  VSS  sg13_lv_nmos w=4.8u l=1u
-XL5 G PBI VDDA VDDA sg13_lv_pmos w=12u l=1u
+XM5 G N   VSS  VSS  sg13_lv_nmos w=40u l=2u ng=5
+XL5 G PBI VDDA VDDA sg13_lv_pmos w=48u l=1u ng=8
 * CC 0.22 pF (12u x 12u) sets the unity gain near 40 MHz (30 f0): the
 * conveyor adds about 0.05 rad at f0, tracking w0 (see above). RZ 31 kOhm
 * (rppd w=0.5u l=60u) puts the zero over the unity gain: 80 degrees.
-XCC CCN G   cap_cmim w=12u l=12u
+XCC CCN G   cap_cmim w=20u l=20u
 XRZ N   CCN VSS rppd w=0.5u l=60u
 
 * --- driver and Z copy -----------------------------------------------------------
