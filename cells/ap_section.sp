@@ -39,9 +39,9 @@ XC VC VSS cap_cmim w=94.9u l=94.9u
 * I_f sink from VC, cascodes self-biased on the input diode's gate; its
 * output resistance against n V_T/I_f is a gain loss
 XMbi IFC IF VSS VSS sg13_lv_nmos w=10u l=16u
-XMci IF  IF IFC VSS sg13_lv_nmos w=40u l=0.5u
+XMci IF  IF IFC VSS sg13_lv_nmos w=80u l=0.5u ng=8
 XMbo SC  IF VSS VSS sg13_lv_nmos w=10u l=16u
-XMco VC  IF SC  VSS sg13_lv_nmos w=40u l=0.5u
+XMco VC  IF SC  VSS sg13_lv_nmos w=80u l=0.5u ng=8
 
 * clamp: VC to VQ while CLAMP = 1; 1.5 kOhm, 2 fC at release
 XMsw VC CLAMP VQ VSS sg13_lv_nmos w=2u l=0.13u

@@ -56,8 +56,8 @@ XB2 VR VQ2 VQ2 VDDA VSS PB pd_set_buf
 XT   CS  PB  VDDA VDDA sg13_lv_pmos w=3u l=4u
 * input pair, weak inversion (gm/I near 28/V), 40 um2 each: sigma(Vos)
 * 0.35 mV; bulk at the common source for headroom (VR 0.3 V at ss_cold).
-XPA  X   INP CS  CS   sg13_lv_pmos w=20u l=2u
-XPB  OUT INN CS  CS   sg13_lv_pmos w=20u l=2u
+XPA  X   INP CS  CS   sg13_lv_pmos w=40u l=2u ng=4
+XPB  OUT INN CS  CS   sg13_lv_pmos w=40u l=2u ng=4
 * mirror load: X sits at the mirror's VGS, OUT at VR (0.1 V at ff_hot, where
 * the output device leaves saturation and the loop gain falls to 15 dB). W/L
 * 3 puts X near VR so both sides see about the same VDS: systematic offset

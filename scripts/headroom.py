@@ -1,13 +1,14 @@
 #!/usr/bin/env python3
-"""Headroom of every MOS device of the macro at one corner, from an operating point.
+"""Headroom of every MOS device of the macro at one corner, from operating points.
 
 Takes a run folder that signoff left for the ac bench (its run.sp holds the
-corner's models, temperature and supply, and the macro's blocks), replaces the
-deck's control block by an operating point and `show all : vds vdss ids`, runs
-ngspice there and prints, for each MOS device, V_DS (magnitude), V_DSsat and
-their difference, the margin, smallest first. Devices that work in triode by
-design (switches, the header, the u copy's cascode into a compressor node)
-are marked so.
+corner's models, temperature and supply, and the macro's blocks, VDDA behind
+the header), replaces the deck's control block by an operating point and
+`show all : vds vdss ids`, and runs ngspice three times: conveyor A's Y1
+(VQA) at VQ and at VQ +- 9 mV, the servo's range. For each MOS device it
+prints V_DS (magnitude), V_DSsat and their difference, the margin, the least
+of the three runs, smallest first. Devices that work in triode by design
+(switches, the header) are marked so.
 
 Usage: headroom.py RUN_FOLDER [N]    (print the N smallest margins; default all)
 Example, after `signoff sim signoff/aitpass.toml ac --corner ss_cold --samples 0
@@ -24,27 +25,29 @@ TRIODE = {
     "xpd.xhdr": "header (switch, on)",
     "xs1.xmsw": "clamp switch (off, VDS 0)",
     "xs2.xmsw": "clamp switch (off, VDS 0)",
-    "xs1.xmuc": "u copy cascode into the next compressor (triode by design)",
     "xpd.xhip": "header driver (logic)",
     "xpd.xhin": "header driver (logic)",
 }
 
 
-def main(folder, count=None):
-    src = os.path.join(folder, "run.sp")
-    with open(src) as f:
-        deck = f.read()
+SERVO = 0.009
+
+
+def margins(folder, deck, shift):
+    """Margins of one operating point, with VQA = VQ + shift in both sections."""
+    for s in ("1", "2"):
+        deck, n = re.subn(rf"(?im)^(xs{s}\s+(?:\S+\s+){{6}})(\S+)(\s+)(\S+)", rf"\g<1>\g<2>\g<3>vqa_hr{s}", deck, count=1)
+        if n != 1:
+            sys.exit(f"headroom: section {s}'s instance not found in run.sp")
+        deck = deck.replace(".control", f"Vqa_hr{s} vqa_hr{s} vq{s} {shift}\n.control", 1)
     i, j = deck.index(".control"), deck.index(".endc")
     ctl = ".control\nset num_threads=1\nop\nset width=400\nshow all : vds vdss ids\n"
     with open(os.path.join(folder, "headroom.sp"), "w") as f:
         f.write(deck[:i] + ctl + deck[j:])
-    init = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/ngspice/.spiceinit")
-    shutil.copy(init, os.path.join(folder, ".spiceinit"))
     env = dict(os.environ, PDK="ihp-sg13g2")
     out = subprocess.run(["ngspice", "-b", "headroom.sp"], cwd=folder, env=env,
                          capture_output=True, text=True, check=False).stdout
-    rows = []
-    block = {}
+    rows, block = {}, {}
     for line in out.splitlines():
         words = line.split()
         if not words:
@@ -58,18 +61,29 @@ def main(folder, count=None):
                 for n, vds, vdss, ids in zip(block["names"], block["vds"], block["vdss"], block["ids"]):
                     if None in (vds, vdss, ids):
                         continue
-                    rows.append((abs(vds) - abs(vdss), n, abs(vds), abs(vdss), abs(ids)))
+                    rows[n] = (abs(vds) - abs(vdss), n, abs(vds), abs(vdss), abs(ids))
                 block = {}
     if not rows:
         sys.exit("headroom: no device read from ngspice's output")
-    rows.sort()
+    return rows
+
+
+def main(folder, count=None):
+    with open(os.path.join(folder, "run.sp")) as f:
+        deck = f.read()
+    init = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/ngspice/.spiceinit")
+    shutil.copy(init, os.path.join(folder, ".spiceinit"))
+    runs = [margins(folder, deck, s) for s in (0, SERVO, -SERVO)]
+    if any(r.keys() != runs[0].keys() for r in runs):
+        sys.exit("headroom: the three operating points list different devices")
+    rows = sorted(min(r[n] for r in runs) for n in runs[0])
+    print(f"VQA at VQ and VQ +- {SERVO * 1e3:.0f} mV; the least margin of the three")
     print(f"{'margin_mV':>10} {'vds_V':>8} {'vdsat_V':>8} {'ids_uA':>8}  device")
     for m, n, vds, vdss, ids in rows[: count or len(rows)]:
         note = next((v for k, v in TRIODE.items() if n.startswith(k)), "")
         if re.match(r"xseq\.", n):
             note = "sequencer (logic)"
         print(f"{m * 1e3:10.0f} {vds:8.3f} {vdss:8.3f} {ids * 1e6:8.3f}  {n}  {note}")
-
 
 if __name__ == "__main__":
     if len(sys.argv) < 2:
