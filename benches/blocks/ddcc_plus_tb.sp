@@ -31,7 +31,8 @@ Vy1 y1 0 dc {0.45+dv}
 Vy2 y2 0 0.45
 Vy1c y1c 0 dc {0.45+dv} ac 1
 
-* the X load of the section: cascode on VQ, units, follower to their gates
+* the X load of the section: cascodes on VQ, units, follower and cap to
+* their gates
 .subckt xload T G VDDA VSS VQ VB nun=1
 XK1 T VQ D VSS sg13_lv_nmos w=40u l=0.5u
 XM1 D G VSS VSS sg13_lv_nmos w=40u l=1u
@@ -39,6 +40,7 @@ XK2 T2 VQ D2 VSS sg13_lv_nmos w=40u l=0.5u
 XM2 D2 G VSS VSS sg13_lv_nmos w=40u l=1u
 R2 T T2 {1/(nun-1+1e-9)}
 XF VDDA T G VSS VB ap_lift
+XC T G cap_cmim w=50u l=50u
 .ends xload
 
 * loop broken at XFB (a gate: voltage injection alone is exact)
