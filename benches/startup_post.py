@@ -5,7 +5,7 @@ Reads startup_meta.txt (the target current from the forced operating point)
 and startup.txt (the reference current, EN and VDD against time), and prints
 t_ref_us, the largest of the four cases' times from trigger to the last time
 the current lay under 90% of the target (see benches/startup.sp). A case that
-never reaches 90% counts as its window's length (R9). Fails when the target
+never reaches 90% in its window counts as the run's length (R9). Fails when the target
 itself is under half the design value of I_f (R8).
 """
 import os
@@ -20,7 +20,7 @@ CASES = [("ramp", 0.0, 20e-6), ("long_pd", 32e-6, 42e-6),
          ("short_pd", 44e-6, 52e-6), ("pulse_in_wait", 56.5e-6, 66e-6)]
 
 
-def settle_time(t, i, t0, t1, thr):
+def settle_time(t, i, t0, t1, thr, run_len):
     m = (t >= t0) & (t <= t1)
     tt, ii = t[m], i[m]
     if len(tt) < 10:
@@ -30,7 +30,7 @@ def settle_time(t, i, t0, t1, thr):
         return 0.0
     k = low[-1]
     if k == len(ii) - 1:
-        return t1 - t0  # never settled in its window (R9)
+        return run_len  # never settled in its window: the run's length (R9)
     # interpolate the last upward crossing
     tc = tt[k] + (thr - ii[k]) * (tt[k + 1] - tt[k]) / (ii[k + 1] - ii[k])
     return tc - t0
@@ -46,7 +46,7 @@ def main(folder):
             raise ExtractError("the run ended early")
         times = {}
         for name, t0, t1 in CASES:
-            times[name] = settle_time(t, v["if_ua"], t0, t1, 0.9 * target)
+            times[name] = settle_time(t, v["if_ua"], t0, t1, 0.9 * target, t[-1] - t[0])
     except (ExtractError, OSError, KeyError) as e:
         print(f"startup_post: {e}")
         return 1
