@@ -28,9 +28,9 @@ XMx  DX  XA  VSS VSS sg13_lv_nmos w=40u l=1u
 XKx  XAD VQ  DX  VSS sg13_lv_nmos w=40u l=0.5u
 XFx  VDDA XAD XA VSS VF2 ap_lift
 * 2.4 pF from drain to gate (1.35 pF on B): above a few MHz the follower is
-* bypassed and
-* the X node is a diode again; without it the follower's 1/gm on the gate
-* peaked the conveyor's loop 14 dB at 80 MHz
+* bypassed and the X node is a diode again; without it the follower's 1/gm
+* on the gate peaked the conveyor's loop 14 dB at 80 MHz; 3.75 pF here
+* raised ff_hot's loop at f0 by 18%
 XCx  XAD XA  cap_cmim w=40u l=40u
 
 * conveyor B: V(XB) = VC - VQ + VF2, 2x out of OUT

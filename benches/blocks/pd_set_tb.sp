@@ -37,7 +37,7 @@ VAA  VAA 0 {vdd}
 IPB2 PB2 0 5u
 XPB2 PB2 PB2 VAA VAA sg13_lv_pmos w=3u l=2u
 XRP2 VR2 PB2 VAA VAA sg13_lv_pmos w=3u l=2u
-XRQ2 VR2 VRU2 0 rppd w=1u l=110u
+XRQ2 VR2 VRU2 0 rppd w=1u l=205u
 XRN2 VRU2 VRU2 0 0 sg13_lv_nmos w=40u l=1u
 * loaded: OUT -> 5 kOhm -> 15 pF
 XBL VR2 INL OUTL VAA 0 PB2 pd_set_buf
