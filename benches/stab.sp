@@ -21,12 +21,13 @@
 Vdd vdd 0 {vdd}
 Vpwr pwr 0 {vdd}
 Vclamp clamp 0 0
+Vcal cal 0 0
 Iin 0 src dc 0
 Rs src 0 100k
 Cs src 0 2p
 Cc src iin 1n
 Vout iout 0 0.6
-xdut vdd 0 iin iout pwr clamp aitpass_analog
+xdut vdd 0 iin iout pwr clamp cal aitpass_analog
 
 * the macro's nodes, copied for the fixtures
 Efa fa 0 xdut.vdda 0 1
@@ -128,7 +129,9 @@ Cc_ad srca iina 1n
 Bfb_ad fa fba I = -v(xdut.xref.ns) * i(Vrr)
 Xu_ad yad yad 0 0 sg13_lv_nmos w=40u l=1u
 Vo_ad ioa 0 0.6
-Xad iina fba yad ioa fa 0 fnb fpb x_ad xg_ad adder_core
+Efi2a fi2a 0 xdut.if2a 0 1
+Efi2b fi2b 0 xdut.if2b 0 1
+Xad iina fba yad ioa qa1_ad qa2_ad fa 0 fnb fpb 0 fa fu2 fq1 fq2 fi2a fi2b x_ad xg_ad adder_core
 Vx_ad x_ad xg_ad 0 ac 0
 Ix_ad 0 xg_ad 0 ac 0
 
@@ -145,6 +148,55 @@ Efcl fcl 0 vdd 0 1
 Vx_bc outc innc 0 ac 0
 Ix_bc 0 innc 0 ac 0
 Vi_bc inpc fr 0
+
+* the gain servos, each at CAL (CAL = 1, the loop open in the adder) and at
+* RUN speed: a whole analog part each (the loop runs through both sections),
+* broken between the servo's integrating node (VQA, the adder's side) and
+* conveyor A's Y1 (the section's side)
+Xpd_sv1c vdd va_sv1c 0 pwr q1_sv1c q2_sv1c pb_sv1c pd_set
+Xref_sv1c va_sv1c 0 pwr fa_sv1c f2a_sv1c fb_sv1c f2b_sv1c nb_sv1c pb_sv1c ptat_ref
+Rs_sv1c src_sv1c 0 100k
+Cs_sv1c src_sv1c 0 2p
+Cc_sv1c src_sv1c in_sv1c 1n
+Vo_sv1c io_sv1c 0 0.6
+Xadd_sv1c in_sv1c a_sv1c y_sv1c io_sv1c x_sv1c1 x_sv1c2 va_sv1c 0 nb_sv1c pb_sv1c fa 0 s1_sv1c q1_sv1c q2_sv1c f2a_sv1c f2b_sv1c adder
+Xs1_sv1c y_sv1c s1_sv1c va_sv1c 0 fa_sv1c f2a_sv1c q1_sv1c xf_sv1c 0 nb_sv1c ap_section
+Xs2_sv1c s1_sv1c a_sv1c va_sv1c 0 fb_sv1c f2b_sv1c q2_sv1c x_sv1c2 0 nb_sv1c ap_section
+Vx_sv1c x_sv1c1 xf_sv1c 0 ac 0
+Ix_sv1c 0 xf_sv1c 0 ac 0
+Xpd_sv1r vdd va_sv1r 0 pwr q1_sv1r q2_sv1r pb_sv1r pd_set
+Xref_sv1r va_sv1r 0 pwr fa_sv1r f2a_sv1r fb_sv1r f2b_sv1r nb_sv1r pb_sv1r ptat_ref
+Rs_sv1r src_sv1r 0 100k
+Cs_sv1r src_sv1r 0 2p
+Cc_sv1r src_sv1r in_sv1r 1n
+Vo_sv1r io_sv1r 0 0.6
+Xadd_sv1r in_sv1r a_sv1r y_sv1r io_sv1r x_sv1r1 x_sv1r2 va_sv1r 0 nb_sv1r pb_sv1r 0 0 s1_sv1r q1_sv1r q2_sv1r f2a_sv1r f2b_sv1r adder
+Xs1_sv1r y_sv1r s1_sv1r va_sv1r 0 fa_sv1r f2a_sv1r q1_sv1r xf_sv1r 0 nb_sv1r ap_section
+Xs2_sv1r s1_sv1r a_sv1r va_sv1r 0 fb_sv1r f2b_sv1r q2_sv1r x_sv1r2 0 nb_sv1r ap_section
+Vx_sv1r x_sv1r1 xf_sv1r 0 ac 0
+Ix_sv1r 0 xf_sv1r 0 ac 0
+Xpd_sv2c vdd va_sv2c 0 pwr q1_sv2c q2_sv2c pb_sv2c pd_set
+Xref_sv2c va_sv2c 0 pwr fa_sv2c f2a_sv2c fb_sv2c f2b_sv2c nb_sv2c pb_sv2c ptat_ref
+Rs_sv2c src_sv2c 0 100k
+Cs_sv2c src_sv2c 0 2p
+Cc_sv2c src_sv2c in_sv2c 1n
+Vo_sv2c io_sv2c 0 0.6
+Xadd_sv2c in_sv2c a_sv2c y_sv2c io_sv2c x_sv2c1 x_sv2c2 va_sv2c 0 nb_sv2c pb_sv2c fa 0 s1_sv2c q1_sv2c q2_sv2c f2a_sv2c f2b_sv2c adder
+Xs1_sv2c y_sv2c s1_sv2c va_sv2c 0 fa_sv2c f2a_sv2c q1_sv2c x_sv2c1 0 nb_sv2c ap_section
+Xs2_sv2c s1_sv2c a_sv2c va_sv2c 0 fb_sv2c f2b_sv2c q2_sv2c xf_sv2c 0 nb_sv2c ap_section
+Vx_sv2c x_sv2c2 xf_sv2c 0 ac 0
+Ix_sv2c 0 xf_sv2c 0 ac 0
+Xpd_sv2r vdd va_sv2r 0 pwr q1_sv2r q2_sv2r pb_sv2r pd_set
+Xref_sv2r va_sv2r 0 pwr fa_sv2r f2a_sv2r fb_sv2r f2b_sv2r nb_sv2r pb_sv2r ptat_ref
+Rs_sv2r src_sv2r 0 100k
+Cs_sv2r src_sv2r 0 2p
+Cc_sv2r src_sv2r in_sv2r 1n
+Vo_sv2r io_sv2r 0 0.6
+Xadd_sv2r in_sv2r a_sv2r y_sv2r io_sv2r x_sv2r1 x_sv2r2 va_sv2r 0 nb_sv2r pb_sv2r 0 0 s1_sv2r q1_sv2r q2_sv2r f2a_sv2r f2b_sv2r adder
+Xs1_sv2r y_sv2r s1_sv2r va_sv2r 0 fa_sv2r f2a_sv2r q1_sv2r x_sv2r1 0 nb_sv2r ap_section
+Xs2_sv2r s1_sv2r a_sv2r va_sv2r 0 fb_sv2r f2b_sv2r q2_sv2r xf_sv2r 0 nb_sv2r ap_section
+Vx_sv2r x_sv2r2 xf_sv2r 0 ac 0
+Ix_sv2r 0 xf_sv2r 0 ac 0
 
 * instrument: a copy of the reference's resistor (rppd w=1u l=48u) at 1 V
 Vrr rr 0 1
@@ -173,7 +225,11 @@ alter @Vx_b2h[acmag]=1
 alter @Vx_ad[acmag]=1
 alter @Vx_bu[acmag]=1
 alter @Vx_bc[acmag]=1
-ac dec 40 10k 1G
+alter @Vx_sv1c[acmag]=1
+alter @Vx_sv1r[acmag]=1
+alter @Vx_sv2c[acmag]=1
+alter @Vx_sv2r[acmag]=1
+ac dec 40 10m 1G
 let va_a1r = v(x_a1r)
 let vb_a1r = v(xf_a1r)
 let va_a1l = v(x_a1l)
@@ -204,7 +260,15 @@ let va_bu = v(outu)
 let vb_bu = v(innu)
 let va_bc = v(outc)
 let vb_bc = v(innc)
-wrdata stab_v.txt va_a1r vb_a1r va_a1l vb_a1l va_a1h vb_a1h va_b1r vb_b1r va_b1l vb_b1l va_b1h vb_b1h va_a2r vb_a2r va_a2l vb_a2l va_a2h vb_a2h va_b2r vb_b2r va_b2l vb_b2l va_b2h vb_b2h va_ad vb_ad va_bu vb_bu va_bc vb_bc
+let va_sv1c = v(x_sv1c1)
+let vb_sv1c = v(xf_sv1c)
+let va_sv1r = v(x_sv1r1)
+let vb_sv1r = v(xf_sv1r)
+let va_sv2c = v(x_sv2c2)
+let vb_sv2c = v(xf_sv2c)
+let va_sv2r = v(x_sv2r2)
+let vb_sv2r = v(xf_sv2r)
+wrdata stab_v.txt va_a1r vb_a1r va_a1l vb_a1l va_a1h vb_a1h va_b1r vb_b1r va_b1l vb_b1l va_b1h vb_b1h va_a2r vb_a2r va_a2l vb_a2l va_a2h vb_a2h va_b2r vb_b2r va_b2l vb_b2l va_b2h vb_b2h va_ad vb_ad va_bu vb_bu va_bc vb_bc va_sv1c vb_sv1c va_sv1r vb_sv1r va_sv2c vb_sv2c va_sv2r vb_sv2r
 alter @Vx_a1r[acmag]=0
 alter @Vx_a1l[acmag]=0
 alter @Vx_a1h[acmag]=0
@@ -220,6 +284,10 @@ alter @Vx_b2h[acmag]=0
 alter @Vx_ad[acmag]=0
 alter @Vx_bu[acmag]=0
 alter @Vx_bc[acmag]=0
+alter @Vx_sv1c[acmag]=0
+alter @Vx_sv1r[acmag]=0
+alter @Vx_sv2c[acmag]=0
+alter @Vx_sv2r[acmag]=0
 alter @Ix_a1r[acmag]=1
 alter @Ix_a1l[acmag]=1
 alter @Ix_a1h[acmag]=1
@@ -235,7 +303,11 @@ alter @Ix_b2h[acmag]=1
 alter @Ix_ad[acmag]=1
 alter @Ix_bu[acmag]=1
 alter @Ix_bc[acmag]=1
-ac dec 40 10k 1G
+alter @Ix_sv1c[acmag]=1
+alter @Ix_sv1r[acmag]=1
+alter @Ix_sv2c[acmag]=1
+alter @Ix_sv2r[acmag]=1
+ac dec 40 10m 1G
 let iy_a1r = i(Vx_a1r)
 let iy_a1l = i(Vx_a1l)
 let iy_a1h = i(Vx_a1h)
@@ -251,6 +323,10 @@ let iy_b2h = i(Vx_b2h)
 let iy_ad = i(Vx_ad)
 let iy_bu = i(Vx_bu)
 let iy_bc = i(Vx_bc)
-wrdata stab_i.txt iy_a1r iy_a1l iy_a1h iy_b1r iy_b1l iy_b1h iy_a2r iy_a2l iy_a2h iy_b2r iy_b2l iy_b2h iy_ad iy_bu iy_bc
+let iy_sv1c = i(Vx_sv1c)
+let iy_sv1r = i(Vx_sv1r)
+let iy_sv2c = i(Vx_sv2c)
+let iy_sv2r = i(Vx_sv2r)
+wrdata stab_i.txt iy_a1r iy_a1l iy_a1h iy_b1r iy_b1l iy_b1h iy_a2r iy_a2l iy_a2h iy_b2r iy_b2l iy_b2h iy_ad iy_bu iy_bc iy_sv1c iy_sv1r iy_sv2c iy_sv2r
 .endc
 .end

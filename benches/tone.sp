@@ -12,13 +12,14 @@
 Vdd vdd 0 {vdd}
 Vpwr pwr 0 {vdd}
 Vclamp clamp 0 0
+Vcal cal 0 0
 Iin 0 src dc 0 ac 1 sin(0 1n 1.3Meg)
 Rs src 0 100k
 Cs src 0 2p
 Cc src iin 1n
 Vm iout iouts 0
 Vout iouts 0 0.6
-xdut vdd 0 iin iout pwr clamp aitpass_analog
+xdut vdd 0 iin iout pwr clamp cal aitpass_analog
 
 * instrument: a copy of the reference's resistor (rppd w=1u l=48u) at 1 V;
 * the reference current is the voltage across the real one over its value

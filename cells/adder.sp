@@ -1,133 +1,205 @@
-* adder: ratioed low-voltage cascode mirror adder that closes the Aitpass loop.
-*   y    = K2*(J - a) + K3*(I_f - i_in) + I_t      (current sourced out of YOUT; I_t ~ 0.19 I_f from PB)
-*   IOUT = y copy, sunk by nMOS only (R10)          (current into IOUT, quiescent = y_dc)
-* a = current sourced INTO FB by section 2 (DC I_f). i_in = current INTO IIN.
-* K2 = NK2/31 (count of XK2_* and XC2_* instances, both must be equal);
-* K3 = 2/31  (XM1_*: 31 input units, XK3Y_*: 2 units to YOUT, XK3C_*: 2 units to IOUT path).
-* J  = 2 I_f (2 NB units) folds a onto the pMOS reference array, so the matched
-*      arrays are pMOS (2.2 mV um against 3.9) and FB sits at VDDA - VSG (0.47 V
-*      at ss_cold, 0.91 V at ff_hot: inside 0.3 V .. VDDA - 0.3 V).
-* DC of y = (K2 + K3) I_f + I_t: 5.08 uA at tt with NK2 = 25 (the lead set K2 = 25/31 from the
-* measured broken loop, sim ac tt); each unit added moves it by I_f/31, which XYT/XDT make up.
-.subckt adder IIN FB YOUT IOUT VDDA VSS NB PB
-Xcore IIN FB YOUT IOUT VDDA VSS NB PB X X adder_core
+.subckt adder IIN FB YOUT IOUT VQA1 VQA2 VDDA VSS NB PB CAL CLAMP S1 VQ1 VQ2 IF2A IF2B
+Xcore IIN FB YOUT IOUT VQA1 VQA2 VDDA VSS NB PB CAL CLAMP S1 VQ1 VQ2 IF2A IF2B X X adder_core
 .ends adder
 
-* adder_core has the regulated input's loop open between X (the common gate's
-* drain, the loop's driving side) and XG (the gates of the input array and
-* its K3 copies) so that the stab bench can break it; adder ties them.
-.subckt adder_core IIN FB YOUT IOUT VDDA VSS NB PB X XG
+* X (the common gate's drain) and XG (the input array's gates) are one node
+* in adder; the stab bench breaks the regulated input's loop between them.
+.subckt adder_core IIN FB YOUT IOUT VQA1 VQA2 VDDA VSS NB PB CAL CLAMP S1 VQ1 VQ2 IF2A IF2B X XG
 
-* ---- bias: pMOS cascode gate VCP (shared by every pMOS cascode and the input common gate)
-XNB1  VCP NB VSS VSS sg13_lv_nmos w=1u l=8u      ; I_f/4 from NB, bias only
-XPB1  VCP VCP VDDA VDDA sg13_lv_pmos w=0.3u l=3u  ; VSG = VSG(cascode) + 0.3 V: leaves 0.3 V VSD on the arrays
-* ---- bias: nMOS cascode gate VCN for the IOUT pin (diode stack: falls to VSS in power-down)
-XPB2  VCN PB VDDA VDDA sg13_lv_pmos w=3u l=8u    ; I_f/4 from PB
-XNB2  VCN VCN VN1 VSS sg13_lv_nmos w=0.5u l=0.5u ; replica of XJC/XIXC at 1/8 width, same density
-XNB3  VN1 VN1 VSS VSS sg13_lv_nmos w=3u l=8u     ; 3x wider NB replica: VDS(J, I_X) ~ VGS(NB) - 0.1 V, so the J and I_X cascodes stay saturated at FB = 0.47 V (ss_cold)
-* ---- bias: VCO, gate of the IOUT-mirror cascodes (XDC, XNCI); diode stack, 0 V in power-down
-XPB3  VCO PB VDDA VDDA sg13_lv_pmos w=3u l=8u    ; I_f/4 from PB
-XNB4  VCO VCO VN2 VSS sg13_lv_nmos w=1u l=0.5u   ; replica of XNCI/XDC at 1/4 density
-XNB5  VN2 VN2 VSS VSS sg13_lv_nmos w=4u l=4u     ; 4x wider than an XD unit: VDS(XD, XO) = VGS(D) - ~0.08 V
-* ---- FB fold: J = 2 I_f sinks, reference array supplies J - a
-XJ1   FJ NB VSS VSS sg13_lv_nmos w=1u l=2u      ; NB unit, I_f
-XJ2   FJ NB VSS VSS sg13_lv_nmos w=1u l=2u      ; NB unit, I_f
-XJC   FB VCN FJ VSS sg13_lv_nmos w=4u l=0.5u    ; cascode: J output resistance >> 1/gm(ref) = 21 kOhm, VDS(J) ~ VDS(NB diode)
-* reference array: 31 pMOS units, 0.16 uA each, VSG-Vt ~0.2 V; min W keeps C(G) small for the FB pole
-XR_1    RD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XR_2    RD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XR_3    RD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XR_4    RD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XR_5    RD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XR_6    RD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XR_7    RD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XR_8    RD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XR_9    RD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XR_10   RD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XR_11   RD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XR_12   RD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XR_13   RD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XR_14   RD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XR_15   RD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XR_16   RD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XR_17   RD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XR_18   RD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XR_19   RD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XR_20   RD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XR_21   RD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XR_22   RD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XR_23   RD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XR_24   RD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XR_25   RD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XR_26   RD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XR_27   RD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XR_28   RD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XR_29   RD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XR_30   RD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XR_31   RD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XCR   FB VCP RD VDDA sg13_lv_pmos w=2u l=0.5u    ; LV cascode of the reference (drain = gate node FB)
-* K2 array to YOUT: 25 units (K2 = 25/31). Change K2 by adding/removing XK2_* AND XC2_* lines.
-XK2_1   KD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XK2_2   KD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XK2_3   KD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XK2_4   KD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XK2_5   KD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XK2_6   KD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XK2_7   KD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XK2_8   KD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XK2_9   KD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XK2_10  KD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XK2_11  KD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XK2_12  KD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XK2_13  KD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XK2_14  KD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XK2_15  KD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XK2_16  KD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XK2_17  KD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XK2_18  KD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XK2_19  KD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XK2_20  KD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XK2_21  KD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XK2_22  KD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XK2_23  KD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XK2_24  KD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XK2_25  KD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XCK   YOUT VCP KD VDDA sg13_lv_pmos w=2u l=0.5u  ; same density as XCR: VSD(K2) = VSD(ref)
-* K2 copy for the IOUT path: 25 units, same count as XK2_*
-XC2_1   CD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XC2_2   CD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XC2_3   CD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XC2_4   CD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XC2_5   CD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XC2_6   CD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XC2_7   CD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XC2_8   CD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XC2_9   CD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XC2_10  CD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XC2_11  CD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XC2_12  CD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XC2_13  CD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XC2_14  CD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XC2_15  CD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XC2_16  CD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XC2_17  CD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XC2_18  CD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XC2_19  CD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XC2_20  CD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XC2_21  CD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XC2_22  CD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XC2_23  CD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XC2_24  CD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XC2_25  CD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+* bias: pMOS cascode gate VCP, nMOS cascode gates VCN and VCO (diode stacks, 0 V in power-down)
+XNB1  VCP NB VSS VSS sg13_lv_nmos w=1u l=8u
+XPB1  VCP VCP VDDA VDDA sg13_lv_pmos w=0.3u l=3u   ; VSG of a cascode plus 0.3 V: the arrays keep 0.3 V of VSD
+XPB2  VCN PB VDDA VDDA sg13_lv_pmos w=3u l=8u
+XNB2  VCN VCN VN1 VSS sg13_lv_nmos w=0.5u l=0.5u
+XNB3  VN1 VN1 VSS VSS sg13_lv_nmos w=3u l=8u      ; wider than the NB unit: the J and I_X cascodes stay saturated at FB = 0.47 V (ss_cold)
+XPB3  VCO PB VDDA VDDA sg13_lv_pmos w=3u l=8u
+XNB4  VCO VCO VN2 VSS sg13_lv_nmos w=1u l=0.5u
+XNB5  VN2 VN2 VSS VSS sg13_lv_nmos w=4u l=4u      ; 4x an XD unit: XD and XO keep VGS - 0.08 V of VDS
+XCLI  CLAMPB CLAMP VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u
+XCLN  CLAMPB CLAMP VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XCAI  CALB CAL VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u
+XCAN  CALB CAL VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+
+* fb fold: J = 2 I_f sinks, the reference array supplies J - a
+XJ1   FJ NB VSS VSS sg13_lv_nmos w=8u l=32u     ; 256 um2: J's error counts twice in the servo's sense of a
+XJ2   FJ NB VSS VSS sg13_lv_nmos w=8u l=32u
+XJC   FB VCN FJ VSS sg13_lv_nmos w=4u l=0.5u
+* reference array: 31 units, 0.16 uA each; min W keeps FB's pole high
+XR_1   RD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XR_2   RD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XR_3   RD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XR_4   RD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XR_5   RD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XR_6   RD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XR_7   RD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XR_8   RD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XR_9   RD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XR_10  RD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XR_11  RD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XR_12  RD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XR_13  RD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XR_14  RD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XR_15  RD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XR_16  RD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XR_17  RD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XR_18  RD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XR_19  RD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XR_20  RD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XR_21  RD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XR_22  RD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XR_23  RD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XR_24  RD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XR_25  RD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XR_26  RD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XR_27  RD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XR_28  RD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XR_29  RD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XR_30  RD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XR_31  RD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XCR   FB VCP RD VDDA sg13_lv_pmos w=2u l=0.5u
+
+* loop opening: the K2 arrays' gates FBK follow FB in RUN and a replica of
+* FB at its rest current (FBR) in CAL; the K3 copies' gates K3G follow XG in
+* RUN and a replica of the input array at its rest current (XGR) in CAL
+XTFN  FBK CALB FB VSS sg13_lv_nmos w=1u l=0.13u
+XTFP  FBK CAL FB VDDA sg13_lv_pmos w=2u l=0.13u
+XTRN  FBK CAL FBR VSS sg13_lv_nmos w=1u l=0.13u
+XTRP  FBK CALB FBR VDDA sg13_lv_pmos w=2u l=0.13u
+XTGN  K3G CALB XG VSS sg13_lv_nmos w=1u l=0.13u
+XTGP  K3G CAL XG VDDA sg13_lv_pmos w=2u l=0.13u
+XTHN  K3G CAL XGR VSS sg13_lv_nmos w=1u l=0.13u
+XTHP  K3G CALB XGR VDDA sg13_lv_pmos w=2u l=0.13u
+XFR_1   FRD FBR VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XFR_2   FRD FBR VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XFR_3   FRD FBR VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XFR_4   FRD FBR VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XFR_5   FRD FBR VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XFR_6   FRD FBR VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XFR_7   FRD FBR VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XFR_8   FRD FBR VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XFR_9   FRD FBR VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XFR_10  FRD FBR VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XFR_11  FRD FBR VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XFR_12  FRD FBR VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XFR_13  FRD FBR VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XFR_14  FRD FBR VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XFR_15  FRD FBR VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XFR_16  FRD FBR VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XFR_17  FRD FBR VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XFR_18  FRD FBR VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XFR_19  FRD FBR VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XFR_20  FRD FBR VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XFR_21  FRD FBR VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XFR_22  FRD FBR VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XFR_23  FRD FBR VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XFR_24  FRD FBR VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XFR_25  FRD FBR VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XFR_26  FRD FBR VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XFR_27  FRD FBR VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XFR_28  FRD FBR VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XFR_29  FRD FBR VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XFR_30  FRD FBR VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XFR_31  FRD FBR VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XCFR  FBR VCP FRD VDDA sg13_lv_pmos w=2u l=0.5u
+XFRC  FBR VCN FRJ VSS sg13_lv_nmos w=4u l=0.5u
+XFRJ  FRJ NB VSS VSS sg13_lv_nmos w=1u l=2u      ; I_f, the reference array's rest current
+XGR_1   XGR XGR VDDA VDDA sg13_lv_pmos w=0.3u l=4u
+XGR_2   XGR XGR VDDA VDDA sg13_lv_pmos w=0.3u l=4u
+XGR_3   XGR XGR VDDA VDDA sg13_lv_pmos w=0.3u l=4u
+XGR_4   XGR XGR VDDA VDDA sg13_lv_pmos w=0.3u l=4u
+XGR_5   XGR XGR VDDA VDDA sg13_lv_pmos w=0.3u l=4u
+XGR_6   XGR XGR VDDA VDDA sg13_lv_pmos w=0.3u l=4u
+XGR_7   XGR XGR VDDA VDDA sg13_lv_pmos w=0.3u l=4u
+XGR_8   XGR XGR VDDA VDDA sg13_lv_pmos w=0.3u l=4u
+XGR_9   XGR XGR VDDA VDDA sg13_lv_pmos w=0.3u l=4u
+XGR_10  XGR XGR VDDA VDDA sg13_lv_pmos w=0.3u l=4u
+XGR_11  XGR XGR VDDA VDDA sg13_lv_pmos w=0.3u l=4u
+XGR_12  XGR XGR VDDA VDDA sg13_lv_pmos w=0.3u l=4u
+XGR_13  XGR XGR VDDA VDDA sg13_lv_pmos w=0.3u l=4u
+XGR_14  XGR XGR VDDA VDDA sg13_lv_pmos w=0.3u l=4u
+XGR_15  XGR XGR VDDA VDDA sg13_lv_pmos w=0.3u l=4u
+XGR_16  XGR XGR VDDA VDDA sg13_lv_pmos w=0.3u l=4u
+XGR_17  XGR XGR VDDA VDDA sg13_lv_pmos w=0.3u l=4u
+XGR_18  XGR XGR VDDA VDDA sg13_lv_pmos w=0.3u l=4u
+XGR_19  XGR XGR VDDA VDDA sg13_lv_pmos w=0.3u l=4u
+XGR_20  XGR XGR VDDA VDDA sg13_lv_pmos w=0.3u l=4u
+XGR_21  XGR XGR VDDA VDDA sg13_lv_pmos w=0.3u l=4u
+XGR_22  XGR XGR VDDA VDDA sg13_lv_pmos w=0.3u l=4u
+XGR_23  XGR XGR VDDA VDDA sg13_lv_pmos w=0.3u l=4u
+XGR_24  XGR XGR VDDA VDDA sg13_lv_pmos w=0.3u l=4u
+XGR_25  XGR XGR VDDA VDDA sg13_lv_pmos w=0.3u l=4u
+XGR_26  XGR XGR VDDA VDDA sg13_lv_pmos w=0.3u l=4u
+XGR_27  XGR XGR VDDA VDDA sg13_lv_pmos w=0.3u l=4u
+XGR_28  XGR XGR VDDA VDDA sg13_lv_pmos w=0.3u l=4u
+XGR_29  XGR XGR VDDA VDDA sg13_lv_pmos w=0.3u l=4u
+XGR_30  XGR XGR VDDA VDDA sg13_lv_pmos w=0.3u l=4u
+XGR_31  XGR XGR VDDA VDDA sg13_lv_pmos w=0.3u l=4u
+XGRC  XGR VCN XGRJ VSS sg13_lv_nmos w=4u l=0.5u
+XGRJ  XGRJ NB VSS VSS sg13_lv_nmos w=1u l=2u     ; I_f, the input array's rest current
+
+* K2 array to YOUT: K2 = 25/31; add or remove XK2_* and XC2_* lines in equal numbers
+XK2_1   KD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XK2_2   KD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XK2_3   KD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XK2_4   KD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XK2_5   KD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XK2_6   KD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XK2_7   KD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XK2_8   KD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XK2_9   KD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XK2_10  KD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XK2_11  KD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XK2_12  KD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XK2_13  KD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XK2_14  KD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XK2_15  KD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XK2_16  KD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XK2_17  KD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XK2_18  KD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XK2_19  KD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XK2_20  KD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XK2_21  KD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XK2_22  KD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XK2_23  KD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XK2_24  KD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XK2_25  KD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XCK   YOUT VCP KD VDDA sg13_lv_pmos w=2u l=0.5u
+* K2 copy for the IOUT path
+XC2_1   CD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XC2_2   CD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XC2_3   CD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XC2_4   CD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XC2_5   CD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XC2_6   CD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XC2_7   CD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XC2_8   CD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XC2_9   CD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XC2_10  CD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XC2_11  CD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XC2_12  CD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XC2_13  CD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XC2_14  CD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XC2_15  CD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XC2_16  CD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XC2_17  CD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XC2_18  CD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XC2_19  CD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XC2_20  CD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XC2_21  CD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XC2_22  CD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XC2_23  CD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XC2_24  CD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XC2_25  CD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
 XCC   D VCP CD VDDA sg13_lv_pmos w=2u l=0.5u
-* ---- regulated input (flipped-voltage-follower, pMOS): Zin = 1/(gm(MC) (1+T))
-XIE   IIN PB VDDA VDDA sg13_lv_pmos w=3u l=2u   ; PB unit: I_f of DC into IIN so MC runs at 2 I_f
-XMC   X VCP IIN VDDA sg13_lv_pmos w=15.5u l=0.5u  ; common gate, 2 I_f, weak inversion: gm ~0.2 mS
-XIX1  XJ NB VSS VSS sg13_lv_nmos w=1u l=2u     ; NB unit, I_X = 2 I_f total
-XIX2  XJ NB VSS VSS sg13_lv_nmos w=1u l=2u     ; NB unit, I_X = 2 I_f total
-XIXC  X VCN XJ VSS sg13_lv_nmos w=4u l=0.5u    ; cascode: raises the FVF loop gain, VDS(I_X) ~ VDS(NB)
-XCX   X VDDA cap_cmim w=25u l=25u                 ; 0.94 pF: puts the loop's UGF (~5 MHz) under the IIN pole (2 pF source): PM > 60
-* input array: 31 pMOS units, I_f total (0.16 uA each)
+
+* regulated input (pMOS flipped-voltage follower): Zin = 1/(gm(MC) (1+T))
+XIE   IIN PB VDDA VDDA sg13_lv_pmos w=3u l=2u     ; I_f of DC into IIN, so MC runs at 2 I_f
+XMC   X VCP IIN VDDA sg13_lv_pmos w=15.5u l=0.5u
+XIX1  XJ NB VSS VSS sg13_lv_nmos w=1u l=2u
+XIX2  XJ NB VSS VSS sg13_lv_nmos w=1u l=2u
+XIXC  X VCN XJ VSS sg13_lv_nmos w=4u l=0.5u
+XCX   X VDDA cap_cmim w=25u l=25u       ; 0.94 pF: unity gain near 5 MHz, under IIN's pole with the 2 pF source
+* input array: 31 units, I_f in all
 XM1_1   IIN XG VDDA VDDA sg13_lv_pmos w=0.3u l=4u
 XM1_2   IIN XG VDDA VDDA sg13_lv_pmos w=0.3u l=4u
 XM1_3   IIN XG VDDA VDDA sg13_lv_pmos w=0.3u l=4u
@@ -159,25 +231,107 @@ XM1_28  IIN XG VDDA VDDA sg13_lv_pmos w=0.3u l=4u
 XM1_29  IIN XG VDDA VDDA sg13_lv_pmos w=0.3u l=4u
 XM1_30  IIN XG VDDA VDDA sg13_lv_pmos w=0.3u l=4u
 XM1_31  IIN XG VDDA VDDA sg13_lv_pmos w=0.3u l=4u
-* K3 copies: 2 units to YOUT, 2 units to the IOUT path
-XK3Y_1 K3Y XG VDDA VDDA sg13_lv_pmos w=0.3u l=4u
-XK3Y_2 K3Y XG VDDA VDDA sg13_lv_pmos w=0.3u l=4u
-XC3Y  YOUT VCP K3Y VDDA sg13_lv_pmos w=0.5u l=0.5u ; density of XMC: VSD(K3) = VSD(M1)
-XK3C_1 K3C XG VDDA VDDA sg13_lv_pmos w=0.3u l=4u
-XK3C_2 K3C XG VDDA VDDA sg13_lv_pmos w=0.3u l=4u
+* K3 = 2/31: copies to YOUT and to the IOUT path
+XK3Y_1   K3Y K3G VDDA VDDA sg13_lv_pmos w=0.3u l=4u
+XK3Y_2   K3Y K3G VDDA VDDA sg13_lv_pmos w=0.3u l=4u
+XC3Y  YOUT VCP K3Y VDDA sg13_lv_pmos w=0.5u l=0.5u
+XK3C_1   K3C K3G VDDA VDDA sg13_lv_pmos w=0.3u l=4u
+XK3C_2   K3C K3G VDDA VDDA sg13_lv_pmos w=0.3u l=4u
 XC3C  D VCP K3C VDDA sg13_lv_pmos w=0.5u l=0.5u
-* ---- DC trim of y from PB: restores y_dc = I_f lost by the J sinks running at VDS below the NB diode's
-XYT   YOUT PB VDDA VDDA sg13_lv_pmos w=2.3u l=8u   ; ~0.19 I_f into YOUT: (1 - K2 - K3) I_f with K2 = 25/31
-XDT   D PB VDDA VDDA sg13_lv_pmos w=2.3u l=8u      ; same into the IOUT copy node
-* ---- IOUT path: D carries a copy of y; nMOS 1:1 mirror, cascoded, to IOUT
-XD1   DD D VSS VSS sg13_lv_nmos w=1u l=4u       ; 4 units, y/4 each
-XD2   DD D VSS VSS sg13_lv_nmos w=1u l=4u       ; 4 units, y/4 each
-XD3   DD D VSS VSS sg13_lv_nmos w=1u l=4u       ; 4 units, y/4 each
-XD4   DD D VSS VSS sg13_lv_nmos w=1u l=4u       ; 4 units, y/4 each
-XDC   D VCO DD VSS sg13_lv_nmos w=4u l=0.5u   ; LV cascode of the D diode: XD and XO see the same VDS, gm only
+
+* DC trim of y: (1 - K2 - K3) I_f, about 0.19 I_f
+XYT   YOUT PB VDDA VDDA sg13_lv_pmos w=2.3u l=8u
+XDT   D PB VDDA VDDA sg13_lv_pmos w=2.3u l=8u
+
+* IOUT path: D carries a copy of y; nMOS 1:1 mirror, cascoded, to IOUT (R10)
+XD1   DD D VSS VSS sg13_lv_nmos w=1u l=4u
+XD2   DD D VSS VSS sg13_lv_nmos w=1u l=4u
+XD3   DD D VSS VSS sg13_lv_nmos w=1u l=4u
+XD4   DD D VSS VSS sg13_lv_nmos w=1u l=4u
+XDC   D VCO DD VSS sg13_lv_nmos w=4u l=0.5u
 XO1   OD D VSS VSS sg13_lv_nmos w=1u l=4u
 XO2   OD D VSS VSS sg13_lv_nmos w=1u l=4u
 XO3   OD D VSS VSS sg13_lv_nmos w=1u l=4u
 XO4   OD D VSS VSS sg13_lv_nmos w=1u l=4u
-XNCI  IOUT VCO OD VSS sg13_lv_nmos w=4u l=0.5u   ; pin device, gate on a diode stack (0 V in power-down)
+XNCI  IOUT VCO OD VSS sg13_lv_nmos w=4u l=0.5u
+
+* servo sense: copies of y (a unit on section 1's compressor), s1 (on
+* section 2's) and a (J - (J - a)), each into its own pMOS diode; cascodes
+* on IF2 hold the units' drains at VF2, as the sections' u copies
+XSY   SYD YOUT VSS VSS sg13_lv_nmos w=40u l=1u
+XSYC  SY IF2A SYD VSS sg13_lv_nmos w=20u l=0.5u
+XSS   SSD S1 VSS VSS sg13_lv_nmos w=40u l=1u
+XSSC  SS IF2B SSD VSS sg13_lv_nmos w=20u l=0.5u
+XAR_1   ARD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XAR_2   ARD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XAR_3   ARD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XAR_4   ARD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XAR_5   ARD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XAR_6   ARD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XAR_7   ARD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XAR_8   ARD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XAR_9   ARD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XAR_10  ARD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XAR_11  ARD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XAR_12  ARD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XAR_13  ARD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XAR_14  ARD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XAR_15  ARD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XAR_16  ARD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XAR_17  ARD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XAR_18  ARD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XAR_19  ARD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XAR_20  ARD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XAR_21  ARD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XAR_22  ARD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XAR_23  ARD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XAR_24  ARD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XAR_25  ARD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XAR_26  ARD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XAR_27  ARD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XAR_28  ARD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XAR_29  ARD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XAR_30  ARD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XAR_31  ARD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XCAR  SA VCP ARD VDDA sg13_lv_pmos w=2u l=0.5u
+XAJ1  AJ NB VSS VSS sg13_lv_nmos w=8u l=32u
+XAJ2  AJ NB VSS VSS sg13_lv_nmos w=8u l=32u
+XAJC  SA VCN AJ VSS sg13_lv_nmos w=4u l=0.5u
+XDY   SY SY VDDA VDDA sg13_lv_pmos w=80u l=4u
+XDS   SS SS VDDA VDDA sg13_lv_pmos w=80u l=4u
+XDA   SA SA VDDA VDDA sg13_lv_pmos w=80u l=4u
+
+* servo tails from PB: RUN (on while CLAMP = 0), CAL (added while CAL = 1),
+* reset (while CLAMP = 1); the switches sit ahead of the integrating nodes
+XTR1  TR1 PB VDDA VDDA sg13_lv_pmos w=0.15u l=70u    ; a few nA: 3 kHz with 20 pF
+XSR1  C1 CLAMP TR1 VDDA sg13_lv_pmos w=0.5u l=0.13u
+XTC1  TC1 PB VDDA VDDA sg13_lv_pmos w=0.8u l=4u     ; near 1 us in CAL
+XSC1  C1 CALB TC1 VDDA sg13_lv_pmos w=0.5u l=0.13u
+XTZ1  TZ1 PB VDDA VDDA sg13_lv_pmos w=1u l=3u
+XSZ1  Z1 CLAMPB TZ1 VDDA sg13_lv_pmos w=0.5u l=0.13u
+XPZ1  Z1 CLAMPB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XTR2  TR2 PB VDDA VDDA sg13_lv_pmos w=0.15u l=70u
+XSR2  C2 CLAMP TR2 VDDA sg13_lv_pmos w=0.5u l=0.13u
+XTC2  TC2 PB VDDA VDDA sg13_lv_pmos w=0.8u l=4u
+XSC2  C2 CALB TC2 VDDA sg13_lv_pmos w=0.5u l=0.13u
+XTZ2  TZ2 PB VDDA VDDA sg13_lv_pmos w=1u l=3u
+XSZ2  Z2 CLAMPB TZ2 VDDA sg13_lv_pmos w=0.5u l=0.13u
+XPZ2  Z2 CLAMPB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+* servo 1: VQA1 falls while s1 exceeds y; servo 2: VQA2 falls while a
+* exceeds s1. Sense pairs (bulk on their sources for headroom), reset pairs
+* (bulk on VDDA: off while their sources sit at VSS), one mirror each
+XQA1  M1 SS C1 C1 sg13_lv_pmos w=40u l=10u
+XQB1  VQA1 SY C1 C1 sg13_lv_pmos w=40u l=10u
+XRA1  M1 VQ1 Z1 VDDA sg13_lv_pmos w=4u l=2u
+XRB1  VQA1 VQA1 Z1 VDDA sg13_lv_pmos w=4u l=2u
+XMD1  M1 M1 VSS VSS sg13_lv_nmos w=2u l=200u      ; W/L 0.01: VGS over 4 V_T at the RUN tail's few nA, so the mirror saturates
+XMO1  VQA1 M1 VSS VSS sg13_lv_nmos w=2u l=200u
+XCI1  VQ1 VQA1 cap_cmim w=115u l=115u        ; 20 pF; the model's inner node on the VQ side
+XQA2  M2 SA C2 C2 sg13_lv_pmos w=40u l=10u
+XQB2  VQA2 SS C2 C2 sg13_lv_pmos w=40u l=10u
+XRA2  M2 VQ2 Z2 VDDA sg13_lv_pmos w=4u l=2u
+XRB2  VQA2 VQA2 Z2 VDDA sg13_lv_pmos w=4u l=2u
+XMD2  M2 M2 VSS VSS sg13_lv_nmos w=2u l=200u
+XMO2  VQA2 M2 VSS VSS sg13_lv_nmos w=2u l=200u
+XCI2  VQ2 VQA2 cap_cmim w=115u l=115u
 .ends adder_core

@@ -1,44 +1,36 @@
-// aitpass_seq: wake-up sequencer of the Aitpass band-pass macro.
-//
-// States OFF -> WAIT -> RUN (architecture, "Logic: aitpass_seq").
-//   OFF : PWR_ON = 0, CLAMP = 1, READY = 0   (header off, capacitors clamped)
-//   WAIT: PWR_ON = 1, CLAMP = 1, READY = 0   (reference and VQ settle, N CLK)
-//   RUN : PWR_ON = 1, CLAMP = 0, READY = 1   (clamps released)
-//
-// EN low or RST_N low clears every flop asynchronously (design review R7):
-// power-down needs no clock edge. EN's rise is synchronised by two flops
-// (the first may go metastable on a clock edge near EN's rise; the second
-// gives it a full period). The counted wait covers the reference's start-up
-// and the VQ buffers' charge of the state capacitors.
-//
-// CLK is gated by EN ahead of every flop (second review, case 2): in
-// power-down the flops' clock pins and the internal clock inverters stay still
-// even if the bench clock keeps running. The gate is an AND of CLK and EN; a
-// shortened first pulse when EN rises while CLK is high lands on the
-// synchroniser's first flop only, as any asynchronous EN edge would.
+// States OFF -> WAIT -> CAL -> RUN (architecture, "Logic: aitpass_seq").
+//   OFF : PWR_ON 0, CLAMP 1, CAL 0, READY 0
+//   WAIT: PWR_ON 1, CLAMP 1, CAL 0, READY 0   (N CLK: reference and VQ settle)
+//   CAL : PWR_ON 1, CLAMP 0, CAL 1, READY 0   (M CLK: loop open, servos fast)
+//   RUN : PWR_ON 1, CLAMP 0, CAL 0, READY 1
+// EN low or RST_N low clears every flop asynchronously (R7). EN's rise is
+// synchronised by two flops. CLK is gated by EN ahead of every flop, so the
+// flops stay still in power-down even if the bench clock runs.
 `timescale 1ns / 1ps
 module aitpass_seq #(
-    parameter int N = 16  // counted wait in CLK periods (8 us at 2 MHz)
+    parameter int N = 16,  // counted wait in CLK periods (8 us at 2 MHz)
+    parameter int M = 10   // CAL in CLK periods (5 us: over four servo time constants)
 ) (
     input  logic CLK,
     input  logic RST_N,
     input  logic EN,
     output logic PWR_ON,
     output logic CLAMP,
+    output logic CAL,
     output logic READY
 );
-  localparam int W = $clog2(N + 1);
+  localparam int W = $clog2((N > M ? N : M) + 1);
 
-  logic clr_n;  // asynchronous clear of every flop, active low
-  logic gclk;   // clock gated by EN
+  logic clr_n;
+  logic gclk;
   logic sync1, sync2;
-  logic run;
+  logic cal, run;
   logic [W-1:0] count;
 
   assign clr_n = RST_N & EN;
   assign gclk  = CLK & EN;
 
-  // two-flop synchroniser of EN (its D is a constant 1; EN acts via the clear)
+  // two-flop synchroniser of EN (D is a constant 1; EN acts via the clear)
   always_ff @(posedge gclk or negedge clr_n) begin
     if (!clr_n) begin
       sync1 <= 1'b0;
@@ -49,18 +41,27 @@ module aitpass_seq #(
     end
   end
 
-  // WAIT: count N periods after the synchroniser, then RUN
+  // WAIT counts N periods, CAL counts M, then RUN
   always_ff @(posedge gclk or negedge clr_n) begin
     if (!clr_n) begin
       count <= '0;
+      cal   <= 1'b0;
       run   <= 1'b0;
     end else if (sync2 && !run) begin
-      if (count == W'(N - 1)) run <= 1'b1;
-      else count <= count + 1'b1;
+      if (!cal && count == W'(N - 1)) begin
+        cal   <= 1'b1;
+        count <= '0;
+      end else if (cal && count == W'(M - 1)) begin
+        cal <= 1'b0;
+        run <= 1'b1;
+      end else begin
+        count <= count + 1'b1;
+      end
     end
   end
 
   assign PWR_ON = sync2;
-  assign CLAMP  = ~run;
+  assign CLAMP  = ~(cal | run);
+  assign CAL    = cal;
   assign READY  = run;
 endmodule

@@ -6,7 +6,7 @@ supplies, while the kit's sg13g2_stdcell.spice subcircuits take Liberty's pin
 order followed by VDD VSS. This script joins the two by pin name: it reads the
 netlist Yosys wrote as JSON and the kit's subcircuit headers, and writes
 
-    .subckt aitpass_seq CLK RST_N EN PWR_ON CLAMP READY VDD VSS
+    .subckt aitpass_seq CLK RST_N EN PWR_ON CLAMP CAL READY VDD VSS
 
 Usage: seq_netlist.py NETLIST.json KIT_CELLS.spice OUT.sp
 """
@@ -14,7 +14,7 @@ import json
 import re
 import sys
 
-PORTS = ["CLK", "RST_N", "EN", "PWR_ON", "CLAMP", "READY"]
+PORTS = ["CLK", "RST_N", "EN", "PWR_ON", "CLAMP", "CAL", "READY"]
 
 
 def kit_pins(path):

@@ -34,11 +34,17 @@ Cs SRC 0 2p
 Ccpl SRC S2 1
 Vis S2 IINX 0
 Vblk VDDA VDDB 0
-X1 IINX FB YOUT IOUT VDDB 0 NB PB adder
+* servo pins: reset held (CLAMP high, CAL low), the VQA outputs follow VQ; S1 on a
+* compressor unit at I_f; IF2 cascode gates and VQ as the sections give them at tt
+Vcl CLP 0 {VDDV}
+Vcal CALP 0 0
+Vq VQB 0 0.3
+Vf2 IF2B 0 0.35
+Is1 VDDA S1B dc 5u
+XS1 S1B S1B 0 0 sg13_lv_nmos w=40u l=1u
+X1 IINX FB YOUT IOUT QA1 QA2 VDDB 0 NB PB CALP CLP S1B VQB VQB IF2B IF2B adder
 
-* ---- stability probe: a copy of the cell with the input-array gates cut out to port XG
-* (a copy of cells/adder.sp with every XM1_/XK3Y_/XK3C_ gate moved from X to XG and the
-* comments dropped: copy it again whenever the cell changes). Its own bench copy, driven identically.
+* ---- stability probe: adder_core with the input array's gates on their own port XG
 * copy 1: series voltage injection; copy 2: shunt current injection (same AC run)
 VDDP VDDP 0 {VDDV}
 IbnP VDDP NBP dc 5u
@@ -52,7 +58,7 @@ VioP IOUTP 0 0.6
 RsP SRCP 0 100k
 CsP SRCP 0 2p
 CcplP SRCP IINP 1u
-XP IINP FBP YP IOUTP VDDP 0 NBP PBP XD XG adder_core
+XP IINP FBP YP IOUTP QP1 QP2 VDDP 0 NBP PBP CALP CLP S1B VQB VQB IF2B IF2B XD XG adder_core
 Vpr XG XD dc 0 ac 1
 Ipr 0 XG dc 0 ac 0
 VDDP2 VDDP2 0 {VDDV}
@@ -67,7 +73,7 @@ VioP2 IOUTP2 0 0.6
 RsP2 SRCP2 0 100k
 CsP2 SRCP2 0 2p
 CcplP2 SRCP2 IINP2 1u
-XP2 IINP2 FBP2 YP2 IOUTP2 VDDP2 0 NBP2 PBP2 XD2 XG2 adder_core
+XP2 IINP2 FBP2 YP2 IOUTP2 QP3 QP4 VDDP2 0 NBP2 PBP2 CALP CLP S1B VQB VQB IF2B IF2B XD2 XG2 adder_core
 Vpr2 XG2 XD2 dc 0 ac 0
 Ipr2 0 XG2 dc 0 ac 1
 
@@ -159,6 +165,10 @@ let fu_mhz = fu_hz/1e6
 print fu_mhz pm_deg
 * ---- power-down leak at IOUT: VDDA and the biases collapsed, IOUT at 0.3 V and VDD - 0.3 V
 alter vdda dc=0
+alter vcl dc=0
+alter vq dc=0
+alter vf2 dc=0
+alter is1 dc=0
 alter ibn dc=0
 alter ibp dc=0
 alter ia dc=0
