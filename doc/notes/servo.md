@@ -69,11 +69,31 @@ previous tail sizes; `mc.py ... GROUP servo`), against the first cut (R16):
 | adder, rest (arrays, J) | 1.0% | 1.46% |
 | reference and power-down set | 0.2% | 0.24% |
 
-Per-sample DC gains (s1/y and a/s1 from the compressors' currents and
-i(Vx), operating point of the ac deck; run s3_mc, `mc_all_servo/res.json`):
-g1 0.927 to 1.065, g2 0.950 to 1.033; VQA - VQ from -11.5 to +11.0 mV.
+Per-sample DC gains at commit 27b5ae6 (s1/y and a/s1 from the compressors'
+currents and i(Vx), operating point of the ac deck; run mc6 through
+`mc.py ... all servo`): sigma(K) 2.90%, K 0.877 to 0.965, mean 0.925.
 The servo holds its sensed ratio; the true DC gain spreads about 3% by the
-sense errors (compressor 1 vs its copy unit, J' vs J, XR vs its copy).
+sense errors (compressor 1 against its copy unit, J' against J, XR against
+its copy).
+
+| sample | g1 = s1/y | g2 = a/s1 | VQA1-VQ1 mV | VQA2-VQ2 mV | K |
+|---|---|---|---|---|---|
+| 1 | 0.9223 | 1.0204 | -0.21 | 1.80 | 0.8809 |
+| 2 | 1.0112 | 1.0014 | 3.45 | 7.93 | 0.9555 |
+| 3 | 1.0348 | 0.9831 | -1.17 | 4.09 | 0.9538 |
+| 4 | 0.9850 | 1.0079 | 3.77 | 4.67 | 0.9374 |
+| 5 | 1.0599 | 0.9450 | 1.16 | 3.72 | 0.9167 |
+| 6 | 0.9862 | 0.9686 | -3.21 | 0.10 | 0.8943 |
+| 7 | 0.9631 | 0.9748 | 3.62 | 8.34 | 0.8766 |
+| 8 | 1.0182 | 0.9891 | 6.00 | 3.17 | 0.9268 |
+| 9 | 1.0012 | 0.9810 | -7.67 | -1.40 | 0.9260 |
+| 10 | 0.9748 | 1.0271 | 3.46 | -2.91 | 0.9156 |
+| 11 | 0.9748 | 1.0258 | -1.87 | 3.04 | 0.9516 |
+| 12 | 1.0487 | 0.9886 | -2.14 | -6.29 | 0.9652 |
+| 13 | 1.0035 | 1.0016 | -11.61 | 10.09 | 0.9032 |
+| 14 | 0.9651 | 1.0131 | 0.05 | -0.55 | 0.9141 |
+| 15 | 1.0216 | 0.9837 | 4.39 | 10.94 | 0.9412 |
+| 16 | 0.9605 | 1.0204 | 0.28 | -0.22 | 0.9434 |
 
 Speeds and stability, stab tt (run st2_tt): servo 1 CAL 67.6 deg at 113
 kHz (tau 1.4 us), servo 2 CAL 69.8 deg at 128 kHz, RUN 74.0 and 73.5 deg at
