@@ -62,7 +62,7 @@ previous tail sizes; `mc.py ... GROUP servo`), against the first cut (R16):
 
 | group | before (R16) | after |
 |---|---|---|
-| all | 22% (5 unstable) | 2.89% |
+| all | 22% (5 unstable); 20.0% on this design with VQA tied to VQ (mc6, `mc.py ... all noservo`, K 0.618 to 1.199) | 2.89% (2.90% at 27b5ae6) |
 | four conveyors | 24% | 2.91% |
 | sections' other devices | 4.0% | 1.81% |
 | adder, servo part (sense, OTAs) | - | 0.73% |
