@@ -31,9 +31,9 @@ CORE_GDS   := build/layout/ap_core.gds
 all: seq-netlist
 
 # --- logic -------------------------------------------------------------------
-build/seq/aitpass_seq.json: rtl/aitpass_seq.sv scripts/synth_seq.ys
+build/seq/aitpass_seq.json: rtl/aitpass_seq.sv scripts/synth_seq.tcl
 	@mkdir -p build/seq
-	TMPDIR=/tmp $(YOSYS) -q -l build/seq/yosys.log -s scripts/synth_seq.ys
+	TMPDIR=/tmp PDK_ROOT=$(PDK_ROOT) $(YOSYS) -q -l build/seq/yosys.log -c scripts/synth_seq.tcl
 
 build/seq/aitpass_seq.sp: build/seq/aitpass_seq.json scripts/seq_netlist.py
 	$(PYTHON) scripts/seq_netlist.py $< $(STDCELL)/spice/sg13g2_stdcell.spice $@

@@ -20,9 +20,9 @@ Vout iouts 0 0.6
 * the macro's blocks, wired as aitpass_analog, with the loop break
 xpd  vdd vdda 0 pwr vq1 vq2 pb pd_set
 xref vdda 0 pwr ifa if2a ifb if2b nb pb ptat_ref
-xadd iin fbb yin iout vqa1 vqa2 vdda 0 nb pb cal clamp s1 vq1 vq2 if2a if2b adder
-xs1  yin s1 vdda 0 ifa if2a vq1 vqa1 clamp nb ap_section
-xs2  s1 fba vdda 0 ifb if2b vq2 vqa2 clamp nb ap_section
+xadd iin fbb yin iout vqa1 vqa2 vdda 0 nb pb cal clamp vu1 vu2 vq1 vq2 adder
+xs1  yin s1 vdda 0 ifa if2a vq1 vqa1 clamp nb vu1 ap_section
+xs2  s1 fba vdda 0 ifb if2b vq2 vqa2 clamp nb vu2 ap_section
 Vx fba fbb 0 ac 0
 Ix 0 fbb 0 ac 0
 

@@ -36,7 +36,8 @@ Cs2 src2 0 2p
 Cc2 src2 iin2 1n
 Vm2 iout2 iouts2 0
 Vout2 iouts2 0 0.6
-xac vdd2 0 iin2 iout2 pwr2 cl2 aitpass_analog
+Vcal2 cal2 0 0
+xac vdd2 0 iin2 iout2 pwr2 cl2 cal2 aitpass_analog
 
 * instrument: a copy of the reference's resistor (rppd w=1u l=48u) at 1 V;
 * the reference current is the voltage across the real one over its value
@@ -67,8 +68,12 @@ let tau = q/(3.14159265*f0)
 * the post script reads the running I_f from the end of the run
 let amp = 0.5*5e-6/$gpkv
 let per = 1/f0
-* release expected 2 + 16 CLK after EN (9 us); run 5 tau past it and 2 us more
-let tstop = 5e-6 + 9.5e-6 + 5*tau + 2e-6
+* release 2 + 16 + 10 CLK after EN (14 us); 5 tau past it and 2 us more, and
+* over 35 us past EN, so that a wake-up that never settles fails the row (R9)
+let tstop = 5e-6 + 14.5e-6 + 5*tau + 2e-6
+if tstop lt 41e-6
+  let tstop = 41e-6
+end
 let tstep = per/100
 alter @Iin[sin] = [ 0 $&amp $&f0 ]
 save i(Vm) v(en) v(ready) v(xdut.xana.xref.ns) i(Vrr)

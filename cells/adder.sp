@@ -1,10 +1,10 @@
-.subckt adder IIN FB YOUT IOUT VQA1 VQA2 VDDA VSS NB PB CAL CLAMP S1 VQ1 VQ2 IF2A IF2B
-Xcore IIN FB YOUT IOUT VQA1 VQA2 VDDA VSS NB PB CAL CLAMP S1 VQ1 VQ2 IF2A IF2B X X adder_core
+.subckt adder IIN FB YOUT IOUT VQA1 VQA2 VDDA VSS NB PB CAL CLAMP VU1 VU2 VQ1 VQ2
+Xcore IIN FB YOUT IOUT VQA1 VQA2 VDDA VSS NB PB CAL CLAMP VU1 VU2 VQ1 VQ2 X X adder_core
 .ends adder
 
 * X (the common gate's drain) and XG (the input array's gates) are one node
 * in adder; the stab bench breaks the regulated input's loop between them.
-.subckt adder_core IIN FB YOUT IOUT VQA1 VQA2 VDDA VSS NB PB CAL CLAMP S1 VQ1 VQ2 IF2A IF2B X XG
+.subckt adder_core IIN FB YOUT IOUT VQA1 VQA2 VDDA VSS NB PB CAL CLAMP VU1 VU2 VQ1 VQ2 X XG
 
 * bias: pMOS cascode gate VCP, nMOS cascode gates VCN and VCO (diode stacks, 0 V in power-down)
 XNB1  VCP NB VSS VSS sg13_lv_nmos w=1u l=8u
@@ -137,7 +137,7 @@ XGR_31  XGR XGR VDDA VDDA sg13_lv_pmos w=0.3u l=4u
 XGRC  XGR VCN XGRJ VSS sg13_lv_nmos w=4u l=0.5u
 XGRJ  XGRJ NB VSS VSS sg13_lv_nmos w=1u l=2u     ; I_f, the input array's rest current
 
-* K2 array to YOUT: K2 = 25/31; add or remove XK2_* and XC2_* lines in equal numbers
+* K2 array to YOUT: K2 = 19/31 (sim ac tt with the servos: Q 14.3); add or remove XK2_* and XC2_* lines in equal numbers
 XK2_1   KD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
 XK2_2   KD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
 XK2_3   KD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
@@ -147,22 +147,16 @@ XK2_6   KD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
 XK2_7   KD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
 XK2_8   KD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
 XK2_9   KD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XK2_10  KD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XK2_11  KD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XK2_12  KD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XK2_13  KD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XK2_14  KD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XK2_15  KD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XK2_16  KD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XK2_17  KD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XK2_18  KD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XK2_19  KD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XK2_20  KD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XK2_21  KD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XK2_22  KD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XK2_23  KD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XK2_24  KD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XK2_25  KD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XK2_10   KD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XK2_11   KD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XK2_12   KD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XK2_13   KD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XK2_14   KD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XK2_15   KD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XK2_16   KD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XK2_17   KD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XK2_18   KD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XK2_19   KD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
 XCK   YOUT VCP KD VDDA sg13_lv_pmos w=2u l=0.5u
 * K2 copy for the IOUT path
 XC2_1   CD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
@@ -174,22 +168,16 @@ XC2_6   CD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
 XC2_7   CD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
 XC2_8   CD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
 XC2_9   CD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XC2_10  CD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XC2_11  CD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XC2_12  CD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XC2_13  CD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XC2_14  CD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XC2_15  CD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XC2_16  CD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XC2_17  CD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XC2_18  CD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XC2_19  CD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XC2_20  CD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XC2_21  CD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XC2_22  CD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XC2_23  CD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XC2_24  CD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XC2_25  CD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XC2_10   CD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XC2_11   CD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XC2_12   CD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XC2_13   CD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XC2_14   CD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XC2_15   CD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XC2_16   CD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XC2_17   CD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XC2_18   CD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XC2_19   CD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
 XCC   D VCP CD VDDA sg13_lv_pmos w=2u l=0.5u
 
 * regulated input (pMOS flipped-voltage follower): Zin = 1/(gm(MC) (1+T))
@@ -255,13 +243,13 @@ XO3   OD D VSS VSS sg13_lv_nmos w=1u l=4u
 XO4   OD D VSS VSS sg13_lv_nmos w=1u l=4u
 XNCI  IOUT VCO OD VSS sg13_lv_nmos w=4u l=0.5u
 
-* servo sense: copies of y (a unit on section 1's compressor), s1 (on
-* section 2's) and a (J - (J - a)), each into its own pMOS diode; cascodes
-* on IF2 hold the units' drains at VF2, as the sections' u copies
-XSY   SYD YOUT VSS VSS sg13_lv_nmos w=40u l=1u
-XSYC  SY IF2A SYD VSS sg13_lv_nmos w=20u l=0.5u
-XSS   SSD S1 VSS VSS sg13_lv_nmos w=40u l=1u
-XSSC  SS IF2B SSD VSS sg13_lv_nmos w=20u l=0.5u
+* servo sense: copies of y (a unit on section 1's compressor gate VU1), s1
+* (on section 2's, VU2) and a (J - (J - a)), each into its own pMOS diode;
+* cascodes on VQ as over the sections' units, so the copies see their V_DS
+XSY   SYD VU1 VSS VSS sg13_lv_nmos w=40u l=1u
+XSYC  SY VQ1 SYD VSS sg13_lv_nmos w=40u l=0.5u
+XSS   SSD VU2 VSS VSS sg13_lv_nmos w=40u l=1u
+XSSC  SS VQ2 SSD VSS sg13_lv_nmos w=40u l=0.5u
 XAR_1   ARD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
 XAR_2   ARD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
 XAR_3   ARD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u

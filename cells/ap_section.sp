@@ -1,4 +1,4 @@
-.subckt ap_section IN OUT VDDA VSS IF IF2 VQ VQA CLAMP NB
+.subckt ap_section IN OUT VDDA VSS IF IF2 VQ VQA CLAMP NB VU
 
 * exponential units w=40u l=1u, each under a cascode on VQ: V_DS = VQ -
 * V_GS(cascode), about I_f R_Q from pd_set, 8.6 to 10.4 V_T over corners and

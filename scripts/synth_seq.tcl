@@ -1,5 +1,5 @@
 # Synthesis of the sequencer to sg13g2_stdcell (typical Liberty); a Tcl
-# script, run from the project's root as `yosys -c scripts/synth_seq.ys`.
+# script, run from the project's root as `yosys -c scripts/synth_seq.tcl`.
 yosys -import
 set lib $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 read_liberty -lib $lib
