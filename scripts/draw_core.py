@@ -3,10 +3,11 @@
     python3 scripts/draw_core.py [build/layout/ap_core.gds]
 
 Each block is rows of devices. Every pin rises on Metal3 to a Metal4 track of
-its net in the channel above its row; nets in several channels, and ports, are
-joined by Metal5 trunks at the block's right side, and ports end on Metal3
-columns there, which the level above reaches. Each row group sits on a tie
-strip: p+ to the substrate under nMOS (LU.b), n+ to the well under pMOS.
+its net in the channel above its row; nets in several channels are joined by
+Metal5 trunks at the block's right side, and a port is the right end of its
+track in the top channel, which the level above reaches. Each row group sits
+on a tie strip: p+ to the substrate under nMOS (LU.b), n+ to the well under
+pMOS.
 """
 import math
 import os
@@ -15,56 +16,71 @@ import sys
 import klayout.db as db
 
 # device sizes, as in cells/ddcc_plus.sp and cells/ap_section.sp:
-# name: (n or p, "d g s", w um, l um, units); a device of several units is
-# drawn as separate parallel units, w/units each
+# name: (n or p, "d g s", w um, l um, units[, ng]); a device of several units
+# is drawn as separate parallel units, w/units each; fingers as the cell's ng
+# gives them, else at most WF_MAX wide
 DDCC = {
     "MB0": ("n", "PBI NB VSS", 1, 2, 1),
-    "MB1": ("p", "PBI PBI VDDA", 6, 1, 1),
+    "MB1": ("p", "PBI PBI VDDA", 24, 1, 1, 4),
     "MB2": ("n", "VCP NB VSS", 1, 8, 1),
-    "MB3": ("p", "VCP VCP VDDA", 0.5, 4, 1),
-    "MB4": ("p", "VCN PBI VDDA", 1.5, 1, 1),
+    "MB3": ("p", "VCP VCP VDDA", 1.5, 4, 1),
+    "MB4": ("p", "VCN PBI VDDA", 6, 1, 1),
     "MB5": ("n", "VCN VCN VSS", 0.4, 2, 1),
-    "TA": ("p", "CA PBI VDDA", 6, 1, 1),
-    "TB": ("p", "CB PBI VDDA", 6, 1, 1),
-    "A1": ("p", "D Y1 CA", 20, 0.5, 2),
-    "A2": ("p", "N Y2 CA", 20, 0.5, 2),
-    "B1": ("p", "D Y3 CB", 20, 0.5, 2),
-    "B2": ("p", "N X CB", 20, 0.5, 2),
+    "TA": ("p", "CA PBI VDDA", 24, 1, 1, 4),
+    "TB": ("p", "CB PBI VDDA", 24, 1, 1, 4),
+    "A1": ("p", "D Y1 CA", 40, 1, 2, 4),
+    "A2": ("p", "N Y2 CA", 40, 1, 2, 4),
+    "B1": ("p", "D Y3 CB", 40, 1, 2, 4),
+    "B2": ("p", "N XFB CB", 40, 1, 2, 4),
     "MDC": ("n", "D VCN DB", 8, 0.5, 1),
-    "MD": ("n", "DB D VSS", 4, 1, 1),
+    "MD": ("n", "DB D VSS", 32, 2, 1, 4),
     "MNC": ("n", "N VCN NBT", 8, 0.5, 1),
-    "MN": ("n", "NBT D VSS", 4, 1, 1),
-    "M5": ("n", "G N VSS", 4.8, 1, 1),
-    "L5": ("p", "G PBI VDDA", 12, 1, 1),
+    "MN": ("n", "NBT D VSS", 32, 2, 1, 4),
+    "M5": ("n", "G N VSS", 40, 2, 1, 5),
+    "L5": ("p", "G PBI VDDA", 48, 1, 1, 8),
     "MX": ("p", "DX G VDDA", 10, 0.5, 1),
     "MXC": ("p", "X VCP DX", 10, 0.5, 1),
     "MZ": ("p", "DZ G VDDA", 10, 0.5, 1),
     "MZC": ("p", "Z VCP DZ", 10, 0.5, 1),
-    "dA": ("p", "CA CA CA", 10, 0.5, 1),
-    "dB": ("p", "CB CB CB", 10, 0.5, 1),
+    "dA": ("p", "CA CA CA", 10, 1, 1),
+    "dB": ("p", "CB CB CB", 10, 1, 1),
 }
-DDCC_CC = ("CCN G", 12)             # cap_cmim top bottom, side um
+DDCC_CC = ("CCN G", 22)             # cap_cmim top bottom, side um
 DDCC_RZ = ("N CCN", 0.5, 60)        # rppd ends, w, l um (total)
 SECTION = {
-    "Mc": ("n", "IN IN VSS", 40, 1, 2),
-    "Mu": ("n", "MU IN VSS", 40, 1, 2),
-    "Mx": ("n", "XA XA VSS", 40, 1, 2),
-    "Me1": ("n", "XB XB VSS", 40, 1, 2),
-    "Me2": ("n", "XB XB VSS", 40, 1, 2),
-    "Mf1": ("n", "VF2 VF2 VSS", 40, 1, 2),
-    "Mf2": ("n", "VF2 VF2 VSS", 40, 1, 2),
-    "Muc": ("n", "OUT IF2 MU", 20, 0.5, 1),
-    "Mcd1": ("n", "IF2 IF2 VF2", 20, 0.5, 1),
-    "Mcd2": ("n", "IF2 IF2 VF2", 20, 0.5, 1),
-    "Mbi": ("n", "IFC IF VSS", 20, 8, 1),
-    "Mci": ("n", "IF IF2 IFC", 20, 0.5, 1),
-    "Mbo": ("n", "SC IF VSS", 20, 8, 1),
-    "Mco": ("n", "VC IF2 SC", 20, 0.5, 1),
+    "Mc": ("n", "DC VU VSS", 40, 1, 2),
+    "Mu": ("n", "MU VU VSS", 40, 1, 2),
+    "Mx": ("n", "DX XA VSS", 40, 1, 2),
+    "Me1": ("n", "DB XB VSS", 40, 1, 2),
+    "Me2": ("n", "DB XB VSS", 40, 1, 2),
+    "Mf1": ("n", "DF VF2 VSS", 40, 1, 2),
+    "Mf2": ("n", "DF VF2 VSS", 40, 1, 2),
+    "Kc": ("n", "IN VQ DC", 40, 0.5, 1),
+    "Ku": ("n", "OUT VQ MU", 40, 0.5, 1),
+    "Kx": ("n", "XAD VQ DX", 40, 0.5, 1),
+    "Ke1": ("n", "XBD VQ DB", 40, 0.5, 1),
+    "Ke2": ("n", "XBD VQ DB", 40, 0.5, 1),
+    "Kf1": ("n", "IF2 VQ DF", 40, 0.5, 1),
+    "Kf2": ("n", "IF2 VQ DF", 40, 0.5, 1),
+    "Fc": ("n", "VDDA IN VU", 1, 2, 1),
+    "Sc": ("n", "VU VF2 VSS", 40, 1, 1),
+    "Fx": ("n", "VDDA XAD XA", 1, 2, 1),
+    "Sx": ("n", "XA VF2 VSS", 40, 1, 1),
+    "Fe": ("n", "VDDA XBD XB", 1, 2, 1),
+    "Se": ("n", "XB VF2 VSS", 40, 1, 1),
+    "Ff": ("n", "VDDA IF2 VF2", 1, 2, 1),
+    "Sf": ("n", "VF2 VF2 VSS", 40, 1, 1),
+    "Mbi": ("n", "IFC IF VSS", 10, 16, 1),
+    "Mci": ("n", "IF IF IFC", 80, 0.5, 1, 8),
+    "Mbo": ("n", "SC IF VSS", 10, 16, 1),
+    "Mco": ("n", "VC IF SC", 80, 0.5, 1, 8),
     "Msw": ("n", "VC CLAMP VQ", 2, 0.13, 1),
     "dE": ("n", "VSS VSS VSS", 20, 1, 1),
 }
-SECTION_C = ("VC VSS", 107.5)
-DDCC_PORTS = "Y1 Y2 Y3 X Z VDDA VSS NB"
+SECTION_C = ("VC VSS", 93.6)
+SECTION_CX = ("XAD XA", 40)         # bootstrap caps, conveyor A
+SECTION_CE = ("XBD XB", 30)         # and B
+DDCC_PORTS = "Y1 Y2 Y3 X XFB Z VDDA VSS NB"
 SECTION_PORTS = "IN OUT VDDA VSS IF IF2 VQ VQA CLAMP NB"
 CORE_PORTS = "YIN S1 A VDDA VSS IFA IF2A IFB IF2B VQ1 VQ2 VQA1 VQA2 CLAMP NB"
 
@@ -80,13 +96,14 @@ DDCC_ROWS = [
 ]
 EXP = ["Mf1", "Me1", "Mx", "Mf2", "Me2", "Mu", "Mc"]
 SECTION_ROWS = [
-    [(None, ["c"])],
+    [(None, ["c", "cxe"])],
     [("VSS", ["dE"] + EXP + EXP[::-1] + ["dE"])],
-    [("VSS", ["Mbi", "Mci", "Mco", "Mbo", "Muc", "Mcd1", "Mcd2", "Msw"])],
+    [("VSS", ["Kf1", "Ke1", "Kx", "Kc", "Ku", "Ke2", "Kf2", "Sc", "Sx", "Se", "Sf",
+              "Mbi", "Mci", "Mco", "Mbo", "Fc", "Fx", "Fe", "Ff", "Msw"])],
     [(None, ["ddcc_a", "ddcc_b"])],
 ]
 # block instances: ports in the order of DDCC_PORTS / SECTION_PORTS
-SECTION_BLOCKS = {"ddcc_a": "VQA VC IN XA VC VDDA VSS NB", "ddcc_b": "VC VQ VF2 XB OUT VDDA VSS NB"}
+SECTION_BLOCKS = {"ddcc_a": "VQA VC VU XAD XA VC VDDA VSS NB", "ddcc_b": "VC VQ VF2 XBD XB OUT VDDA VSS NB"}
 CORE_BLOCKS = {"s1": "YIN S1 VDDA VSS IFA IF2A VQ1 VQA1 CLAMP NB",
                "s2": "S1 A VDDA VSS IFB IF2B VQ2 VQA2 CLAMP NB"}
 
@@ -95,12 +112,11 @@ L = {"activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "m1": (8, 0), "v1": (19, 0
      "tv1": (125, 0), "tm1": (126, 0), "nwell": (31, 0), "m4pin": (50, 2)}
 STACK = ["m1", "m2", "m3", "m4", "m5"]
 VIA = {("m1", "m2"): "v1", ("m2", "m3"): "v2", ("m3", "m4"): "v3", ("m4", "m5"): "v4"}
-PITCH = 0.56      # port columns and trunks; wires 0.26 wide
-TRACK = 1.0       # Metal4 tracks: wider than PITCH, for less coupling between signals
+TRACK = 1.0       # Metal4 tracks and Metal5 trunks, 0.26 wide: 1 um apart against coupling
 WIRE = 0.26
 GAP = 0.7         # between units
 GROUP_GAP = 4.6   # between groups: wells of different nets 1.8 apart
-WF_MAX = 5.0      # finger width
+WF_MAX = 10.0     # finger width where the cell gives no ng
 
 kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout")
 sys.path += [kit + "/python", kit + "/python/pycell4klayout-api/source/python"]
@@ -162,17 +178,18 @@ def shapes(cell, layer):
 MOS = {}
 
 
-def mos(kind, w, l):
-    """One unit: the PCell, its source bar (Metal1, below), drain bar (Metal2)
-    and gate bar (poly, above) with a contact at its right end."""
-    key = (kind, w, l)
+def mos(kind, w, l, nf=None):
+    """One unit of nf fingers: the PCell, its source bar (Metal1, below),
+    drain bar (Metal2) and gate bar (poly, above) with a contact at its right
+    end."""
+    key = (kind, w, l, nf)
     if key in MOS:
         return MOS[key]
-    nf = max(1, math.ceil(w / WF_MAX - 1e-9))
+    nf = nf or max(1, math.ceil(w / WF_MAX - 1e-9))
     while abs(round(w / nf, 2) * nf - w) > 1e-6:
         nf += 1
     dev = pcell("nmos" if kind == "n" else "pmos", w=um(w), l=um(l), ng=str(nf))
-    cell = ly.create_cell(f"{kind}mos_w{w:g}_l{l:g}".replace(".", "p"))
+    cell = ly.create_cell(f"{kind}mos_w{w:g}_l{l:g}_f{nf}".replace(".", "p"))
     cell.insert(db.DCellInstArray(dev.cell_index(), db.DTrans()))
     act = shapes(dev, "activ")[-1]
     strips = [b for b in shapes(dev, "m1") if b.height() >= act.height() - 1e-6][: nf + 1]
@@ -199,8 +216,8 @@ def mos(kind, w, l):
 
 
 def device(table, name):
-    kind, nets, w, l, units = table[name]
-    cell, pins = mos(kind, w / units, l)
+    kind, nets, w, l, units, *ng = table[name]
+    cell, pins = mos(kind, w / units, l, ng[0] // units if ng else None)
     nets = nets.split()
     return Unit(cell, [(x, y, layer, nets[i]) for x, y, layer, i in pins])
 
@@ -253,14 +270,14 @@ def tie(cell, net, x0, x1, y0):
     return db.DPoint(x0 + 0.45, y0 + 0.39), "m1", net
 
 
-def block(name, rows, units, ports, top=False):
-    """Place rows of units, each with its channel above, and wire every pin.
-    The top cell's ports are labelled on their tracks, with no columns."""
+def block(name, rows, units, ports):
+    """Place rows of units, each with its channel above, and wire every pin;
+    each port ends at the right end of its track in the top channel."""
     cell = ly.create_cell(name)
     channels, y = [], 0.0
     xmax = 0.0
     for row in rows:
-        x, pins, top = 0.0, [], y
+        x, pins, ytop = 0.0, [], y
         for net, names in row:
             gx0 = x
             ybase = y + (2.0 if net else 0.0)
@@ -272,16 +289,16 @@ def block(name, rows, units, ports, top=False):
                 cell.insert(db.DCellInstArray(u.cell.cell_index(), t))
                 pins += [(t * db.DPoint(px, py), layer, pn) for px, py, layer, pn in u.pins]
                 x += u.box.width() + GAP
-                top = max(top, ybase + u.box.height())
+                ytop = max(ytop, ybase + u.box.height())
             x -= GAP
             if net:
                 pins.append(tie(cell, net, gx0 - 1.2, x + 0.4, y))
                 if net != "VSS":
-                    box(cell, "nwell", gx0 - 1.6, y - 0.4, x + 0.8, top + 0.5)
+                    box(cell, "nwell", gx0 - 1.6, y - 0.4, x + 0.8, ytop + 0.5)
             xmax = max(xmax, x)
             x += GROUP_GAP
         nets = list(dict.fromkeys(n for _, _, n in pins))
-        y0 = top + 1.2
+        y0 = ytop + 1.2
         tracks = {n: y0 + TRACK * i for i, n in enumerate(nets)}
         for p, layer, n in pins:
             via(cell, layer, "m3", p.x, p.y)
@@ -289,22 +306,16 @@ def block(name, rows, units, ports, top=False):
             pad(cell, "v3", p.x, tracks[n], 0.19, 0.19)
         channels.append((tracks, {n: [p.x for p, _, m in pins if m == n] for n in nets}))
         y = y0 + TRACK * len(nets) + 1.0
-    # ports get a track in the top channel
+    # ports get a track in the top channel, and end at its right end
     tracks, xs = channels[-1]
     for n in ports.split():
         if n not in tracks:
             tracks[n] = y0 + TRACK * len(tracks)
             xs[n] = []
-    xport = xmax + 1.5
-    out = []
-    for i, n in enumerate([] if top else ports.split()):
-        xp = xport + PITCH * i
-        xs[n].append(xp)
-        out.append((xp, tracks[n], "m4", n))
-    xtrunk = xport + PITCH * len(out) + 1.0
+    xtrunk = xmax + 2.5
     multi = [n for n in dict.fromkeys(n for t, _ in channels for n in t) if sum(n in t for t, _ in channels) > 1]
     for i, n in enumerate(multi):
-        xt = xtrunk + PITCH * i
+        xt = xtrunk + TRACK * i
         ys = [t[n] for t, _ in channels if n in t]
         box(cell, "m5", xt - WIRE / 2, min(ys) - 0.145, xt + WIRE / 2, max(ys) + 0.145)
         for t, x in channels:
@@ -316,9 +327,22 @@ def block(name, rows, units, ports, top=False):
         for n, yt in t.items():
             x0, x1 = min(x[n]), max(max(x[n]), min(x[n]) + 0.3)
             box(cell, "m4", x0 - 0.145, yt - WIRE / 2, x1 + 0.145, yt + WIRE / 2)
-    if top:
-        out = [(max(xs[n]), tracks[n], "m4", n) for n in ports.split()]
+    out = [(max(xs[n]), tracks[n], "m4", n) for n in ports.split()]
     return Unit(cell, out)
+
+
+def stacked(name, lower, upper, gap=2.0):
+    """Two units in one, upper above lower, centred over it: the lower one's
+    pins, at its ends, rise beside the upper one."""
+    cell = ly.create_cell(name)
+    tl = db.DTrans(db.DVector(-lower.box.left, -lower.box.bottom))
+    tu = db.DTrans(db.DVector((lower.box.width() - upper.box.width()) / 2 - upper.box.left,
+                              lower.box.height() + gap - upper.box.bottom))
+    pins = []
+    for u, t in ((lower, tl), (upper, tu)):
+        cell.insert(db.DCellInstArray(u.cell.cell_index(), t))
+        pins += [(q.x, q.y, layer, n) for q, layer, n in ((t * db.DPoint(x, y), layer, n) for x, y, layer, n in u.pins)]
+    return Unit(cell, pins)
 
 
 class Mirrored(Unit):
@@ -338,13 +362,13 @@ def main(path):
     rz = resistor(*DDCC_RZ)
     ddcc = block("ddcc_plus", DDCC_ROWS,
                  lambda n: {"cc": cc, "rz": rz}.get(n) or device(DDCC, n), DDCC_PORTS)
-    c = cap(*SECTION_C)
+    caps = {"c": cap(*SECTION_C), "cxe": stacked("caps_boot", cap(*SECTION_CX), cap(*SECTION_CE))}
     sec = block("ap_section", SECTION_ROWS,
-                lambda n: c if n == "c" else renamed(ddcc, SECTION_BLOCKS[n], DDCC_PORTS)
+                lambda n: caps[n] if n in caps else renamed(ddcc, SECTION_BLOCKS[n], DDCC_PORTS)
                 if n in SECTION_BLOCKS else device(SECTION, n), SECTION_PORTS)
     s1 = renamed(sec, CORE_BLOCKS["s1"], SECTION_PORTS)
     s2 = Mirrored(renamed(sec, CORE_BLOCKS["s2"], SECTION_PORTS))
-    core = block("ap_core", [[(None, ["s1", "s2"])]], lambda n: {"s1": s1, "s2": s2}[n], CORE_PORTS, top=True)
+    core = block("ap_core", [[(None, ["s1", "s2"])]], lambda n: {"s1": s1, "s2": s2}[n], CORE_PORTS)
     for x, y, _, n in core.pins:
         pad(core.cell, "m4pin", x, y, WIRE, WIRE)
         core.cell.shapes(LI["m4pin"]).insert(db.DText(n, db.DTrans(db.DVector(x, y))))

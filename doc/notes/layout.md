@@ -9,92 +9,102 @@ made by `python3 scripts/layout_png.py build/layout/ap_core.gds doc/ap_core.png`
 ## What is drawn
 
 Top cell `ap_core` (ports as `cells/ap_core.sp`, each labelled on Metal4 pin,
-50/2, on its track in the top channel): section 1 and section 2, the second
-mirrored about the core's vertical axis, so the two state capacitors are
-mirror images.
+50/2, at the end of its track in the top channel): section 1 and section 2,
+the second mirrored about the core's vertical axis, so the two state
+capacitors are mirror images.
 
 Section (`ap_section`, one cell placed twice), rows from the bottom:
 
 | row | what |
 |---|---|
-| 0 | state capacitor XC: 2 x 2 cap_cmim of 53.75 um in parallel, 1.8 um apart (11556 um2, as one 107.5 um square; MIM.g allows 5625 um2 a device), bottom plates one Metal5 piece, top plates joined on TopMetal1 |
-| 1 | exponential units, each device as two units w=20u l=1u (4 fingers of 5 um), mirror order Mf1 Me1 Mx Mf2 Me2 Mu Mc, Mc Mu Me2 Mf2 Mx Me1 Mf1, a dummy at each end |
-| 2 | I_f sink (Mbi, Mci, Mco, Mbo), u-copy cascode and its gate diodes (Muc, Mcd1, Mcd2), clamp Msw |
+| 0 | state capacitor XC: 2 x 2 cap_cmim of 46.8 um in parallel, 1.8 um apart on one Metal5 plate (8761 um2, as one 93.6 um square; MIM.g allows 5625 um2 a device); beside it the bootstrap caps XCx (40 um) under XCe (30 um), XCe centred so XCx's pins rise beside it |
+| 1 | exponential units Mc Mu Mx Me1 Me2 Mf1 Mf2, each as two units w=20u l=1u (2 fingers of 10 um), mirror order Mf1 Me1 Mx Mf2 Me2 Mu Mc, Mc Mu Me2 Mf2 Mx Me1 Mf1, a dummy at each end |
+| 2 | cascodes on VQ (Kf1 Ke1 Kx Kc Ku Ke2 Kf2, 4 fingers of 10 um), follower sinks (Sc Sx Se Sf), I_f sink (Mbi, Mci, Mco, Mbo), followers (Fc Fx Fe Ff), clamp Msw |
 | 3 | conveyors A and B: one `ddcc_plus` cell, placed four times in the core |
 
-DDCC+ (`ddcc_plus`), rows from the bottom: CC (12 um cmim) and RZ (rppd
+DDCC+ (`ddcc_plus`), rows from the bottom: CC (22 um cmim) and RZ (rppd
 w=0.5u, four serial segments of 15 um, 60 um in all); the nMOS bias, mirror
-and M5; the pMOS on VDDA; the two input pairs, each in its own n-well tied to
-its common source (CA, CB), in the order A1 A2 A2 A1 with a dummy at each end.
+and M5; the pMOS on VDDA; the two input pairs (w=40u l=1u, each as two units
+of 2 fingers of 10 um), each in its own n-well tied to its common source (CA,
+CB), in the order A1 A2 A2 A1 with a dummy at each end.
+
+Fingers are as the cells give them (`ng`: the pairs, MB1, TA, TB, MD, MN,
+M5, L5, Mci, Mco); a device with none is drawn in fingers of at most 10 um.
+The extracted netlist has one device a finger, so the drawn finger width is
+what the extracted core simulates.
 
 Wiring, by the script alone: each pin rises on Metal3 to a Metal4 track of its
-net in the channel above its row (tracks 1 um apart, against coupling, see
-failure 5); nets in several channels, and ports, are joined by Metal5 trunks
-at the cell's right side; a cell's ports end on
-Metal3 columns beside the trunks, which the level above reaches. Each row
-group sits on a tap strip: p+ to the substrate under every nMOS group (LU.b
-holds everywhere, with room to spare), n+ to the well net under every pMOS
-group. Device sizes are one table at the top of the script (one line a device,
-with its nets); finger counts follow from a 5 um finger.
+net in the channel above its row; nets in several channels are joined by
+Metal5 trunks at the cell's right side; tracks and trunks are 1 um apart
+(against coupling, failures 5 and 8). A cell's port is the right end of its
+track in the top channel, which the level above reaches. Each row group sits
+on a tap strip: p+ to the substrate under every nMOS group, n+ to the well net
+under every pMOS group. Device sizes are one table at the top of the script
+(one line a device, with its nets).
 
-Area 259.2 x 268.9 um, 69,697 um2 (`ap_core.area_um2`); wiring 1933 fF
-(`ap_core.wiring_fF`); run `signoff run -j 2 signoff/ap_core.toml`. The space
-between the two capacitors is empty: the sections are as wide as their two
-conveyors.
+Area 348.0 x 311.2 um, 108,289 um2 (`ap_core.area_um2`); wiring 3098 fF
+(`ap_core.wiring_fF`); run R2 below. Of the wiring, 1286 fF is on VSS and
+315 fF on VDDA; the largest signal nets are VC 139, XA 136, VF2 126, XB
+119 fF, NB 118 and S1 110 fF; the largest couplings between signals are
+IF2A-VQ1 and IF2B-VQ2 24 fF, XA-XAD 22 fF, XB-XBD 17 fF and VC-XA 17 fF.
+The section is as wide as its two conveyors and its trunks.
 
-## Checks (run `signoff run -j 2 signoff/ap_core.toml`)
+## Runs
 
-- drc: no violation (the kit's deck, one thread). Own rule check: LU.b 0 and
-  every wide-line spacing 0 (`python3 scripts/rule_check.py build/layout/ap_core.gds`).
-- lvs: 128 devices and 15 ports match (the four capacitor squares merge into
-  one cap_cmim of 11556 um2, the four RZ segments into one resistor).
-- pex: 1933 fF of wiring, capacitance only.
+- R1: `signoff run -j 2 signoff/ap_core.toml`, trunks 0.56 um apart (log
+  /tmp/h_layout2/run1.log, outputs copied to /tmp/h_layout2/run1_out).
+- R2: the same with trunks 1 um apart, the committed script
+  (/tmp/h_layout2/run.log, /tmp/h_layout2/run_out).
+- S: `signoff sim -j 2 --out /tmp/h_layout2/s_sch signoff/ap_core.toml core
+  --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --schematic`, the committed bench.
+- V: hand-run deck of ptat_ref and pd_set alone, `op` at each corner
+  (/tmp/h_layout2/vq).
+
+## Checks (run R2, SIGNOFF PASS)
+
+- drc: no violation (the kit's deck, one thread). Own rule check: every count
+  0 (`python3 scripts/rule_check.py build/layout/ap_core.gds`).
+- lvs: 156 devices and 15 ports match (the four capacitor squares merge into
+  one cap_cmim of 8761 um2, the four RZ segments into one resistor).
+- pex: 3098 fF of wiring, capacitance only.
 - fault `layout_narrow` (A1 drawn 2 um narrower in every DDCC+): caught by
-  lvs, "xs1/XDA/Xcore/XA1 is sg13_lv_pmos W=20 L=0.5 in the schematic and
-  W=18 L=0.5 in the layout" and the same for the other three.
-- spec `core_f180`: fails at ff_hot, see below.
+  lvs, "xs1/XDA/Xcore/XA1 is sg13_lv_pmos W=40 L=1 in the schematic and W=38
+  L=1 in the layout" and the same for the other three.
+- spec `core_f180`: 0.98931 to 1.6029 MHz, within 0.91 to 1.69.
 
 ## f180 on the extracted core
 
-`benches/core.sp`, the core alone with ideal biases at the corner's design
-values (I_f = 5 uA (T/300.15 K)(R_tt/R), ptat_ref's equation; VQ 0.31 V).
-Extracted: `signoff run -j 2 signoff/ap_core.toml` (values.csv). Schematic:
-`signoff sim signoff/ap_core.toml core --corner C --schematic`.
+`benches/core.sp`: the core alone, biased by the macro's own ptat_ref and
+pd_set as aitpass_analog wires them (VQA tied to VQ), YIN fed I_f through an
+ideal copy, A into 0.7 V. I_f and VQ are the deck's operating point
+(`if_ua`, `vq_v`).
 
-| corner | I_f uA | extracted MHz | schematic MHz |
-|---|---|---|---|
-| tt | 5.000 | 1.3096 | 1.3253 |
-| ss_cold | 3.565 | 1.1026 | |
-| ss_hot | 5.644 | 1.0718 | 1.1247 |
-| ff_cold | 4.352 | 1.6055 | 1.6276 |
-| ff_hot | 6.891 | 1.7490 (max 1.69) | 2.3627 |
+| corner | I_f uA | VQ V | extracted R2 MHz | extracted R1 MHz | schematic S MHz |
+|---|---|---|---|---|---|
+| tt | 5.115 | 0.4217 | 1.2657 | 1.2608 | 1.2927 |
+| ss_cold | 3.620 | 0.4436 | 1.0588 | 1.0549 | 1.0785 |
+| ss_hot | 5.609 | 0.4559 | 0.98931 | 0.98573 | 1.0146 |
+| ff_cold | 4.594 | 0.3834 | 1.6029 | 1.5959 | 1.6401 |
+| ff_hot | 7.226 | 0.4158 | 1.5455 | 1.5395 | 1.7266 (max 1.69) |
 
-ff_hot misses the row by 3.5%. In a copy of the ff_hot run folder (tracks
-0.56 um apart, 1.7379 MHz): without junction areas 1.7375 MHz, without wiring
-capacitors 1.7742; the schematic deck with `ng=8` on the w=40u units alone
-gives 1.7533. So the gap between schematic and layout there is the units'
-finger width (5 um drawn, one 40 um finger in the schematic), at the corner
-where the diode-connected units sit at V_DS = V_GS near 0.07 V. The units'
-drains are being lifted by another change; ff_hot is to be measured again
-after it.
+The schematic misses the row at ff_hot by 2.2%; the extracted core, which the
+row holds, is 10.5% below it there (2.1 to 2.5% at the other corners). That
+gap is not yet split between wiring and the drawn fingers (10 um, where the
+schematic's units and cascodes are one 40 um finger).
 
-The macro with the extracted core, in a scratch copy of this branch
-(aitpass.toml listing ap_core with its layout in place of ddcc_plus,
-aitpass_analog.sp and benches/ac.sp instantiating ap_core; `signoff sim
-signoff/aitpass.toml ac --corner C --samples 0`):
+## Earlier drawings
 
-| corner | f0 MHz | Q | gain at f0 dB |
-|---|---|---|---|
-| tt | 1.2532 | 16.03 | -0.1495 |
-| ss_cold | 1.0432 | 16.56 | 0.2323 |
-| ss_hot | 1.0114 | 10.15 | -4.009 |
-| ff_cold | 1.5632 | 22.93 | 3.559 |
-| ff_hot | 1.6739 | 6.965 | -8.761 |
-
-At tt with `--schematic`: 1.2863 MHz, 15.51, -0.2697 dB. With the tracks
-0.56 um apart: 1.236 MHz, 14.28, -1.188 dB at tt; with every wiring capacitor
-of that core removed, 1.286 MHz: the drop in f0 is wiring (S1 and YIN +1.3%,
-VC +0.9%, A +1.8% when each is freed alone).
+Cells of the first cut (uncascoded units, 107.5 um capacitor, ddcc_plus
+without XFB): area 69,697 um2, wiring 1933 fF, f180 extracted tt 1.3096,
+ss_cold 1.1026, ss_hot 1.0718, ff_cold 1.6055, ff_hot 1.7490 MHz (over 1.69:
+the diode-connected units at V_DS = V_GS near 0.07 V, in 5 um fingers);
+VQ 0.31 V and I_f 5 uA (T/300.15 K)(R_tt/R) as ideal sources. The macro with
+that extracted core (scratch copy, `signoff sim signoff/aitpass.toml ac`): f0
+1.2532 MHz, Q 16.03, gain at f0 -0.150 dB at tt; the drop in f0 from the
+schematic was wiring (S1 and YIN +1.3%, VC +0.9%, A +1.8% when each is freed
+alone). A scratch merge with the section branch at commit 1ca6041 (cascoded
+units, `ap_lift` followers, C 101.5 um, VQ 0.45 V ideal): SIGNOFF PASS, area
+81,071 um2, f180 1.0206 to 1.5918 MHz.
 
 ## Failures met
 
@@ -121,8 +131,30 @@ VC +0.9%, A +1.8% when each is freed alone).
    capacitor): the PCell insets TopMetal1 0.175 um at that size (0.33 um at
    53.75), so plates 1.2 um apart left a 1.55 um gap. Fix: squares 1.8 um
    apart on one Metal5 plate drawn under the array.
+7. The bench's biases were not the cells' (found on updating it to the
+   reworked cells): the merge's bench held VQ at 0.45 V, the section notes'
+   figure, while pd_set makes 0.4219 V at tt (run V; its own comment says
+   0.42 V) and 0.3835 to 0.4564 V over corners; and its I_f equation gave
+   5.000 uA at tt where ptat_ref (K = 9, weak inversion) gives 5.109, and
+   4.352 against 4.586 uA at ff_cold. Cause: ideal sources copying figures
+   of an earlier cut. Fix: the bench biases the core from ptat_ref and
+   pd_set themselves and prints both levels.
+8. Wiring 3508 fF with the reworked cells (run R1): Metal5 trunks 0.56 um
+   apart, 0.3 um gap, run the section's height side by side: VC-XA 33 fF,
+   XAD-XB 31 fF. Fix: trunks 1 um apart like the tracks: 3098 fF, VC-XA
+   17 fF, f180 up 0.4% at every corner (R2); area 96,514 to 108,289 um2.
+9. A first arrangement with the three capacitors in row 0 and the cascodes
+   and the I_f sink in rows of their own made the core 371.1 x 336.6 um
+   (drawn only; the section 184 um wide against 140 um of conveyors). Fix:
+   XCe stacked over XCx beside XC, and one device row 2: 310.2 x 311.2 um
+   with trunks 0.56 um apart.
+10. The port-column code of `block` never ran: the row loop's `top`
+    overwrote the flag of that name, so every cell's ports were already the
+    ends of their tracks. Fix: the dead code removed, the docstrings say what
+    is drawn; the drawing is unchanged by it.
 
-LVS matched at its first run.
+LVS matched at its first run. In the update to the reworked cells DRC and
+LVS passed at their first run (R1).
 
 ## PCell traps met
 
@@ -139,6 +171,8 @@ LVS matched at its first run.
 - ptap1 and ntap1 take `w` along x and `l` across; ntap1 is drawn 1 um across
   (NBL.a).
 - One cap_cmim may not pass 5625 um2 (MIM.g).
+- Magic extracts each finger as a device of its own, so a finger width the
+  cell's `ng` does not give changes the extracted netlist's simulation.
 
 ## Own rule check
 
@@ -154,14 +188,3 @@ M3.e 1, and neither M2.f nor TM2.bR (both rules ran, RECOMMENDED on). The
 same separation through klayout.db, shielded as by default, also finds none
 on those two pairs and two edge pairs unshielded: the wide part lies on its
 own line's edges and shields it. The own check runs unshielded.
-
-## With the section branch
-
-A scratch merge of this branch with `section` (commit 1ca6041: cascoded
-units, `ap_lift` followers and sinks, ddcc_plus with XFB, C 101.5 um), with
-the draw script's tables changed to its cells (one line a device; cascodes
-and lift sinks in a row above the units, followers beside the I_f sink) and
-the bench's VQ at 0.45 V (pd_set's new level at tt): drc, lvs, pex, spec and
-the fault pass, `signoff run -j 2 signoff/ap_core.toml`, SIGNOFF PASS. Area
-81,071 um2. f180 on the extracted core: tt 1.2705, ss_cold 1.0803, ss_hot
-1.0206, ff_cold 1.5918, ff_hot 1.5035 MHz. At tt with VQ 0.31 V: 1.2449 MHz.
