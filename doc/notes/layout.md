@@ -88,9 +88,15 @@ ideal copy, A into 0.7 V. I_f and VQ are the deck's operating point
 | ff_hot | 7.226 | 0.4158 | 1.5455 | 1.5395 | 1.7266 (max 1.69) |
 
 The schematic misses the row at ff_hot by 2.2%; the extracted core, which the
-row holds, is 10.5% below it there (2.1 to 2.5% at the other corners). That
-gap is not yet split between wiring and the drawn fingers (10 um, where the
-schematic's units and cascodes are one 40 um finger).
+row holds, is 10.5% below it there (2.1 to 2.5% at the other corners). The
+gap is the finger width: at ff_hot, R2's deck with every wiring capacitor
+removed gives 1.571 MHz, and with the junction areas removed too 1.5694
+(hand reruns in copies of R2's ff_hot folder, /tmp/h_layout2/nowire and
+nojunc), while the schematic with `ng=4` on the fifteen w=40u devices of
+ap_section (10 um fingers, as drawn) gives 1.5735 MHz, and 1.2862 at tt
+(`signoff sim ... --schematic` on a scratch copy, /tmp/h_layout2/s_sch_ng4).
+The model's one 40 um finger is 10% faster at ff_hot than the same width in
+four fingers.
 
 ## Earlier drawings
 
