@@ -8,12 +8,12 @@
 Vdd vdd 0 {vdd}
 Vpwr pwr 0 {vdd}
 Vclamp clamp 0 0
-Vcal cal 0 0
 Iin 0 src dc 0
 Rs src 0 100k
 Cs src 0 2p
 Cc src iin 1n
 Vout iout 0 0.6
+Vcal cal 0 0
 xdut vdd 0 iin iout pwr clamp cal aitpass_analog
 
 * the macro's nodes, copied for the fixtures
@@ -25,8 +25,8 @@ Efq1 fq1 0 xdut.vq1 0 1
 Efq2 fq2 0 xdut.vq2 0 1
 Efc1 fc1 0 xdut.xs1.vc 0 1
 Efc2 fc2 0 xdut.xs2.vc 0 1
-Efu1 fu1 0 xdut.yin 0 1
-Efu2 fu2 0 xdut.s1 0 1
+Efu1 fu1 0 xdut.xs1.vu 0 1
+Efu2 fu2 0 xdut.xs2.vu 0 1
 Eff1 ff1 0 xdut.xs1.vf2 0 1
 Eff2 ff2 0 xdut.xs2.vf2 0 1
 Efo2 fo2 0 xdut.a 0 1
@@ -34,78 +34,72 @@ Efr fr 0 xdut.xpd.vr 0 1
 
 * conveyors: (name, Y1, Y2, Y3, Z node, X load units)
 Xd_a1r fq1 fc1 fu1 x_a1r xf_a1r z_a1r fa 0 fnb ddcc_plus_core
-Xl0_a1r x_a1r x_a1r 0 0 sg13_lv_nmos w=40u l=1u
+Xld_a1r x_a1r g_a1r fa 0 fq1 ff1 xload
 Vz_a1r z_a1r fc1 0
-Vx_a1r x_a1r xf_a1r 0 ac 0
+Vx_a1r g_a1r xf_a1r 0 ac 0
 Ix_a1r 0 xf_a1r 0 ac 0
 Vs_a1l y1_a1l fq1 -0.04
 Xd_a1l y1_a1l fc1 fu1 x_a1l xf_a1l z_a1l fa 0 fnb ddcc_plus_core
-Xl0_a1l x_a1l x_a1l 0 0 sg13_lv_nmos w=40u l=1u
+Xld_a1l x_a1l g_a1l fa 0 fq1 ff1 xload
 Vz_a1l z_a1l fc1 0
-Vx_a1l x_a1l xf_a1l 0 ac 0
+Vx_a1l g_a1l xf_a1l 0 ac 0
 Ix_a1l 0 xf_a1l 0 ac 0
 Vs_a1h y1_a1h fq1 0.04
 Xd_a1h y1_a1h fc1 fu1 x_a1h xf_a1h z_a1h fa 0 fnb ddcc_plus_core
-Xl0_a1h x_a1h x_a1h 0 0 sg13_lv_nmos w=40u l=1u
+Xld_a1h x_a1h g_a1h fa 0 fq1 ff1 xload
 Vz_a1h z_a1h fc1 0
-Vx_a1h x_a1h xf_a1h 0 ac 0
+Vx_a1h g_a1h xf_a1h 0 ac 0
 Ix_a1h 0 xf_a1h 0 ac 0
 Xd_b1r fc1 fq1 ff1 x_b1r xf_b1r z_b1r fa 0 fnb ddcc_plus_core
-Xl0_b1r x_b1r x_b1r 0 0 sg13_lv_nmos w=40u l=1u
-Xl1_b1r x_b1r x_b1r 0 0 sg13_lv_nmos w=40u l=1u
+Xld_b1r x_b1r g_b1r fa 0 fq1 ff1 xload2
 Vz_b1r z_b1r fu2 0
-Vx_b1r x_b1r xf_b1r 0 ac 0
+Vx_b1r g_b1r xf_b1r 0 ac 0
 Ix_b1r 0 xf_b1r 0 ac 0
 Vs_b1l y1_b1l fc1 -0.04
 Xd_b1l y1_b1l fq1 ff1 x_b1l xf_b1l z_b1l fa 0 fnb ddcc_plus_core
-Xl0_b1l x_b1l x_b1l 0 0 sg13_lv_nmos w=40u l=1u
-Xl1_b1l x_b1l x_b1l 0 0 sg13_lv_nmos w=40u l=1u
+Xld_b1l x_b1l g_b1l fa 0 fq1 ff1 xload2
 Vz_b1l z_b1l fu2 0
-Vx_b1l x_b1l xf_b1l 0 ac 0
+Vx_b1l g_b1l xf_b1l 0 ac 0
 Ix_b1l 0 xf_b1l 0 ac 0
 Vs_b1h y1_b1h fc1 0.04
 Xd_b1h y1_b1h fq1 ff1 x_b1h xf_b1h z_b1h fa 0 fnb ddcc_plus_core
-Xl0_b1h x_b1h x_b1h 0 0 sg13_lv_nmos w=40u l=1u
-Xl1_b1h x_b1h x_b1h 0 0 sg13_lv_nmos w=40u l=1u
+Xld_b1h x_b1h g_b1h fa 0 fq1 ff1 xload2
 Vz_b1h z_b1h fu2 0
-Vx_b1h x_b1h xf_b1h 0 ac 0
+Vx_b1h g_b1h xf_b1h 0 ac 0
 Ix_b1h 0 xf_b1h 0 ac 0
 Xd_a2r fq2 fc2 fu2 x_a2r xf_a2r z_a2r fa 0 fnb ddcc_plus_core
-Xl0_a2r x_a2r x_a2r 0 0 sg13_lv_nmos w=40u l=1u
+Xld_a2r x_a2r g_a2r fa 0 fq2 ff2 xload
 Vz_a2r z_a2r fc2 0
-Vx_a2r x_a2r xf_a2r 0 ac 0
+Vx_a2r g_a2r xf_a2r 0 ac 0
 Ix_a2r 0 xf_a2r 0 ac 0
 Vs_a2l y1_a2l fq2 -0.04
 Xd_a2l y1_a2l fc2 fu2 x_a2l xf_a2l z_a2l fa 0 fnb ddcc_plus_core
-Xl0_a2l x_a2l x_a2l 0 0 sg13_lv_nmos w=40u l=1u
+Xld_a2l x_a2l g_a2l fa 0 fq2 ff2 xload
 Vz_a2l z_a2l fc2 0
-Vx_a2l x_a2l xf_a2l 0 ac 0
+Vx_a2l g_a2l xf_a2l 0 ac 0
 Ix_a2l 0 xf_a2l 0 ac 0
 Vs_a2h y1_a2h fq2 0.04
 Xd_a2h y1_a2h fc2 fu2 x_a2h xf_a2h z_a2h fa 0 fnb ddcc_plus_core
-Xl0_a2h x_a2h x_a2h 0 0 sg13_lv_nmos w=40u l=1u
+Xld_a2h x_a2h g_a2h fa 0 fq2 ff2 xload
 Vz_a2h z_a2h fc2 0
-Vx_a2h x_a2h xf_a2h 0 ac 0
+Vx_a2h g_a2h xf_a2h 0 ac 0
 Ix_a2h 0 xf_a2h 0 ac 0
 Xd_b2r fc2 fq2 ff2 x_b2r xf_b2r z_b2r fa 0 fnb ddcc_plus_core
-Xl0_b2r x_b2r x_b2r 0 0 sg13_lv_nmos w=40u l=1u
-Xl1_b2r x_b2r x_b2r 0 0 sg13_lv_nmos w=40u l=1u
+Xld_b2r x_b2r g_b2r fa 0 fq2 ff2 xload2
 Vz_b2r z_b2r fo2 0
-Vx_b2r x_b2r xf_b2r 0 ac 0
+Vx_b2r g_b2r xf_b2r 0 ac 0
 Ix_b2r 0 xf_b2r 0 ac 0
 Vs_b2l y1_b2l fc2 -0.04
 Xd_b2l y1_b2l fq2 ff2 x_b2l xf_b2l z_b2l fa 0 fnb ddcc_plus_core
-Xl0_b2l x_b2l x_b2l 0 0 sg13_lv_nmos w=40u l=1u
-Xl1_b2l x_b2l x_b2l 0 0 sg13_lv_nmos w=40u l=1u
+Xld_b2l x_b2l g_b2l fa 0 fq2 ff2 xload2
 Vz_b2l z_b2l fo2 0
-Vx_b2l x_b2l xf_b2l 0 ac 0
+Vx_b2l g_b2l xf_b2l 0 ac 0
 Ix_b2l 0 xf_b2l 0 ac 0
 Vs_b2h y1_b2h fc2 0.04
 Xd_b2h y1_b2h fq2 ff2 x_b2h xf_b2h z_b2h fa 0 fnb ddcc_plus_core
-Xl0_b2h x_b2h x_b2h 0 0 sg13_lv_nmos w=40u l=1u
-Xl1_b2h x_b2h x_b2h 0 0 sg13_lv_nmos w=40u l=1u
+Xld_b2h x_b2h g_b2h fa 0 fq2 ff2 xload2
 Vz_b2h z_b2h fo2 0
-Vx_b2h x_b2h xf_b2h 0 ac 0
+Vx_b2h g_b2h xf_b2h 0 ac 0
 Ix_b2h 0 xf_b2h 0 ac 0
 
 * the adder's regulated input (a = I_f into FB, YOUT into a compressor unit)
@@ -116,9 +110,7 @@ Cc_ad srca iina 1n
 Bfb_ad fa fba I = -v(xdut.xref.ns) * i(Vrr)
 Xu_ad yad yad 0 0 sg13_lv_nmos w=40u l=1u
 Vo_ad ioa 0 0.6
-Efi2a fi2a 0 xdut.if2a 0 1
-Efi2b fi2b 0 xdut.if2b 0 1
-Xad iina fba yad ioa qa1_ad qa2_ad fa 0 fnb fpb 0 fa fu2 fq1 fq2 fi2a fi2b x_ad xg_ad adder_core
+Xad iina fba yad ioa qa1_ad qa2_ad fa 0 fnb fpb 0 fa fu1 fu2 fq1 fq2 x_ad xg_ad adder_core
 Vx_ad x_ad xg_ad 0 ac 0
 Ix_ad 0 xg_ad 0 ac 0
 
@@ -136,59 +128,26 @@ Vx_bc outc innc 0 ac 0
 Ix_bc 0 innc 0 ac 0
 Vi_bc inpc fr 0
 
-* the gain servos, each at CAL (CAL = 1, the loop open in the adder) and at
-* RUN speed: a whole analog part each (the loop runs through both sections),
-* broken between the servo's integrating node (VQA, the adder's side) and
-* conveyor A's Y1 (the section's side)
-Xpd_sv1c vdd va_sv1c 0 pwr q1_sv1c q2_sv1c pb_sv1c pd_set
-Xref_sv1c va_sv1c 0 pwr fa_sv1c f2a_sv1c fb_sv1c f2b_sv1c nb_sv1c pb_sv1c ptat_ref
-Rs_sv1c src_sv1c 0 100k
-Cs_sv1c src_sv1c 0 2p
-Cc_sv1c src_sv1c in_sv1c 1n
-Vo_sv1c io_sv1c 0 0.6
-Xadd_sv1c in_sv1c a_sv1c y_sv1c io_sv1c x_sv1c1 x_sv1c2 va_sv1c 0 nb_sv1c pb_sv1c fa 0 s1_sv1c q1_sv1c q2_sv1c f2a_sv1c f2b_sv1c adder
-Xs1_sv1c y_sv1c s1_sv1c va_sv1c 0 fa_sv1c f2a_sv1c q1_sv1c xf_sv1c 0 nb_sv1c ap_section
-Xs2_sv1c s1_sv1c a_sv1c va_sv1c 0 fb_sv1c f2b_sv1c q2_sv1c x_sv1c2 0 nb_sv1c ap_section
-Vx_sv1c x_sv1c1 xf_sv1c 0 ac 0
-Ix_sv1c 0 xf_sv1c 0 ac 0
-Xpd_sv1r vdd va_sv1r 0 pwr q1_sv1r q2_sv1r pb_sv1r pd_set
-Xref_sv1r va_sv1r 0 pwr fa_sv1r f2a_sv1r fb_sv1r f2b_sv1r nb_sv1r pb_sv1r ptat_ref
-Rs_sv1r src_sv1r 0 100k
-Cs_sv1r src_sv1r 0 2p
-Cc_sv1r src_sv1r in_sv1r 1n
-Vo_sv1r io_sv1r 0 0.6
-Xadd_sv1r in_sv1r a_sv1r y_sv1r io_sv1r x_sv1r1 x_sv1r2 va_sv1r 0 nb_sv1r pb_sv1r 0 0 s1_sv1r q1_sv1r q2_sv1r f2a_sv1r f2b_sv1r adder
-Xs1_sv1r y_sv1r s1_sv1r va_sv1r 0 fa_sv1r f2a_sv1r q1_sv1r xf_sv1r 0 nb_sv1r ap_section
-Xs2_sv1r s1_sv1r a_sv1r va_sv1r 0 fb_sv1r f2b_sv1r q2_sv1r x_sv1r2 0 nb_sv1r ap_section
-Vx_sv1r x_sv1r1 xf_sv1r 0 ac 0
-Ix_sv1r 0 xf_sv1r 0 ac 0
-Xpd_sv2c vdd va_sv2c 0 pwr q1_sv2c q2_sv2c pb_sv2c pd_set
-Xref_sv2c va_sv2c 0 pwr fa_sv2c f2a_sv2c fb_sv2c f2b_sv2c nb_sv2c pb_sv2c ptat_ref
-Rs_sv2c src_sv2c 0 100k
-Cs_sv2c src_sv2c 0 2p
-Cc_sv2c src_sv2c in_sv2c 1n
-Vo_sv2c io_sv2c 0 0.6
-Xadd_sv2c in_sv2c a_sv2c y_sv2c io_sv2c x_sv2c1 x_sv2c2 va_sv2c 0 nb_sv2c pb_sv2c fa 0 s1_sv2c q1_sv2c q2_sv2c f2a_sv2c f2b_sv2c adder
-Xs1_sv2c y_sv2c s1_sv2c va_sv2c 0 fa_sv2c f2a_sv2c q1_sv2c x_sv2c1 0 nb_sv2c ap_section
-Xs2_sv2c s1_sv2c a_sv2c va_sv2c 0 fb_sv2c f2b_sv2c q2_sv2c xf_sv2c 0 nb_sv2c ap_section
-Vx_sv2c x_sv2c2 xf_sv2c 0 ac 0
-Ix_sv2c 0 xf_sv2c 0 ac 0
-Xpd_sv2r vdd va_sv2r 0 pwr q1_sv2r q2_sv2r pb_sv2r pd_set
-Xref_sv2r va_sv2r 0 pwr fa_sv2r f2a_sv2r fb_sv2r f2b_sv2r nb_sv2r pb_sv2r ptat_ref
-Rs_sv2r src_sv2r 0 100k
-Cs_sv2r src_sv2r 0 2p
-Cc_sv2r src_sv2r in_sv2r 1n
-Vo_sv2r io_sv2r 0 0.6
-Xadd_sv2r in_sv2r a_sv2r y_sv2r io_sv2r x_sv2r1 x_sv2r2 va_sv2r 0 nb_sv2r pb_sv2r 0 0 s1_sv2r q1_sv2r q2_sv2r f2a_sv2r f2b_sv2r adder
-Xs1_sv2r y_sv2r s1_sv2r va_sv2r 0 fa_sv2r f2a_sv2r q1_sv2r x_sv2r1 0 nb_sv2r ap_section
-Xs2_sv2r s1_sv2r a_sv2r va_sv2r 0 fb_sv2r f2b_sv2r q2_sv2r xf_sv2r 0 nb_sv2r ap_section
-Vx_sv2r x_sv2r2 xf_sv2r 0 ac 0
-Ix_sv2r 0 xf_sv2r 0 ac 0
-
 * instrument: a copy of the reference's resistor (rppd w=1u l=48u) at 1 V
 Vrr rr 0 1
 Xrr rr 0 0 rppd w=1u l=48u
 
+* a conveyor's X load as in the section: cascode on VQ, units, the
+* follower to their gates and its drain-to-gate cap
+.subckt xload T G VDDA VSS VQ VB
+XK1 T VQ D VSS sg13_lv_nmos w=40u l=0.5u
+XM1 D G VSS VSS sg13_lv_nmos w=40u l=1u
+XF VDDA T G VSS VB ap_lift
+XC T G cap_cmim w=40u l=40u
+.ends xload
+.subckt xload2 T G VDDA VSS VQ VB
+XK1 T VQ D VSS sg13_lv_nmos w=40u l=0.5u
+XM1 D G VSS VSS sg13_lv_nmos w=40u l=1u
+XK2 T VQ D VSS sg13_lv_nmos w=40u l=0.5u
+XM2 D G VSS VSS sg13_lv_nmos w=40u l=1u
+XF VDDA T G VSS VB ap_lift
+XC T G cap_cmim w=30u l=30u
+.ends xload2
 .control
 set num_threads=1
 set wr_singlescale
@@ -212,34 +171,30 @@ alter @Vx_b2h[acmag]=1
 alter @Vx_ad[acmag]=1
 alter @Vx_bu[acmag]=1
 alter @Vx_bc[acmag]=1
-alter @Vx_sv1c[acmag]=1
-alter @Vx_sv1r[acmag]=1
-alter @Vx_sv2c[acmag]=1
-alter @Vx_sv2r[acmag]=1
-ac dec 40 10m 1G
-let va_a1r = v(x_a1r)
+ac dec 40 10k 1G
+let va_a1r = v(g_a1r)
 let vb_a1r = v(xf_a1r)
-let va_a1l = v(x_a1l)
+let va_a1l = v(g_a1l)
 let vb_a1l = v(xf_a1l)
-let va_a1h = v(x_a1h)
+let va_a1h = v(g_a1h)
 let vb_a1h = v(xf_a1h)
-let va_b1r = v(x_b1r)
+let va_b1r = v(g_b1r)
 let vb_b1r = v(xf_b1r)
-let va_b1l = v(x_b1l)
+let va_b1l = v(g_b1l)
 let vb_b1l = v(xf_b1l)
-let va_b1h = v(x_b1h)
+let va_b1h = v(g_b1h)
 let vb_b1h = v(xf_b1h)
-let va_a2r = v(x_a2r)
+let va_a2r = v(g_a2r)
 let vb_a2r = v(xf_a2r)
-let va_a2l = v(x_a2l)
+let va_a2l = v(g_a2l)
 let vb_a2l = v(xf_a2l)
-let va_a2h = v(x_a2h)
+let va_a2h = v(g_a2h)
 let vb_a2h = v(xf_a2h)
-let va_b2r = v(x_b2r)
+let va_b2r = v(g_b2r)
 let vb_b2r = v(xf_b2r)
-let va_b2l = v(x_b2l)
+let va_b2l = v(g_b2l)
 let vb_b2l = v(xf_b2l)
-let va_b2h = v(x_b2h)
+let va_b2h = v(g_b2h)
 let vb_b2h = v(xf_b2h)
 let va_ad = v(x_ad)
 let vb_ad = v(xg_ad)
@@ -247,15 +202,7 @@ let va_bu = v(outu)
 let vb_bu = v(innu)
 let va_bc = v(outc)
 let vb_bc = v(innc)
-let va_sv1c = v(x_sv1c1)
-let vb_sv1c = v(xf_sv1c)
-let va_sv1r = v(x_sv1r1)
-let vb_sv1r = v(xf_sv1r)
-let va_sv2c = v(x_sv2c2)
-let vb_sv2c = v(xf_sv2c)
-let va_sv2r = v(x_sv2r2)
-let vb_sv2r = v(xf_sv2r)
-wrdata stab_v.txt va_a1r vb_a1r va_a1l vb_a1l va_a1h vb_a1h va_b1r vb_b1r va_b1l vb_b1l va_b1h vb_b1h va_a2r vb_a2r va_a2l vb_a2l va_a2h vb_a2h va_b2r vb_b2r va_b2l vb_b2l va_b2h vb_b2h va_ad vb_ad va_bu vb_bu va_bc vb_bc va_sv1c vb_sv1c va_sv1r vb_sv1r va_sv2c vb_sv2c va_sv2r vb_sv2r
+wrdata stab_v.txt va_a1r vb_a1r va_a1l vb_a1l va_a1h vb_a1h va_b1r vb_b1r va_b1l vb_b1l va_b1h vb_b1h va_a2r vb_a2r va_a2l vb_a2l va_a2h vb_a2h va_b2r vb_b2r va_b2l vb_b2l va_b2h vb_b2h va_ad vb_ad va_bu vb_bu va_bc vb_bc
 alter @Vx_a1r[acmag]=0
 alter @Vx_a1l[acmag]=0
 alter @Vx_a1h[acmag]=0
@@ -271,10 +218,6 @@ alter @Vx_b2h[acmag]=0
 alter @Vx_ad[acmag]=0
 alter @Vx_bu[acmag]=0
 alter @Vx_bc[acmag]=0
-alter @Vx_sv1c[acmag]=0
-alter @Vx_sv1r[acmag]=0
-alter @Vx_sv2c[acmag]=0
-alter @Vx_sv2r[acmag]=0
 alter @Ix_a1r[acmag]=1
 alter @Ix_a1l[acmag]=1
 alter @Ix_a1h[acmag]=1
@@ -290,11 +233,7 @@ alter @Ix_b2h[acmag]=1
 alter @Ix_ad[acmag]=1
 alter @Ix_bu[acmag]=1
 alter @Ix_bc[acmag]=1
-alter @Ix_sv1c[acmag]=1
-alter @Ix_sv1r[acmag]=1
-alter @Ix_sv2c[acmag]=1
-alter @Ix_sv2r[acmag]=1
-ac dec 40 10m 1G
+ac dec 40 10k 1G
 let iy_a1r = i(Vx_a1r)
 let iy_a1l = i(Vx_a1l)
 let iy_a1h = i(Vx_a1h)
@@ -310,10 +249,6 @@ let iy_b2h = i(Vx_b2h)
 let iy_ad = i(Vx_ad)
 let iy_bu = i(Vx_bu)
 let iy_bc = i(Vx_bc)
-let iy_sv1c = i(Vx_sv1c)
-let iy_sv1r = i(Vx_sv1r)
-let iy_sv2c = i(Vx_sv2c)
-let iy_sv2r = i(Vx_sv2r)
-wrdata stab_i.txt iy_a1r iy_a1l iy_a1h iy_b1r iy_b1l iy_b1h iy_a2r iy_a2l iy_a2h iy_b2r iy_b2l iy_b2h iy_ad iy_bu iy_bc iy_sv1c iy_sv1r iy_sv2c iy_sv2r
+wrdata stab_i.txt iy_a1r iy_a1l iy_a1h iy_b1r iy_b1l iy_b1h iy_a2r iy_a2l iy_a2h iy_b2r iy_b2l iy_b2h iy_ad iy_bu iy_bc
 .endc
 .end

@@ -4,6 +4,6 @@
 .include ddcc_plus.sp
 
 .subckt ap_core YIN S1 A VDDA VSS IFA IF2A IFB IF2B VQ1 VQ2 VQA1 VQA2 CLAMP NB
-xs1 YIN S1 VDDA VSS IFA IF2A VQ1 VQA1 CLAMP NB ap_section
-xs2 S1  A  VDDA VSS IFB IF2B VQ2 VQA2 CLAMP NB ap_section
+xs1 YIN S1 VDDA VSS IFA IF2A VQ1 VQA1 CLAMP NB VU1 ap_section
+xs2 S1  A  VDDA VSS IFB IF2B VQ2 VQA2 CLAMP NB VU2 ap_section
 .ends ap_core
