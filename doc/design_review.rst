@@ -1,44 +1,178 @@
-Second review of the plan: cases that held
-==========================================
+Design review table
+===================
 
-Four cases were raised against the plan (``../shared/architecture.md``) by
-reading it and the specification. Each held for the plan as written; each is
-recorded here in brief, with what the project now does about it. The runs
-that show each one are named in ``docs/review.md``.
+Every finding of the design review of the plan (R1 to R15), of the review of
+the first cut (R16 to R18), of the review of the servo change (R19 to R24),
+and the four cases of the second review of the plan. Runs: ``sim BENCH C``
+is ``signoff sim signoff/aitpass.toml BENCH --corner C --samples 0`` on the
+cells of this cut, ``mc`` the ac bench's 16 fixed-seed samples at tt,
+``core run`` is ``signoff run signoff/ap_core.toml``, ``test`` is pytest in
+``tests/``. What is still open also stands in ``signoff/pending``.
 
-1. Power-down current could cancel itself
------------------------------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 14 8 30 22 26
 
-The plan's figure was the sum of the currents into the macro from VDD, IIN
-and IOUT. A device leaking from VDD out through IOUT into the bench source
-adds the same current to the VDD term and subtracts it from the IOUT term,
-so the sum hides it. The pd bench now adds only the inward part of each pin
-current to the VDD current, at both IOUT levels, and prints the larger.
-IOUT's pin devices are nMOS only, so nothing on that pin sits on VDD.
-
-2. Power-down was checked with the clock held only
---------------------------------------------------
-
-The port table lets CLK keep running in power-down, but the plan measured
-with CLK held. Clearing the flops does not stop their clock pins and inner
-clock inverters from switching. The sequencer now gates CLK with EN ahead of
-every flop, and the pd bench runs with CLK held and with CLK at 2 MHz and
-prints the larger current.
-
-3. The typical f0 row could pass without the extracted core
------------------------------------------------------------
-
-The 5% row is defined on the extracted core, but the plan's ac bench would
-instantiate the schematic, and a 6% parasitic shift would go unseen. The ac
-bench instantiates the blocks by name, so once the core is drawn the
-configuration's layout key makes signoff simulate its extracted netlist in
-the same bench. Until then the row is met on the schematic only, and the
-pending list carries that as an open item.
-
-4. Unity passband gain was held by no row
------------------------------------------
-
-An input array of 3/31 instead of 2/31 keeps f0 and Q and raises the gain at
-f0 to 1.5; tone and wake correct themselves to their own gain, and no row
-read gain_db. The project's configuration now has its own row, gain_f0: the
-ac bench's gain at f0 within 1 dB of unity at the typical corner.
+   * - case
+     - severity
+     - fix, or reason for none
+     - test or run
+     - result
+   * - R1 unequal current density in the translinear loop
+     - major
+     - every 2 I_f device is two separate units of the I_f unit
+     - sim ac tt
+     - closed: Q 14.3 at tt with the servos
+   * - R2 excess phase in the loop
+     - major
+     - C set from the measured f0; the ac bench prints the broken loop
+     - sim ac C (loop_db, loop_deg)
+     - at tt -0.69 dB at 179.1 degrees; the spread over corners is open
+       (f0_corners, q_corners)
+   * - R3 pMOS exponential devices against pMOS pairs
+     - major
+     - nMOS units, pMOS conveyor pairs
+     - scripts/headroom.py on sim ac ss_cold
+     - open at ss_cold: I_f sink bottoms -58 mV and VQ buffer tails -10 mV
+       by the model's V_DSsat (doc/notes/section.md)
+   * - R4 areas four times the mismatch budget
+     - major
+     - per-section gain servos (R16); pairs and mirror sized up
+     - mc
+     - q and f0 met over 16 samples: Q 8.7 to 28.3, f0 1.230 to 1.277 MHz;
+       sigma(K) 2.9% against 1.2% (doc/notes/servo.md)
+   * - R5 an oscillating loop can pass the Q row
+     - major
+     - the extractor refuses a rising phase and a fitted pole pair in the
+       right half-plane
+     - test (unstable cases on the ac grid and at 400 points a decade)
+     - closed: tests pass; ff_hot refused as unstable (sim ac ff_hot)
+   * - R6 large-signal gain change inside the loop
+     - major
+     - tone corrects its level to 0.5 I_f within 2%
+     - tone at every corner (CI run)
+     - see the README's table
+   * - R7 power-down needed clock edges
+     - major
+     - EN or RST_N low clears every flop; benches pulse RST_N
+     - pd at ff_hot
+     - 0.631 uA with the first cut's analog part and Gear 2 (pd ff_hot); the
+       sequencer's own bench is issue 7
+   * - R8 a dead reference passes; a short power-down never restarts
+     - major
+     - static start-up; every bench checks I_f; startup covers ramp, long
+       and 2 us power-down and a pulse in the wait
+     - startup at every corner; the planted open start-up branch
+     - t_ref 5.4 to 9.0 us (sim startup C); the fault reads 66 us at tt and
+       ss_cold (the run's length)
+   * - R9 a figure whose event never happens
+     - minor
+     - the run's length is printed; startup counts a case that never settles
+       as the run's length (66 us), wake runs over 35 us past EN
+     - test ``test_wake_never_settling_reads_run_length``; the startup fault
+     - closed
+   * - R10 IOUT back-powers the switched-off domain
+     - major
+     - pin devices nMOS only; pd sums inward pin currents at two IOUT levels
+     - pd at ff_hot
+     - 0.631 uA (pd ff_hot, first cut's analog part)
+   * - R11 wake-up timed from t = 0
+     - minor
+     - t_wake from EN's crossing of VDD/2
+     - test ``test_wake_time_counts_from_en``; wake
+     - closed in the test; wake figures in the README's table
+   * - R12 the noise bench had no voltage to read
+     - minor
+     - a current-controlled source senses IOUT
+     - noise tt
+     - closed; the stretch row is unmet
+   * - R13 the model would miss the excess phase
+     - major
+     - the model takes each block's gain and phase at f0
+     - model_f0 (issue 7)
+     - not built yet
+   * - R14 the planted mirror slip might fail nothing
+     - minor
+     - the slip is the K2 array at 31 units
+     - q row under that fault (issue 7)
+     - not built yet
+   * - R15 matching areas break bandwidth and current
+     - major
+     - compressor node capped; servos take the offsets
+     - sim ac, tone, mc
+     - see R4 and the README's table
+   * - R16 the mismatch budget left out the conveyors' offsets
+     - critical
+     - one gain servo per section in the adder, acquired in CAL
+     - mc; sigma(K) by block in doc/notes/servo.md
+     - q and f0 over 16 samples met; sigma(K) 2.9% (conveyors' lag at f0
+       moves the gain away from the DC gain the servo holds)
+   * - R17 the exponential devices leave saturation when hot
+     - critical
+     - drains lifted by cascodes on VQ; reference pair in weak inversion
+     - V_DS/V_T table in doc/notes/section.md; sim ac C
+     - V_DS 8.6 to 10.4 V_T at every corner; with the servos the corners
+       are open (ss_cold dead loop, ss_hot Q 5.4, ff_hot unstable)
+   * - R18 the sequencer's transients stall; Backward Euler damps
+     - critical
+     - cause at the step level found (doc/design-notes.md, failure 10);
+       abstol 100 pA; Gear 2 everywhere
+     - wake at every corner
+     - the first cut's wake ran at tt 11.66, ss_cold 9.40, ff_cold 24.82,
+       ss_hot 8.36, ff_hot 10.72 us with Gear 2 (sim wake C before the
+       servo merge); the second cut's in the README's table
+   * - R19 one servo for the loop leaves a second-order K error
+     - major
+     - one servo per section
+     - mc
+     - 16 of 16 samples in 8 to 30
+   * - R20 the servo had no starting point
+     - major
+     - correction reset to zero in OFF and WAIT
+     - the servo helper's transient (doc/notes/servo.md)
+     - open: the reset does not hold VQA in WAIT (+50 mV at tt); servo 2
+       does not acquire at ss_hot
+   * - R21 a servo on quiescent currents fails where devices are not
+       exponential
+     - major
+     - V_DS over 8 V_T at every corner
+     - sim ac ff_hot
+     - V_DS met; ff_hot with the servos is unstable (open)
+   * - R22 a smaller W/L breaks the cold stack
+     - major
+     - drains lifted, gates kept
+     - scripts/headroom.py on sim ac ss_cold (servo range +-9 mV)
+     - conveyor stacks positive; see R3
+   * - R23 a slow servo integrates leakage
+     - major
+     - no switch on the integrating node; speed switched ahead of it
+     - operating point at tt (doc/notes/servo.md)
+     - open: 113 pA at VQA1 at tt, 0.8% of g against 0.1% (60 pA of it is
+       the benches' rshunt)
+   * - R24 the extractor reads Q low on the bench's grid
+     - major
+     - a second-order resonance fitted around the coarse peak
+     - test ``test_q_within_one_percent_on_the_bench_grid``
+     - closed: Q within 1e-5 relative for Q 5 to 100 on the ac grid
+   * - case 1 the power-down figure cancels leakage out through IOUT
+     - major
+     - pd adds only inward pin currents
+     - pd at ff_hot
+     - closed in the bench
+   * - case 2 power-down checked only with CLK held
+     - major
+     - CLK gated by EN; pd with CLK held and running
+     - pd at ff_hot
+     - 0.628 held, 0.631 uA running (pd ff_hot, first cut's analog part)
+   * - case 3 the typical f0 row could pass without the extracted core
+     - major
+     - core drawn and extracted; ap_core's own row on the extracted core
+     - core run
+     - core_f180 1.266 MHz at tt extracted (1.059 to 1.603 over corners);
+       the macro benches on the extracted core are open (pending:
+       f0_typical_extracted)
+   * - case 4 unity passband gain held by no row
+     - major
+     - project row gain_f0
+     - sim ac tt
+     - open: -1.68 dB with the servos (pending)

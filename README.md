@@ -4,15 +4,17 @@ Aitpass is a hard IF band-pass macro for the wake-up receiver of a low-power
 radio on IHP SG13G2: a current-mode companding (log-domain) filter centred at
 1.3 MHz with a Q of 15, drawing under 350 uA at 1.2 V, back in band within
 35 us of leaving power-down, for 1.08 to 1.32 V and -40 to 105 C, untrimmed.
-The specification is `../shared/specification.md` (its limits are locked in
-`signoff/aitpass.limits.toml`), the plan `../shared/architecture.md`.
+Its limits are those of the "Aitpass specification", locked in
+`signoff/aitpass.limits.toml` and `signoff/ap_core.limits.toml`.
 
-This is the first cut: the whole macro in transistors, working at the typical
-corner and judged by `signoff`, whose verdict is SIGNOFF OPEN (not signed
-off): every row that fails stands in `signoff/pending` with its figure and
-reason. Corners, mismatch, the drawn core, the model and the sequencer's own
-benches are the next issues; the wake bench still stops in ngspice at three
-corners, tt among them (docs/design-notes.md, failure 10).
+State: the second cut. Each section's DC gain is held by its own servo
+(acquired in the sequencer's CAL state), the exponential devices' drains are
+lifted over 8 V_T at every corner, and the core (both sections with their
+four DDCC+) is drawn, DRC and LVS clean, extracted and simulated alone
+(`signoff/ap_core.toml`). The verdict of `signoff run signoff/aitpass.toml`
+is SIGNOFF OPEN: what fails stands in `signoff/pending` with its figure and
+reason (the corners with the servos, the gain at f0, stability, and the
+model and sequencer rows of the next issue).
 
 ## Block diagram
 
@@ -22,18 +24,19 @@ corners, tt among them (docs/design-notes.md, failure 10).
  +-v----------+  YIN = Y0 - K3 IIN - K2 A   +------------+  S1  +------------+
  | adder      |---------------------------->| ap_section |----->| ap_section |--+ A
  | K3 = 2/31  |<----------------------------+     #1     |      |     #2     |  |
- | K2 = 25/31 |<---------------------------------------------------------------+
+ | K2 = 19/31 |<---------------------------------------------------------------+
  +-+----------+   FB = A
    | IOUT (class A copy of YIN, nMOS pin devices only)
- ptat_ref: I_f = V_T ln 8 / R (5 uA), 2 I_f per section, NB, PB
+ adder: also one DC-gain servo per section (VQA1, VQA2), loop opened in CAL
+ ptat_ref: I_f = V_T ln 9 / R (5.1 uA), 2 I_f per section, NB, PB
  pd_set:   header VDD -> VDDA, VQ1 and VQ2 (state reference and clamp level)
- aitpass_seq (CLK, RST_N, EN) -> PWR_ON, CLAMP, READY    (sg13g2_stdcell)
+ aitpass_seq (CLK, RST_N, EN) -> PWR_ON, CLAMP, CAL, READY    (sg13g2_stdcell)
 ```
 
 Each `ap_section` is a first-order companding all-pass,
 H(s) = -(s - w0)/(s + w0), w0 = I_f/(C n V_T): a compressor, two DDCC+
-(`ddcc_plus`), nMOS exponential units in weak inversion, one 17 pF cap_cmim
-and a clamp switch. Two in a loop of gain K = K1 K2 give
+(`ddcc_plus`), nMOS exponential units in weak inversion under cascodes on VQ (V_DS over
+8 V_T at every corner), one 13 pF cap_cmim and a clamp switch. Two in a loop of gain K = K1 K2 give
 Q = (1 + K)/(2 (1 - K)); K2 is set from the simulated sections' K1 so that
 K = 29/31 at tt.
 
@@ -53,7 +56,7 @@ Figures of the run `make test` (`.ci/run` on a clean clone of commit
 a771d4c, 2026-12-24: the circuits and benches of this commit, before the two
 project rows for f0 and Q at every corner were added), on the schematic
 (transistors), unless marked; every figure of that run, corner by corner,
-is in `docs/results.md` (written from the run by `scripts/results_table.py`),
+is in `doc/results.md` (written from the run by `scripts/results_table.py`),
 and what is unmet stands in `signoff/pending` with its reason.
 
 | row | limit | tt | other corners and samples | bench |
@@ -108,5 +111,6 @@ be8f6dd, which added those rows; the circuits and benches are the same).
 - `signoff/` the configuration, the locked limits and the pending list
 - `tests/` extractor tests; `tests/cases/` their inputs, written by
   `tests/gen_cases.py`
-- `docs/design-notes.md` design failures, the in-loop device table, headroom;
-  `docs/review.md` the design review's findings and the runs that show them
+- `doc/design-notes.md` design failures and their fixes; `doc/notes/` the
+  blocks' notes (sections, servos, layout and the first cut's blocks);
+  `doc/design_review.rst` the review table: every finding with its run
