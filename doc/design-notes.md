@@ -1,4 +1,4 @@
-# Aitpass design notes (first cut)
+# Aitpass design notes
 
 What the first cut is, why its sizes are what they are, and each design
 failure met on the way: what failed, its cause, its fix. Figures name the run
@@ -9,6 +9,43 @@ that made them: `sim BENCH CORNER` is `signoff sim signoff/aitpass.toml BENCH
 helpers; their notes are kept whole in `doc/notes/` (ddcc_plus.md for the
 first two DDCC+ cuts, which this cut replaced; adder.md; ptat_ref.md for the
 reference and the power-down set).
+
+## Second cut: servos, lifted drains, the drawn core
+
+Detail and figures in `doc/notes/section.md` (sections, conveyors,
+reference), `doc/notes/servo.md` (servos, CAL, sequencer) and
+`doc/notes/layout.md` (the drawn core). Failures met, in short:
+
+14. **Units' drains lifted by a follower alone** needed the follower's drain
+    at 0.68 V at ss_cold and starved the VF2 units (Q 1.5). Cause: two
+    CTAT V_GS stacked. Fix: a cascode on VQ over each unit sets V_DS; the
+    follower only drives the gates.
+15. **Follower sinks from NB ran in triode at ff_hot** and the loop went
+    unstable. Fix: each sink is one unit on VF2.
+16. **Reference at K = 16 gave 6.4 uA** once its pair was in weak inversion.
+    Fix: K = 9 (5.10 uA at tt).
+17. **Conveyor drivers' cascodes 65 mV short at ss_cold** with X at 0.75 V.
+    Fix: wider VCP diode.
+18. **A wide single pMOS finger carries far less current than the same
+    width in fingers** (40u in one finger 0.97 uA, 48u in four 25.9 uA at one
+    bias). Fix: pMOS fingers at most 10 um. The nMOS units stay one 40 um
+    finger; the drawn core's 10 um fingers run 10% slower at ff_hot
+    (core_f180 1.546 extracted against 1.727 MHz on the schematic).
+19. **The servos' sense units sat on the compressors' cascode drains** once
+    the drains were lifted (the adder took YIN and S1 as gates): the loop was
+    dead at tt (IOUT flat at -24 dB, sim ac tt). Fix: ap_section brings its
+    compressor gate out (VU), the sense units sit on VU1 and VU2 under
+    cascodes on VQ.
+20. **K2 = 25/31 made the loop oscillate** with the new sections and the
+    servos (sim ac tt refused it, R5). Fix: K2 = 19/31 (Q 14.3; 18 gives
+    8.7, 20 gives 36.9). One unit moves K by 4%: the array is too coarse to
+    set the gain at f0 as well (gain_f0 -1.68 dB, open).
+21. **The servo fixtures made the stab bench run past 30 minutes** (sim stab
+    tt with the sweep from 10 mHz). Not fixed in this cut: the servo
+    fixtures are kept in the helper's notes, and stab runs the conveyors,
+    the regulated input and the VQ buffers.
+22. **Coupled Metal5 trunks in the drawn core** (VC to XA 33 fF): trunks
+    1 um apart (doc/notes/layout.md).
 
 ## The section as built
 
