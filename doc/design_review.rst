@@ -50,21 +50,21 @@ cells of this cut, ``mc`` the ac bench's 16 fixed-seed samples at tt,
    * - R6 large-signal gain change inside the loop
      - major
      - tone corrects its level to 0.5 I_f within 2%
-     - tone at every corner (CI run)
-     - see the README's table
+     - tone at every corner (CI run of af709a6)
+     - open: tone ran past 30 minutes at every corner with the servos
    * - R7 power-down needed clock edges
      - major
      - EN or RST_N low clears every flop; benches pulse RST_N
      - pd at ff_hot
-     - 0.631 uA with the first cut's analog part and Gear 2 (pd ff_hot); the
-       sequencer's own bench is issue 7
+     - 0.694 uA at ff_hot (CI run of af709a6); the sequencer's own bench is
+       issue 7
    * - R8 a dead reference passes; a short power-down never restarts
      - major
      - static start-up; every bench checks I_f; startup covers ramp, long
        and 2 us power-down and a pulse in the wait
      - startup at every corner; the planted open start-up branch
-     - t_ref 5.4 to 9.0 us (sim startup C); the fault reads 66 us at tt and
-       ss_cold (the run's length)
+     - t_ref 5.37 to 8.96 us (CI run of af709a6); the fault is caught (same
+       run; 66 us at tt and ss_cold, the run's length)
    * - R9 a figure whose event never happens
      - minor
      - the run's length is printed; startup counts a case that never settles
@@ -85,7 +85,7 @@ cells of this cut, ``mc`` the ac bench's 16 fixed-seed samples at tt,
      - minor
      - a current-controlled source senses IOUT
      - noise tt
-     - closed; the stretch row is unmet
+     - closed; the stretch row is unmet: 29.26 dB (CI run of af709a6)
    * - R13 the model would miss the excess phase
      - major
      - the model takes each block's gain and phase at f0
@@ -118,9 +118,10 @@ cells of this cut, ``mc`` the ac bench's 16 fixed-seed samples at tt,
      - cause at the step level found (doc/design-notes.md, failure 10);
        abstol 100 pA; Gear 2 everywhere
      - wake at every corner
-     - the first cut's wake ran at tt 11.66, ss_cold 9.40, ff_cold 24.82,
-       ss_hot 8.36, ff_hot 10.72 us with Gear 2 (sim wake C before the
-       servo merge); the second cut's in the README's table
+     - open: the first cut's wake ran at tt 11.66, ss_cold 9.40, ff_cold
+       24.82, ss_hot 8.36, ff_hot 10.72 us with Gear 2 (sim wake C before
+       the servo merge); the second cut stalls again at tt and ff_cold (CI
+       run of af709a6)
    * - R19 one servo for the loop leaves a second-order K error
      - major
      - one servo per section

@@ -50,34 +50,32 @@ K = 29/31 at tt.
 | `cells/aitpass_analog.sp`, `cells/aitpass.sp` | wiring |
 | `rtl/aitpass_seq.sv` | wake-up sequencer (OFF, WAIT for 16 CLK, RUN) |
 
-## Results (first cut)
+## Results (second cut)
 
-Figures of the run `make test` (`.ci/run` on a clean clone of commit
-a771d4c, 2026-12-24: the circuits and benches of this commit, before the two
-project rows for f0 and Q at every corner were added), on the schematic
-(transistors), unless marked; every figure of that run, corner by corner,
-is in `doc/results.md` (written from the run by `scripts/results_table.py`),
-and what is unmet stands in `signoff/pending` with its reason.
+Figures of the run `make test` (`.ci/run`) on a clean clone of commit
+af709a6 (the circuits and benches of this cut; the commits after it change
+docs and pending reasons only), 52 minutes on 8 cores, on the schematic
+(transistors) unless marked; every figure of that run is in `doc/results.md`
+(written by `scripts/results_table.py`); what is unmet stands in
+`signoff/pending` with its reason.
 
 | row | limit | tt | other corners and samples | bench |
 |---|---|---|---|---|
-| f0_typical | 1.235 to 1.365 MHz, extracted core | 1.286 MHz (schematic: the core is not drawn yet) | - | ac |
-| f0 | 0.91 to 1.69 MHz, 16 samples | 1.286 MHz | samples: 5 of 16 unstable, the rest 1.095 to 1.324 | ac |
-| f0_corners (project) | 0.91 to 1.69 MHz, every corner | 1.286 MHz | 1.066 (ss_cold), 1.078 (ss_hot), 1.615 (ff_cold), 2.24 (ff_hot) | ac |
-| q | 8 to 30, 16 samples | 15.5 | samples: 5 of 16 unstable, the rest 1.6 to 42.9 | ac |
-| q_corners (project) | 8 to 30, every corner | 15.5 | 17.8 (ss_cold), 7.8 (ss_hot), 25.6 (ff_cold), 6.1 (ff_hot) | ac |
-| thd | at most 3% | 1.54% | 1.14 (ss_cold) to 7.13 (ff_hot) | tone |
-| wake | at most 35 us | stalled (ngspice) | 8.36 (ss_hot), 10.7 (ff_hot); stalled at ss_cold, ff_cold | wake |
-| i_pd | at most 1 uA at ff_hot | - | 0.631 uA (ff_hot) | pd |
-| i_active | at most 350 uA | 268.7 uA | - | idd |
-| noise (stretch) | at least 40 dB | 24.7 dB | - | noise |
-| stability | at least 60 degrees | 64.3 | 53.8 (ff_cold) to 79.3 (ff_hot) | stab |
-| startup | at most 20 us | 6.6 us | 7.6 (ss_cold), 9.9 (ss_hot); stalled at ff_cold | startup |
-| gain_f0 (project) | -1 to +1 dB | -0.27 dB | - | ac |
-| model_f0, seq_* | | not built yet (third issue) | | |
-
-The f0_corners and q_corners figures come from the next CI run (of commit
-be8f6dd, which added those rows; the circuits and benches are the same).
+| f0_typical | 1.235 to 1.365 MHz, extracted core | 1.2504 MHz (schematic: the macro benches do not take the extracted core yet) | - | ac |
+| f0 | 0.91 to 1.69 MHz, 16 samples | 1.2504 MHz | samples 1.2297 to 1.2767 | ac |
+| q | 8 to 30, 16 samples | 14.31 | samples 8.715 to 28.34 | ac |
+| f0_corners (project) | 0.91 to 1.69 MHz, every corner | 1.2504 | ss_cold: no peak (loop dead at the operating point); ff_hot: refused, unstable | ac |
+| q_corners (project) | 8 to 30, every corner | 14.31 | as f0_corners | ac |
+| thd | at most 3% | no figure: tone ran past 30 minutes at every corner | | tone |
+| wake | at most 35 us | no figure: 'timestep too small' at 17.5 us | ss_cold, ff_cold stalled; ff_hot settled 1% of its AC prediction | wake |
+| i_pd | at most 1 uA at ff_hot | - | 0.694 uA (ff_hot) | pd |
+| i_active | at most 350 uA | 306.2 uA | - | idd |
+| noise (stretch) | at least 40 dB | 29.26 dB | - | noise |
+| stability | at least 60 degrees | no figure: a fixture's DC loop gain reads zero | | stab |
+| startup | at most 20 us | met | 5.37 to 8.96 us over the corners | startup |
+| gain_f0 (project) | -1 to +1 dB | -1.682 dB | - | ac |
+| core_f180 (ap_core) | 0.91 to 1.69 MHz, extracted | met, SIGNOFF PASS | 1.059 to 1.603 MHz over the corners (core run, doc/notes/layout.md) | core |
+| model_f0, seq_* | | not built yet (issue 7) | | |
 
 ## Make targets
 

@@ -157,7 +157,9 @@ tt, this cut; the figure is the square root of T(100 kHz)/K2).
     Euler is gone from every bench: its damping had taken the transient's Q
     from 15 to about 13. Not pinned to one device: the stop moves
     between nodes of the same kind, and ngspice reports the failing node, not
-    the device.
+    the device. Not closed: with the second cut's circuit (servos, lifted
+    drains) wake stopped again with abstol at 100 pA, at tt (17.5 us, a clock
+    edge, node xref.enb) and ff_cold (11.25 us, VDDA) (CI run of af709a6).
 11. **The AC analyses' operating points failed at ss_cold** after a bias
     change (source stepping: singular matrix at a conveyor's compensation
     node); the first operating point of the same deck converged. A shunt

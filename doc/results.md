@@ -5,55 +5,87 @@ do not edit. Limits are in `signoff/aitpass.limits.toml` and the
 project's rows in `signoff/aitpass.toml`; what is unmet stands in
 `signoff/pending`.
 
-Run: make test (.ci/run) on a clean clone of commit a771d4c, 2026-12-24; the same benches and circuits as this commit, before the project rows f0_corners and q_corners were added
+Run: make test (.ci/run) on a clean clone of commit af709a6, 2026-12-24, 52 minutes on 8 cores
 
 ## f0_typical (MHz)
 
 | where | value | netlist |
 |---|---|---|
-| tt | 1.2863 | schematic |
+| tt | 1.2504 | schematic |
 
-## thd (%)
+## f0 (MHz)
 
 | where | value | netlist |
 |---|---|---|
-| tt | 1.543 | schematic |
-| ss_cold | 1.143 | schematic |
-| ss_hot | 2.904 | schematic |
-| ff_cold | 1.409 | schematic |
-| ff_hot | 7.133 | schematic |
+| tt sample 1 | 1.2297 | schematic |
+| tt sample 2 | 1.2405 | schematic |
+| tt sample 3 | 1.2387 | schematic |
+| tt sample 4 | 1.2592 | schematic |
+| tt sample 5 | 1.2538 | schematic |
+| tt sample 6 | 1.2605 | schematic |
+| tt sample 7 | 1.2556 | schematic |
+| tt sample 8 | 1.2475 | schematic |
+| tt sample 9 | 1.252 | schematic |
+| tt sample 10 | 1.2468 | schematic |
+| tt sample 11 | 1.2767 | schematic |
+| tt sample 12 | 1.2301 | schematic |
+| tt sample 13 | 1.2433 | schematic |
+| tt sample 14 | 1.2529 | schematic |
+| tt sample 15 | 1.2534 | schematic |
+| tt sample 16 | 1.2532 | schematic |
+
+## q
+
+| where | value | netlist |
+|---|---|---|
+| tt sample 1 | 23.61 | schematic |
+| tt sample 2 | 10.52 | schematic |
+| tt sample 3 | 17.08 | schematic |
+| tt sample 4 | 12.61 | schematic |
+| tt sample 5 | 20.96 | schematic |
+| tt sample 6 | 14.09 | schematic |
+| tt sample 7 | 18.31 | schematic |
+| tt sample 8 | 13.82 | schematic |
+| tt sample 9 | 10.25 | schematic |
+| tt sample 10 | 8.715 | schematic |
+| tt sample 11 | 19.27 | schematic |
+| tt sample 12 | 25.49 | schematic |
+| tt sample 13 | 28.34 | schematic |
+| tt sample 14 | 8.888 | schematic |
+| tt sample 15 | 9.499 | schematic |
+| tt sample 16 | 13.29 | schematic |
 
 ## i_pd (uA)
 
 | where | value | netlist |
 |---|---|---|
-| ff_hot | 0.63126295 | schematic |
+| ff_hot | 0.69366543 | schematic |
 
 ## i_active (uA)
 
 | where | value | netlist |
 |---|---|---|
-| tt | 268.7329 | schematic |
+| tt | 306.2499 | schematic |
 
 ## noise (dB)
 
 | where | value | netlist |
 |---|---|---|
-| tt | 24.68 | schematic |
+| tt | 29.26 | schematic |
 
-## stability (deg)
+## startup (us)
 
 | where | value | netlist |
 |---|---|---|
-| tt | 64.27 | schematic |
-| ss_cold | 66.05 | schematic |
-| ss_hot | 70.41 | schematic |
-| ff_cold | 53.78 | schematic |
-| ff_hot | 79.29 | schematic |
+| tt | 7.269 | schematic |
+| ss_cold | 7.399 | schematic |
+| ss_hot | 8.956 | schematic |
+| ff_cold | 5.368 | schematic |
+| ff_hot | 5.982 | schematic |
 
 ## gain_f0 (dB)
 
 | where | value | netlist |
 |---|---|---|
-| tt | -0.2697 | schematic |
+| tt | -1.682 | schematic |
 
