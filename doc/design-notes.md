@@ -44,7 +44,13 @@ reference), `doc/notes/servo.md` (servos, CAL, sequencer) and
     tt with the sweep from 10 mHz). Not fixed in this cut: the servo
     fixtures are kept in the helper's notes, and stab runs the conveyors,
     the regulated input and the VQ buffers.
-22. **Coupled Metal5 trunks in the drawn core** (VC to XA 33 fF): trunks
+22. **A dead reference passed the startup row.** With the start-up branch
+    left open (the planted fault), the ramp case at ss_cold never settled and
+    was counted as its 20 us window, exactly the row's limit, and the other
+    cases as their 8 to 10 us windows (sim startup ss_cold on the patched
+    copy). Cause: a never-settling case counted its window, not the run.
+    Fix: it counts the run's length, 66 us (R9); the fault now fails the row.
+23. **Coupled Metal5 trunks in the drawn core** (VC to XA 33 fF): trunks
     1 um apart (doc/notes/layout.md).
 
 ## The section as built
