@@ -9,6 +9,10 @@
 XMc  DC  VU  VSS VSS sg13_lv_nmos w=40u l=1u
 XKc  IN  VQ  DC  VSS sg13_lv_nmos w=40u l=0.5u
 XFc  VDDA IN VU VSS VF2 ap_lift
+* 1.35 pF from drain to gate, as on conveyor B's load: without it this
+* lift's loop rang at 45 MHz and the macro's loop gain peaked at 8 there
+* (the transients oscillated from t = 0)
+XCc  IN  VU  cap_cmim w=30u l=30u
 
 * u copy: its cascode puts its drain where the compressor's is (DIBL: 5.6%
 * per 50 mV at l=1u), into either load
