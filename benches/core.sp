@@ -16,7 +16,7 @@ Iin vdda yin dc 0 ac 1
 Vload a al 0
 Val al 0 0.7
 
-xcore yin s1 a vdda 0 ifa if2a ifb if2b vq1 vq2 vq1 vq2 clamp nb ap_core
+xcore yin s1 a vdda 0 ifa if2a ifb if2b vq1 vq2 vq1 vq2 clamp nb vu1 vu2 ap_core
 
 .control
 set num_threads=1

@@ -80,9 +80,10 @@ SECTION = {
 SECTION_C = ("VC VSS", 93.6)
 SECTION_CX = ("XAD XA", 40)         # bootstrap caps, conveyor A
 SECTION_CE = ("XBD XB", 30)         # and B
+SECTION_CC = ("IN VU", 30)          # and the compressor's lift
 DDCC_PORTS = "Y1 Y2 Y3 X XFB Z VDDA VSS NB"
-SECTION_PORTS = "IN OUT VDDA VSS IF IF2 VQ VQA CLAMP NB"
-CORE_PORTS = "YIN S1 A VDDA VSS IFA IF2A IFB IF2B VQ1 VQ2 VQA1 VQA2 CLAMP NB"
+SECTION_PORTS = "IN OUT VDDA VSS IF IF2 VQ VQA CLAMP NB VU"
+CORE_PORTS = "YIN S1 A VDDA VSS IFA IF2A IFB IF2B VQ1 VQ2 VQA1 VQA2 CLAMP NB VU1 VU2"
 
 # placement: rows from the bottom, each a list of groups (tie net, [units]);
 # a unit is NAME (its next unit) or a cap/resistor/block; a common-centroid
@@ -96,7 +97,7 @@ DDCC_ROWS = [
 ]
 EXP = ["Mf1", "Me1", "Mx", "Mf2", "Me2", "Mu", "Mc"]
 SECTION_ROWS = [
-    [(None, ["c", "cxe"])],
+    [(None, ["c", "cxe", "cc"])],
     [("VSS", ["dE"] + EXP + EXP[::-1] + ["dE"])],
     [("VSS", ["Kf1", "Ke1", "Kx", "Kc", "Ku", "Ke2", "Kf2", "Sc", "Sx", "Se", "Sf",
               "Mbi", "Mci", "Mco", "Mbo", "Fc", "Fx", "Fe", "Ff", "Msw"])],
@@ -104,8 +105,8 @@ SECTION_ROWS = [
 ]
 # block instances: ports in the order of DDCC_PORTS / SECTION_PORTS
 SECTION_BLOCKS = {"ddcc_a": "VQA VC VU XAD XA VC VDDA VSS NB", "ddcc_b": "VC VQ VF2 XBD XB OUT VDDA VSS NB"}
-CORE_BLOCKS = {"s1": "YIN S1 VDDA VSS IFA IF2A VQ1 VQA1 CLAMP NB",
-               "s2": "S1 A VDDA VSS IFB IF2B VQ2 VQA2 CLAMP NB"}
+CORE_BLOCKS = {"s1": "YIN S1 VDDA VSS IFA IF2A VQ1 VQA1 CLAMP NB VU1",
+               "s2": "S1 A VDDA VSS IFB IF2B VQ2 VQA2 CLAMP NB VU2"}
 
 L = {"activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "m1": (8, 0), "v1": (19, 0), "m2": (10, 0),
      "v2": (29, 0), "m3": (30, 0), "v3": (49, 0), "m4": (50, 0), "v4": (66, 0), "m5": (67, 0),
@@ -362,7 +363,8 @@ def main(path):
     rz = resistor(*DDCC_RZ)
     ddcc = block("ddcc_plus", DDCC_ROWS,
                  lambda n: {"cc": cc, "rz": rz}.get(n) or device(DDCC, n), DDCC_PORTS)
-    caps = {"c": cap(*SECTION_C), "cxe": stacked("caps_boot", cap(*SECTION_CX), cap(*SECTION_CE))}
+    caps = {"c": cap(*SECTION_C), "cxe": stacked("caps_boot", cap(*SECTION_CX), cap(*SECTION_CE)),
+            "cc": cap(*SECTION_CC)}
     sec = block("ap_section", SECTION_ROWS,
                 lambda n: caps[n] if n in caps else renamed(ddcc, SECTION_BLOCKS[n], DDCC_PORTS)
                 if n in SECTION_BLOCKS else device(SECTION, n), SECTION_PORTS)
