@@ -1,7 +1,6 @@
 * ac: closed-loop response and the broken loop at f0
 * Vx breaks the loop between section 2 (fba, high impedance) and the adder's
 * FB (fbb) for double injection; ac_post.py extracts f0, Q, gain and loop.
-.include $ROOT/cells/ap_section.sp
 
 Vdd vdd 0 {vdd}
 Vpwr pwr 0 {vdd}
@@ -21,8 +20,7 @@ Vout iouts 0 0.6
 xpd  vdd vdda 0 pwr vq1 vq2 pb pd_set
 xref vdda 0 pwr ifa if2a ifb if2b nb pb ptat_ref
 xadd iin fbb yin iout vqa1 vqa2 vdda 0 nb pb cal clamp vu1 vu2 vq1 vq2 adder
-xs1  yin s1 vdda 0 ifa if2a vq1 vqa1 clamp nb vu1 ap_section
-xs2  s1 fba vdda 0 ifb if2b vq2 vqa2 clamp nb vu2 ap_section
+xcore yin s1 fba vdda 0 ifa if2a ifb if2b vq1 vq2 vqa1 vqa2 clamp nb vu1 vu2 ap_core
 Vx fba fbb 0 ac 0
 Ix 0 fbb 0 ac 0
 

@@ -1,6 +1,5 @@
 * idd: active supply current, running, no tone
 * mean VDD current over the last 2 us of a 20 us run (RUN from about 9 us)
-.include $ROOT/cells/ap_section.sp
 .include $ROOT/cells/aitpass_analog.sp
 .include $ROOT/cells/aitpass.sp
 .include $ROOT/build/seq/aitpass_seq.sp

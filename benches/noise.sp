@@ -1,6 +1,5 @@
 * noise: in-band output noise against 0.5 I_f peak (stretch row)
 * Hsense reads IOUT as a voltage (R12); default solver, KLU breaks .noise
-.include $ROOT/cells/ap_section.sp
 .include $ROOT/cells/aitpass_analog.sp
 
 Vdd vdd 0 {vdd}

@@ -2,7 +2,6 @@
 * EN low; four windows (IOUT at 0.3 V and VDD - 0.3 V, CLK held and
 * running); each counts the VDD current and only the inward IIN and IOUT
 * currents (R10, second review cases 1 and 2); the largest is printed
-.include $ROOT/cells/ap_section.sp
 .include $ROOT/cells/aitpass_analog.sp
 .include $ROOT/cells/aitpass.sp
 .include $ROOT/build/seq/aitpass_seq.sp

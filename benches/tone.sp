@@ -1,7 +1,6 @@
 * tone: THD at f0 with an output peak of 0.5 I_f, through the source impedance
 * the level is corrected at most three times to 0.5 I_f within 2% (R6); FFT
 * of IOUT over whole cycles after 10 tau in tone_post.py
-.include $ROOT/cells/ap_section.sp
 .include $ROOT/cells/aitpass_analog.sp
 
 Vdd vdd 0 {vdd}

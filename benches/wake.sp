@@ -9,7 +9,6 @@
 * crossing of VDD/2 to the last time the output's envelope lies outside
 * 1 dB of its settled amplitude (R11); a wake-up that never settles prints
 * the run's length (R9).
-.include $ROOT/cells/ap_section.sp
 .include $ROOT/cells/aitpass_analog.sp
 .include $ROOT/cells/aitpass.sp
 .include $ROOT/build/seq/aitpass_seq.sp

@@ -245,11 +245,13 @@ XNCI  IOUT VCO OD VSS sg13_lv_nmos w=4u l=0.5u
 
 * servo sense: copies of y (a unit on section 1's compressor gate VU1), s1
 * (on section 2's, VU2) and a (J - (J - a)), each into its own pMOS diode;
-* cascodes on VQ as over the sections' units, so the copies see their V_DS
-XSY   SYD VU1 VSS VSS sg13_lv_nmos w=40u l=1u
-XSYC  SY VQ1 SYD VSS sg13_lv_nmos w=40u l=0.5u
-XSS   SSD VU2 VSS VSS sg13_lv_nmos w=40u l=1u
-XSSC  SS VQ2 SSD VSS sg13_lv_nmos w=40u l=0.5u
+* cascodes on VQ as over the sections' units, so the copies see their V_DS;
+* fingered as the units are (in one 40 um finger, servo 2 settled 21 mV
+* off and K rose to 1.68: sim ac tt)
+XSY   SYD VU1 VSS VSS sg13_lv_nmos w=40u l=1u ng=4
+XSYC  SY VQ1 SYD VSS sg13_lv_nmos w=40u l=0.5u ng=4
+XSS   SSD VU2 VSS VSS sg13_lv_nmos w=40u l=1u ng=4
+XSSC  SS VQ2 SSD VSS sg13_lv_nmos w=40u l=0.5u ng=4
 XAR_1   ARD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
 XAR_2   ARD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
 XAR_3   ARD FB VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
@@ -289,6 +291,23 @@ XDY   SY SY VDDA VDDA sg13_lv_pmos w=80u l=4u
 XDS   SS SS VDDA VDDA sg13_lv_pmos w=80u l=4u
 XDA   SA SA VDDA VDDA sg13_lv_pmos w=80u l=4u
 
+* low-pass of the sensed voltages ahead of the servos' pairs, about 30 kHz in
+* RUN (ten times the servo's crossing), bypassed in CAL; without it the
+* signal at f0 rectified in the slow RUN mirror and walked VQA2 3.4 mV in
+* 70 us at 0.63 I_f out (tone tt)
+XRFY  SY SYF VSS rhigh w=0.5u l=368u
+XRFS  SS SSF VSS rhigh w=0.5u l=368u
+XRFA  SA SAF VSS rhigh w=0.5u l=368u
+XCFY  SYF VDDA cap_cmim w=57.7u l=57.7u
+XCFS  SSF VDDA cap_cmim w=57.7u l=57.7u
+XCFA  SAF VDDA cap_cmim w=57.7u l=57.7u
+XBYN  SY CAL SYF VSS sg13_lv_nmos w=1u l=0.13u
+XBYP  SY CALB SYF VDDA sg13_lv_pmos w=2u l=0.13u
+XBSN  SS CAL SSF VSS sg13_lv_nmos w=1u l=0.13u
+XBSP  SS CALB SSF VDDA sg13_lv_pmos w=2u l=0.13u
+XBAN  SA CAL SAF VSS sg13_lv_nmos w=1u l=0.13u
+XBAP  SA CALB SAF VDDA sg13_lv_pmos w=2u l=0.13u
+
 * servo tails from PB: RUN (on while CLAMP = 0), CAL (added while CAL = 1),
 * reset (while CLAMP = 1); the switches sit ahead of the integrating nodes
 XTR1  TR1 PB VDDA VDDA sg13_lv_pmos w=0.15u l=70u    ; a few nA: 3 kHz with 20 pF
@@ -308,15 +327,15 @@ XPZ2  Z2 CLAMPB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 * servo 1: VQA1 falls while s1 exceeds y; servo 2: VQA2 falls while a
 * exceeds s1. Sense pairs (bulk on their sources for headroom), reset pairs
 * (bulk on VDDA: off while their sources sit at VSS), one mirror each
-XQA1  M1 SS C1 C1 sg13_lv_pmos w=40u l=10u
-XQB1  VQA1 SY C1 C1 sg13_lv_pmos w=40u l=10u
+XQA1  M1 SSF C1 C1 sg13_lv_pmos w=40u l=10u
+XQB1  VQA1 SYF C1 C1 sg13_lv_pmos w=40u l=10u
 XRA1  M1 VQ1 Z1 VDDA sg13_lv_pmos w=4u l=2u
 XRB1  VQA1 VQA1 Z1 VDDA sg13_lv_pmos w=4u l=2u
 XMD1  M1 M1 VSS VSS sg13_lv_nmos w=2u l=200u      ; W/L 0.01: VGS over 4 V_T at the RUN tail's few nA, so the mirror saturates
 XMO1  VQA1 M1 VSS VSS sg13_lv_nmos w=2u l=200u
 XCI1  VQ1 VQA1 cap_cmim w=115u l=115u        ; 20 pF; the model's inner node on the VQ side
-XQA2  M2 SA C2 C2 sg13_lv_pmos w=40u l=10u
-XQB2  VQA2 SS C2 C2 sg13_lv_pmos w=40u l=10u
+XQA2  M2 SAF C2 C2 sg13_lv_pmos w=40u l=10u
+XQB2  VQA2 SSF C2 C2 sg13_lv_pmos w=40u l=10u
 XRA2  M2 VQ2 Z2 VDDA sg13_lv_pmos w=4u l=2u
 XRB2  VQA2 VQA2 Z2 VDDA sg13_lv_pmos w=4u l=2u
 XMD2  M2 M2 VSS VSS sg13_lv_nmos w=2u l=200u

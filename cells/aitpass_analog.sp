@@ -5,6 +5,5 @@
 xpd  VDD VDDA VSS PWR_ON VQ1 VQ2 PB pd_set
 xref VDDA VSS PWR_ON IFA IF2A IFB IF2B NB PB ptat_ref
 xadd IIN A YIN IOUT VQA1 VQA2 VDDA VSS NB PB CAL CLAMP VU1 VU2 VQ1 VQ2 adder
-xs1  YIN S1 VDDA VSS IFA IF2A VQ1 VQA1 CLAMP NB VU1 ap_section
-xs2  S1  A  VDDA VSS IFB IF2B VQ2 VQA2 CLAMP NB VU2 ap_section
+xcore YIN S1 A VDDA VSS IFA IF2A IFB IF2B VQ1 VQ2 VQA1 VQA2 CLAMP NB VU1 VU2 ap_core
 .ends aitpass_analog

@@ -52,6 +52,34 @@ reference), `doc/notes/servo.md` (servos, CAL, sequencer) and
     Fix: it counts the run's length, 66 us (R9); the fault now fails the row.
 23. **Coupled Metal5 trunks in the drawn core** (VC to XA 33 fF): trunks
     1 um apart (doc/notes/layout.md).
+24. **Every transient of the macro oscillated near 50 MHz from t = 0**
+    (the tone bench ran past 30 minutes at every corner; its output peak did
+    not follow its input). Cause: the compressor's lift (cascode drain IN,
+    follower to the gate VU, now loaded by the servo's sense unit as well)
+    is a loop of three poles with no bypass; the macro's own loop gain, the
+    ac bench's break swept to 1 GHz, peaked at |T| = 8 near 45 MHz (the ac
+    rows sweep to 8 MHz and did not see it). Fix: 1.35 pF from IN to VU
+    (XCc), as on the conveyors' loads: |T| at most 0.83 above 5 MHz (sim ac
+    tt, swept by hand to 1 GHz); 0.15 pF left 1.47 at 28 MHz, 0.34 pF 0.92
+    at 17 MHz. It costs 3 degrees at f0.
+25. **The schematic's exponential units were one 40 um finger; the drawn
+    ones are four of 10 um.** With the extracted core in the macro, servo 2
+    settled at +21 mV and K rose to 1.68 (sim ac tt). Cause: the kit's model
+    takes one 40 um finger for another device (failure 18's pMOS case,
+    here on nMOS): the adder's sense unit on VU2 (one finger) no longer
+    copied section 2's compressor (four), so servo 2 held a wrong ratio.
+    The sections' schematic with ng=4 and the sense units still in one
+    finger settled servo 2 at +21.2 mV, as the extracted core (+20.8 mV):
+    the fingers alone make it. Fix: ng=4 on every 40 um unit and cascode of
+    the sections and on the sense units (K 0.911 on that schematic, sim ac
+    tt by hand).
+26. **The servos walked with the signal.** At a tone of 2.4 uA at f0 (tt,
+    output 0.63 I_f), VQA2 - VQ2 went from -0.27 to +3.4 mV in 70 us, K rose
+    and the output grew (tone tt by hand). Cause: the pairs see the sensed
+    diodes' voltages with the signal on them; the slow RUN mirror (W/L 0.01
+    at nA) passes the mean of the log of its current, not the mean, so the
+    signal rectifies into a DC error. Fix: each sensed voltage through 1 MOhm
+    (rhigh) and 5 pF to the pair, about 30 kHz, bypassed in CAL.
 
 ## The section as built
 
