@@ -8,6 +8,10 @@ netlist Yosys wrote as JSON and the kit's subcircuit headers, and writes
 
     .subckt aitpass_seq CLK RST_N EN PWR_ON CLAMP CAL READY VDD VSS
 
+with an estimated wire load on every signal net, to VSS: 1 fF and 0.7 fF a
+pin it joins (about 7 um of Metal1/Metal2 a pin at 0.1 fF/um in a block of
+this size; the cells' own pin capacitance is in their transistors).
+
 Usage: seq_netlist.py NETLIST.json KIT_CELLS.spice OUT.sp
 """
 import json
@@ -15,6 +19,7 @@ import re
 import sys
 
 PORTS = ["CLK", "RST_N", "EN", "PWR_ON", "CLAMP", "CAL", "READY"]
+WIRE_FF, PIN_FF = 1.0, 0.7
 
 
 def kit_pins(path):
@@ -54,12 +59,15 @@ def main(src, kit, out):
         "* rtl/aitpass_seq.sv; do not edit.",
         ".subckt aitpass_seq " + " ".join(PORTS) + " VDD VSS",
     ]
+    pins_on = {}
     for idx, (inst, cell) in enumerate(sorted(mod["cells"].items())):
         ctype = cell["type"]
         if ctype not in cells_kit:
             sys.exit(f"seq_netlist: cell {ctype} is not in the kit's netlist")
         conn = []
         for pin in cells_kit[ctype]:
+            if pin not in ("VDD", "VSS") and isinstance(cell["connections"].get(pin, [None])[0], int):
+                pins_on[names[cell["connections"][pin][0]]] = pins_on.get(names[cell["connections"][pin][0]], 0) + 1
             if pin in ("VDD", "VSS"):
                 conn.append(pin)
                 continue
@@ -76,6 +84,8 @@ def main(src, kit, out):
                 sys.exit(f"seq_netlist: {inst} pin {pin} is undriven ({bit})")
         iname = f"Xu{idx}"
         lines.append(f"{iname} " + " ".join(conn) + f" {ctype}")
+    for net, n in sorted(pins_on.items()):
+        lines.append(f"Cw_{net} {net} VSS {WIRE_FF + PIN_FF * n:.1f}f")
     lines.append(".ends aitpass_seq")
     with open(out, "w") as f:
         f.write("\n".join(lines) + "\n")
