@@ -9,7 +9,9 @@ Vclk clk 0 pulse(0 {vdd} 0.25u 2n 2n 248n 500n)
 Vrst rst 0 pwl(0 0 0.2u 0 0.202u {vdd})
 Ven en 0 pwl(0 0 0.5u 0 0.502u {vdd})
 Iin 0 src dc 0
-Rs src 0 100k
+* Rs returns to 0.6 V, near IIN's level: to AC the same as to ground (R18)
+Rs src sb 100k
+Vsb sb 0 0.6
 Cs src 0 2p
 Cc src iin 1n
 Vm iout iouts 0
@@ -21,6 +23,9 @@ xdut vdd 0 iin iout clk rst en ready aitpass
 Vrr rr 0 1
 Xrr rr 0 0 rppd w=1u l=48u
 
+* a tighter truncation-error test: with the default (trtol 7) the step taken
+* at a clock edge left a point Newton could not leave (R18)
+.options trtol=1
 .control
 set num_threads=1
 save i(Vdd) v(ready) v(xdut.xana.xref.ns) i(Vrr)

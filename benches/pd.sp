@@ -14,7 +14,9 @@ Bclk clkr 0 V = v(clkg) * v(ck2m)
 Vck2m ck2m 0 pulse(0 1 0.25u 2n 2n 248n 500n)
 Vclkg clkg 0 pwl(0 0 10u 0 10.001u {vdd} 20u {vdd} 20.001u 0 30u 0 30.001u {vdd})
 Iin 0 src dc 0
-Rs src 0 100k
+* Rs returns to 0.6 V, near IIN's level: to AC the same as to ground (R18)
+Rs src sb 100k
+Vsb sb 0 0.6
 Cs src 0 2p
 Cc src iinc 1n
 Vmi iinc iin 0
@@ -22,6 +24,9 @@ Vm iout iouts 0
 Vout iouts 0 pwl(0 0.3 20u 0.3 20.5u {vdd-0.3})
 xdut vdd 0 iin iout clkr rst en ready aitpass
 
+* a tighter truncation-error test: with the default (trtol 7) the step taken
+* at a clock edge left a point Newton could not leave (R18)
+.options trtol=1
 .control
 set num_threads=1
 save i(Vdd) i(Vmi) i(Vm)

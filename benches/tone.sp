@@ -8,7 +8,9 @@ Vpwr pwr 0 {vdd}
 Vclamp clamp 0 0
 Vcal cal 0 0
 Iin 0 src dc 0 ac 1 sin(0 1n 1.3Meg)
-Rs src 0 100k
+* Rs returns to 0.6 V, near IIN's level: to AC the same as to ground (R18)
+Rs src sb 100k
+Vsb sb 0 0.6
 Cs src 0 2p
 Cc src iin 1n
 Vm iout iouts 0

@@ -191,9 +191,29 @@ tt, this cut; the figure is the square root of T(100 kHz)/K2).
     Euler is gone from every bench: its damping had taken the transient's Q
     from 15 to about 13. Not pinned to one device: the stop moves
     between nodes of the same kind, and ngspice reports the failing node, not
-    the device. Not closed: with the second cut's circuit (servos, lifted
-    drains) wake stopped again with abstol at 100 pA, at tt (17.5 us, a clock
-    edge, node xref.enb) and ff_cold (11.25 us, VDDA) (CI run of af709a6).
+    the device. That was not the cause: with the second cut's circuit wake
+    stopped again with abstol at 100 pA, at tt (17.5 us, a clock edge, node
+    xref.enb) and ff_cold (11.25 us, VDDA) (CI run of af709a6), and at tt
+    with trapezoidal integration (13.5 us, HG), vntol 10 uV (8.75 us, src)
+    or abstol 1 nA (6.75 us, VDDA) (the wake deck of commit eb04c5c by
+    hand). The sequencer alone, its kit netlist driven by the bench's CLK,
+    RST_N and EN with no analog part, stops the same way (12.75 us at tt,
+    node new_n22, the inverter on count_0; 6.0 us ff_cold, 9.25 us ss_cold
+    models), so the analog part only names the node. Cause: the step taken
+    at a clock edge, sized by the truncation-error test at its default
+    (trtol 7, chgtol 10 fC), leaves a point from which Newton converges at
+    no smaller step with reltol 1e-4; reltol 3e-4 or 5e-4 stop as well, and
+    1e-3 stops later (26.75 us). With the macro a second node adds: the
+    source node src sits near 0 V behind the 1 nF to IIN (0.75 V), so its
+    Newton test is the absolute 1 uV while IIN's is the relative 75 uV, and
+    IIN's own jitter fails src. Fix: trtol = 1 in the benches with the
+    sequencer (wake, idd, pd: the truncation-error test seven times
+    tighter), and the source's resistor returned to 0.6 V instead of
+    ground in the macro's transients (the same source to AC). The sequencer
+    alone then runs through 30 us with the tt, ff and ss models, hot and
+    cold (chgtol 0.1 fC did as well at tt); the whole wake deck at tt runs
+    through its 41 us, where trtol alone stopped at 17.25 us (src) and the
+    0.6 V return alone at 8.75 us (iin) (by hand, deck of commit eb04c5c).
 11. **The AC analyses' operating points failed at ss_cold** after a bias
     change (source stepping: singular matrix at a conveyor's compensation
     node); the first operating point of the same deck converged. A shunt
