@@ -1,6 +1,7 @@
 * tone: THD at f0 with an output peak of 0.5 I_f, through the source impedance
 * the level is corrected at most three times to 0.5 I_f within 2% (R6); FFT
-* of IOUT over whole cycles after 10 tau in tone_post.py
+* of IOUT over whole cycles after 7 tau (the start 0.1% of its level) in
+* tone_post.py; 100 points a period
 .include $ROOT/cells/aitpass_analog.sp
 
 Vdd vdd 0 {vdd}
@@ -50,9 +51,9 @@ let tau = q/(3.14159265*f0)
 let target = 0.5*if_a
 let amp = target/$gpkv
 let per = 1/f0
-let tstart = 10*tau
+let tstart = 7*tau
 let tstop = tstart + 16*per
-let tstep = per/200
+let tstep = per/100
 let k = 0
 let err = 1
 dowhile k < 4

@@ -2,7 +2,7 @@
 """Post script of the tone bench: THD of IOUT at f0 and the output peak.
 
 Reads tone_meta.txt (f0, output peak, the level error, I_f) and tone.txt
-(IOUT over 16 periods after 10 tau; the last 15 whole ones are used) from the run's folder and prints
+(IOUT over 16 periods after 7 tau; the last 15 whole ones are used) from the run's folder and prints
 thd_pct and out_peak_ua. Fails, printing no figure, when the level loop
 ended outside 2% of 0.5 I_f (R6) or the reference current is under half its
 design value (R8).
