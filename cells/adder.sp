@@ -15,8 +15,6 @@ XNB3  VN1 VN1 VSS VSS sg13_lv_nmos w=3u l=8u      ; wider than the NB unit: the 
 XPB3  VCO PB VDDA VDDA sg13_lv_pmos w=3u l=8u
 XNB4  VCO VCO VN2 VSS sg13_lv_nmos w=1u l=0.5u
 XNB5  VN2 VN2 VSS VSS sg13_lv_nmos w=4u l=4u      ; 4x an XD unit: XD and XO keep VGS - 0.08 V of VDS
-XCLI  CLAMPB CLAMP VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u
-XCLN  CLAMPB CLAMP VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XCAI  CALB CAL VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u
 XCAN  CALB CAL VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
@@ -156,7 +154,9 @@ XK2_15   KD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
 XK2_16   KD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
 XK2_17   KD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
 XK2_18   KD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XK2_19   KD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XK2_q   KD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=6u
+XK2_e   KD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=12u
+XK2_s   KD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=24u
 XCK   YOUT VCP KD VDDA sg13_lv_pmos w=2u l=0.5u
 * K2 copy for the IOUT path
 XC2_1   CD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
@@ -177,7 +177,9 @@ XC2_15   CD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
 XC2_16   CD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
 XC2_17   CD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
 XC2_18   CD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XC2_19   CD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XC2_q   CD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=6u
+XC2_e   CD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=12u
+XC2_s   CD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=24u
 XCC   D VCP CD VDDA sg13_lv_pmos w=2u l=0.5u
 
 * regulated input (pMOS flipped-voltage follower): Zin = 1/(gm(MC) (1+T))
@@ -222,14 +224,16 @@ XM1_31  IIN XG VDDA VDDA sg13_lv_pmos w=0.3u l=4u
 * K3 = 2/31: copies to YOUT and to the IOUT path
 XK3Y_1   K3Y K3G VDDA VDDA sg13_lv_pmos w=0.3u l=4u
 XK3Y_2   K3Y K3G VDDA VDDA sg13_lv_pmos w=0.3u l=4u
+XK3Y_q   K3Y K3G VDDA VDDA sg13_lv_pmos w=0.3u l=16u
 XC3Y  YOUT VCP K3Y VDDA sg13_lv_pmos w=0.5u l=0.5u
 XK3C_1   K3C K3G VDDA VDDA sg13_lv_pmos w=0.3u l=4u
 XK3C_2   K3C K3G VDDA VDDA sg13_lv_pmos w=0.3u l=4u
+XK3C_q   K3C K3G VDDA VDDA sg13_lv_pmos w=0.3u l=16u
 XC3C  D VCP K3C VDDA sg13_lv_pmos w=0.5u l=0.5u
 
 * DC trim of y: (1 - K2 - K3) I_f, about 0.19 I_f
-XYT   YOUT PB VDDA VDDA sg13_lv_pmos w=2.3u l=8u
-XDT   D PB VDDA VDDA sg13_lv_pmos w=2.3u l=8u
+XYT   YOUT PB VDDA VDDA sg13_lv_pmos w=4.5u l=8u
+XDT   D PB VDDA VDDA sg13_lv_pmos w=4.5u l=8u
 
 * IOUT path: D carries a copy of y; nMOS 1:1 mirror, cascoded, to IOUT (R10)
 XD1   DD D VSS VSS sg13_lv_nmos w=1u l=4u
@@ -289,37 +293,59 @@ XDY   SY SY VDDA VDDA sg13_lv_pmos w=80u l=4u
 XDS   SS SS VDDA VDDA sg13_lv_pmos w=80u l=4u
 XDA   SA SA VDDA VDDA sg13_lv_pmos w=80u l=4u
 
-* servo tails from PB: RUN (on while CLAMP = 0), CAL (added while CAL = 1),
-* reset (while CLAMP = 1); the switches sit ahead of the integrating nodes
-XTR1  TR1 PB VDDA VDDA sg13_lv_pmos w=0.15u l=70u    ; a few nA: 3 kHz with 20 pF
+* servo tails from PB: RUN (on while CLAMP = 0), CAL (added while CAL = 1);
+* the switches sit ahead of the integrating nodes W1, W2
+XTR1  TR1 PB VDDA VDDA sg13_lv_pmos w=0.15u l=70u    ; a few nA: 3 kHz
 XSR1  C1 CLAMP TR1 VDDA sg13_lv_pmos w=0.5u l=0.13u
 XTC1  TC1 PB VDDA VDDA sg13_lv_pmos w=0.8u l=4u     ; near 1 us in CAL
 XSC1  C1 CALB TC1 VDDA sg13_lv_pmos w=0.5u l=0.13u
-XTZ1  TZ1 PB VDDA VDDA sg13_lv_pmos w=1u l=3u
-XSZ1  Z1 CLAMPB TZ1 VDDA sg13_lv_pmos w=0.5u l=0.13u
-XPZ1  Z1 CLAMPB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XTR2  TR2 PB VDDA VDDA sg13_lv_pmos w=0.15u l=70u
 XSR2  C2 CLAMP TR2 VDDA sg13_lv_pmos w=0.5u l=0.13u
 XTC2  TC2 PB VDDA VDDA sg13_lv_pmos w=0.8u l=4u
 XSC2  C2 CALB TC2 VDDA sg13_lv_pmos w=0.5u l=0.13u
-XTZ2  TZ2 PB VDDA VDDA sg13_lv_pmos w=1u l=3u
-XSZ2  Z2 CLAMPB TZ2 VDDA sg13_lv_pmos w=0.5u l=0.13u
-XPZ2  Z2 CLAMPB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-* servo 1: VQA1 falls while s1 exceeds y; servo 2: VQA2 falls while a
-* exceeds s1. Sense pairs (bulk on their sources for headroom), reset pairs
-* (bulk on VDDA: off while their sources sit at VSS), one mirror each
-XQA1  M1 SS C1 C1 sg13_lv_pmos w=40u l=10u
-XQB1  VQA1 SY C1 C1 sg13_lv_pmos w=40u l=10u
-XRA1  M1 VQ1 Z1 VDDA sg13_lv_pmos w=4u l=2u
-XRB1  VQA1 VQA1 Z1 VDDA sg13_lv_pmos w=4u l=2u
-XMD1  M1 M1 VSS VSS sg13_lv_nmos w=2u l=200u      ; W/L 0.01: VGS over 4 V_T at the RUN tail's few nA, so the mirror saturates
-XMO1  VQA1 M1 VSS VSS sg13_lv_nmos w=2u l=200u
-XCI1  VQ1 VQA1 cap_cmim w=115u l=115u        ; 20 pF; the model's inner node on the VQ side
-XQA2  M2 SA C2 C2 sg13_lv_pmos w=40u l=10u
-XQB2  VQA2 SS C2 C2 sg13_lv_pmos w=40u l=10u
-XRA2  M2 VQ2 Z2 VDDA sg13_lv_pmos w=4u l=2u
-XRB2  VQA2 VQA2 Z2 VDDA sg13_lv_pmos w=4u l=2u
-XMD2  M2 M2 VSS VSS sg13_lv_nmos w=2u l=200u
-XMO2  VQA2 M2 VSS VSS sg13_lv_nmos w=2u l=200u
-XCI2  VQ2 VQA2 cap_cmim w=115u l=115u
+* servo 1: W1 falls while s1 exceeds y; servo 2: W2 falls while a exceeds
+* s1. Sense pairs with bulk on VDDA, so W has room under their sources; one
+* mirror each. W rests near WR, where the mirror keeps the V_DS it needs at
+* the CAL current; in OFF and WAIT a switch holds W at WR (gate at VSS in
+* RUN, both sides over 0.4 V: pA at ff_hot)
+XQA1  M1 SS C1 VDDA sg13_lv_pmos w=40u l=10u
+XQB1  W1 SY C1 VDDA sg13_lv_pmos w=40u l=10u
+XMD1  MB1 M1 VSS VSS sg13_lv_nmos w=2u l=200u     ; W/L 0.01: VGS over 4 V_T at the RUN tail's few nA
+XMK1  M1 M1 MB1 VSS sg13_lv_nmos w=2u l=10u       ; self-cascode: both bottoms at one V_DS, the ratio holds at any W (plain, +7% from W = 0.2 to 0.6 V)
+XMO1  MO1 M1 VSS VSS sg13_lv_nmos w=2u l=200u
+XMP1  W1 M1 MO1 VSS sg13_lv_nmos w=2u l=10u
+XCI1  VSS W1 cap_cmim w=51.6u l=51.6u       ; 4 pF: the range stage's gain of 0.2 makes it 20 pF at VQA; the model's inner node on VSS
+XZ1   W1 CLAMP WR VSS sg13_lv_nmos w=0.3u l=1u
+XQA2  M2 SA C2 VDDA sg13_lv_pmos w=40u l=10u
+XQB2  W2 SS C2 VDDA sg13_lv_pmos w=40u l=10u
+XMD2  MB2 M2 VSS VSS sg13_lv_nmos w=2u l=200u
+XMK2  M2 M2 MB2 VSS sg13_lv_nmos w=2u l=10u
+XMO2  MO2 M2 VSS VSS sg13_lv_nmos w=2u l=200u
+XMP2  W2 M2 MO2 VSS sg13_lv_nmos w=2u l=10u
+XCI2  VSS W2 cap_cmim w=51.6u l=51.6u
+XZ2   W2 CLAMP WR VSS sg13_lv_nmos w=0.3u l=1u
+XWR   WR WR VDDA VDDA sg13_lv_pmos w=1.5u l=4u
+XWRJ  WR NB VSS VSS sg13_lv_nmos w=0.3u l=6u
+
+* range stages: VQA - VQ = R (I1 - I_b/2), at most +-R I_b/2 = +-15 mV at tt
+* (I_b from I_f, R rppd: PTAT, as n V_T), so no state with a section dead
+* or a servo at a rail is a solution; 10 pF across R filters its noise
+XGP1  GD1 W1 GT1 VSS sg13_lv_nmos w=2u l=0.5u
+XGN1  VDDA WR GT1 VSS sg13_lv_nmos w=2u l=0.5u
+XGT1a GT1 NB VSS VSS sg13_lv_nmos w=0.3u l=6u
+XGT1b GT1 NB VSS VSS sg13_lv_nmos w=0.3u l=6u
+XGD1  GD1 GD1 VDDA VDDA sg13_lv_pmos w=2u l=4u
+XGO1  VQA1 GD1 VDDA VDDA sg13_lv_pmos w=2u l=4u
+XGS1  VQA1 NB VSS VSS sg13_lv_nmos w=0.3u l=6u
+XGR1  VQA1 VQ1 VSS rppd w=1u l=115u
+XGC1  VQ1 VQA1 cap_cmim w=81.6u l=81.6u
+XGP2  GD2 W2 GT2 VSS sg13_lv_nmos w=2u l=0.5u
+XGN2  VDDA WR GT2 VSS sg13_lv_nmos w=2u l=0.5u
+XGT2a GT2 NB VSS VSS sg13_lv_nmos w=0.3u l=6u
+XGT2b GT2 NB VSS VSS sg13_lv_nmos w=0.3u l=6u
+XGD2  GD2 GD2 VDDA VDDA sg13_lv_pmos w=2u l=4u
+XGO2  VQA2 GD2 VDDA VDDA sg13_lv_pmos w=2u l=4u
+XGS2  VQA2 NB VSS VSS sg13_lv_nmos w=0.3u l=6u
+XGR2  VQA2 VQ2 VSS rppd w=1u l=115u
+XGC2  VQ2 VQA2 cap_cmim w=81.6u l=81.6u
 .ends adder_core
