@@ -154,9 +154,8 @@ XK2_15   KD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
 XK2_16   KD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
 XK2_17   KD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
 XK2_18   KD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XK2_q   KD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=6u
+XK2_h   KD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=3u
 XK2_e   KD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=12u
-XK2_s   KD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=24u
 XCK   YOUT VCP KD VDDA sg13_lv_pmos w=2u l=0.5u
 * K2 copy for the IOUT path
 XC2_1   CD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
@@ -177,9 +176,8 @@ XC2_15   CD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
 XC2_16   CD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
 XC2_17   CD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
 XC2_18   CD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XC2_q   CD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=6u
+XC2_h   CD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=3u
 XC2_e   CD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=12u
-XC2_s   CD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=24u
 XCC   D VCP CD VDDA sg13_lv_pmos w=2u l=0.5u
 
 * regulated input (pMOS flipped-voltage follower): Zin = 1/(gm(MC) (1+T))
@@ -295,11 +293,11 @@ XDA   SA SA VDDA VDDA sg13_lv_pmos w=80u l=4u
 
 * servo tails from PB: RUN (on while CLAMP = 0), CAL (added while CAL = 1);
 * the switches sit ahead of the integrating nodes W1, W2
-XTR1  TR1 PB VDDA VDDA sg13_lv_pmos w=0.15u l=70u    ; a few nA: 3 kHz
+XTR1  TR1 PB VDDA VDDA sg13_lv_pmos w=0.45u l=70u    ; 28 nA at tt: 9 kHz; a leak at W counts against it
 XSR1  C1 CLAMP TR1 VDDA sg13_lv_pmos w=0.5u l=0.13u
 XTC1  TC1 PB VDDA VDDA sg13_lv_pmos w=0.8u l=4u     ; near 1 us in CAL
 XSC1  C1 CALB TC1 VDDA sg13_lv_pmos w=0.5u l=0.13u
-XTR2  TR2 PB VDDA VDDA sg13_lv_pmos w=0.15u l=70u
+XTR2  TR2 PB VDDA VDDA sg13_lv_pmos w=0.45u l=70u
 XSR2  C2 CLAMP TR2 VDDA sg13_lv_pmos w=0.5u l=0.13u
 XTC2  TC2 PB VDDA VDDA sg13_lv_pmos w=0.8u l=4u
 XSC2  C2 CALB TC2 VDDA sg13_lv_pmos w=0.5u l=0.13u
