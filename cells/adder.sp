@@ -135,7 +135,9 @@ XGR_31  XGR XGR VDDA VDDA sg13_lv_pmos w=0.3u l=4u
 XGRC  XGR VCN XGRJ VSS sg13_lv_nmos w=4u l=0.5u
 XGRJ  XGRJ NB VSS VSS sg13_lv_nmos w=1u l=2u     ; I_f, the input array's rest current
 
-* K2 array to YOUT: K2 = 19/31 (sim ac tt with the servos: Q 14.3); add or remove XK2_* and XC2_* lines in equal numbers
+* K2 array to YOUT: 18 units and fractional units of the same width, l=3u
+* (0.53 of a unit), 6u (0.27), 12u (0.14), 24u (0.07), each its own instance;
+* K2 = 18.67/31 (sim ac tt: Q 15.4); add or remove XK2_* and XC2_* lines alike
 XK2_1   KD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
 XK2_2   KD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
 XK2_3   KD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
@@ -219,7 +221,8 @@ XM1_28  IIN XG VDDA VDDA sg13_lv_pmos w=0.3u l=4u
 XM1_29  IIN XG VDDA VDDA sg13_lv_pmos w=0.3u l=4u
 XM1_30  IIN XG VDDA VDDA sg13_lv_pmos w=0.3u l=4u
 XM1_31  IIN XG VDDA VDDA sg13_lv_pmos w=0.3u l=4u
-* K3 = 2/31: copies to YOUT and to the IOUT path
+* K3 = 2.27/31 (two units and one of l=16u, 0.27 of a unit): copies to YOUT
+* and to the IOUT path; sets the gain at f0 (+0.28 dB at tt)
 XK3Y_1   K3Y K3G VDDA VDDA sg13_lv_pmos w=0.3u l=4u
 XK3Y_2   K3Y K3G VDDA VDDA sg13_lv_pmos w=0.3u l=4u
 XK3Y_q   K3Y K3G VDDA VDDA sg13_lv_pmos w=0.3u l=16u
@@ -229,7 +232,7 @@ XK3C_2   K3C K3G VDDA VDDA sg13_lv_pmos w=0.3u l=4u
 XK3C_q   K3C K3G VDDA VDDA sg13_lv_pmos w=0.3u l=16u
 XC3C  D VCP K3C VDDA sg13_lv_pmos w=0.5u l=0.5u
 
-* DC trim of y: (1 - K2 - K3) I_f, about 0.19 I_f
+* DC trim of y: (1 - K2 - K3) I_f
 XYT   YOUT PB VDDA VDDA sg13_lv_pmos w=4.5u l=8u
 XDT   D PB VDDA VDDA sg13_lv_pmos w=4.5u l=8u
 
@@ -293,7 +296,7 @@ XDA   SA SA VDDA VDDA sg13_lv_pmos w=80u l=4u
 
 * servo tails from PB: RUN (on while CLAMP = 0), CAL (added while CAL = 1);
 * the switches sit ahead of the integrating nodes W1, W2
-XTR1  TR1 PB VDDA VDDA sg13_lv_pmos w=0.45u l=70u    ; 28 nA at tt: 9 kHz; a leak at W counts against it
+XTR1  TR1 PB VDDA VDDA sg13_lv_pmos w=0.45u l=70u    ; 26 nA at tt, near 9 kHz: a leak at W counts against this current
 XSR1  C1 CLAMP TR1 VDDA sg13_lv_pmos w=0.5u l=0.13u
 XTC1  TC1 PB VDDA VDDA sg13_lv_pmos w=0.8u l=4u     ; near 1 us in CAL
 XSC1  C1 CALB TC1 VDDA sg13_lv_pmos w=0.5u l=0.13u
@@ -302,17 +305,17 @@ XSR2  C2 CLAMP TR2 VDDA sg13_lv_pmos w=0.5u l=0.13u
 XTC2  TC2 PB VDDA VDDA sg13_lv_pmos w=0.8u l=4u
 XSC2  C2 CALB TC2 VDDA sg13_lv_pmos w=0.5u l=0.13u
 * servo 1: W1 falls while s1 exceeds y; servo 2: W2 falls while a exceeds
-* s1. Sense pairs with bulk on VDDA, so W has room under their sources; one
-* mirror each. W rests near WR, where the mirror keeps the V_DS it needs at
-* the CAL current; in OFF and WAIT a switch holds W at WR (gate at VSS in
-* RUN, both sides over 0.4 V: pA at ff_hot)
+* s1. Sense pairs with bulk on VDDA (W has room under their sources), one
+* self-cascoded mirror each, the integrating cap on W, which rests near WR.
+* In OFF and WAIT a switch holds W at WR; in RUN its gate is at VSS and both
+* its sides over 0.4 V (op: under 1 fA at ff_hot)
 XQA1  M1 SS C1 VDDA sg13_lv_pmos w=40u l=10u
 XQB1  W1 SY C1 VDDA sg13_lv_pmos w=40u l=10u
-XMD1  MB1 M1 VSS VSS sg13_lv_nmos w=2u l=200u     ; W/L 0.01: VGS over 4 V_T at the RUN tail's few nA
+XMD1  MB1 M1 VSS VSS sg13_lv_nmos w=2u l=200u     ; W/L 0.01: VGS over 4 V_T at the RUN tail's current
 XMK1  M1 M1 MB1 VSS sg13_lv_nmos w=2u l=10u       ; self-cascode: both bottoms at one V_DS, the ratio holds at any W (plain, +7% from W = 0.2 to 0.6 V)
 XMO1  MO1 M1 VSS VSS sg13_lv_nmos w=2u l=200u
 XMP1  W1 M1 MO1 VSS sg13_lv_nmos w=2u l=10u
-XCI1  VSS W1 cap_cmim w=51.6u l=51.6u       ; 4 pF: the range stage's gain of 0.2 makes it 20 pF at VQA; the model's inner node on VSS
+XCI1  VSS W1 cap_cmim w=51.6u l=51.6u       ; 4 pF: through the range stage's gain near 0.2 it acts as 20 pF at VQA; the model's inner node on VSS
 XZ1   W1 CLAMP WR VSS sg13_lv_nmos w=0.3u l=1u
 XQA2  M2 SA C2 VDDA sg13_lv_pmos w=40u l=10u
 XQB2  W2 SS C2 VDDA sg13_lv_pmos w=40u l=10u
@@ -322,12 +325,14 @@ XMO2  MO2 M2 VSS VSS sg13_lv_nmos w=2u l=200u
 XMP2  W2 M2 MO2 VSS sg13_lv_nmos w=2u l=10u
 XCI2  VSS W2 cap_cmim w=51.6u l=51.6u
 XZ2   W2 CLAMP WR VSS sg13_lv_nmos w=0.3u l=1u
-XWR   WR WR VDDA VDDA sg13_lv_pmos w=1.5u l=4u
+XWR   WR WR VDDA VDDA sg13_lv_pmos w=1.5u l=4u      ; WR within 80 mV of the sense diodes at every corner
 XWRJ  WR NB VSS VSS sg13_lv_nmos w=0.3u l=6u
 
-* range stages: VQA - VQ = R (I1 - I_b/2), at most +-R I_b/2 = +-15 mV at tt
-* (I_b from I_f, R rppd: PTAT, as n V_T), so no state with a section dead
-* or a servo at a rail is a solution; 10 pF across R filters its noise
+* range stages: VQA - VQ = R (I1 - I_b/2), bounded by +-R I_b/2 whatever W
+* does: +-19 mV at tt, +-14 mV at ss_cold, +-25 mV at ff_hot (I_b from I_f
+* and R of rppd, so PTAT as n V_T); at either bound each servo's sense
+* drives W back, so no DC state holds a section dead or a servo at a rail.
+* 10 pF across R: its noise at f0 down by 2.6
 XGP1  GD1 W1 GT1 VSS sg13_lv_nmos w=2u l=0.5u
 XGN1  VDDA WR GT1 VSS sg13_lv_nmos w=2u l=0.5u
 XGT1a GT1 NB VSS VSS sg13_lv_nmos w=0.3u l=6u
