@@ -294,36 +294,51 @@ XDY   SY SY VDDA VDDA sg13_lv_pmos w=80u l=4u
 XDS   SS SS VDDA VDDA sg13_lv_pmos w=80u l=4u
 XDA   SA SA VDDA VDDA sg13_lv_pmos w=80u l=4u
 
-* servo tails from PB: RUN (on while CLAMP = 0), CAL (added while CAL = 1);
-* the switches sit ahead of the integrating nodes W1, W2
-XTR1  TR1 PB VDDA VDDA sg13_lv_pmos w=0.45u l=70u    ; 26 nA at tt, near 9 kHz: a leak at W counts against this current
-XSR1  C1 CLAMP TR1 VDDA sg13_lv_pmos w=0.5u l=0.13u
-XTC1  TC1 PB VDDA VDDA sg13_lv_pmos w=0.8u l=4u     ; near 1 us in CAL
-XSC1  C1 CALB TC1 VDDA sg13_lv_pmos w=0.5u l=0.13u
-XTR2  TR2 PB VDDA VDDA sg13_lv_pmos w=0.45u l=70u
-XSR2  C2 CLAMP TR2 VDDA sg13_lv_pmos w=0.5u l=0.13u
-XTC2  TC2 PB VDDA VDDA sg13_lv_pmos w=0.8u l=4u
-XSC2  C2 CALB TC2 VDDA sg13_lv_pmos w=0.5u l=0.13u
-* servo 1: W1 falls while s1 exceeds y; servo 2: W2 falls while a exceeds
-* s1. Sense pairs with bulk on VDDA (W has room under their sources), one
-* self-cascoded mirror each, the integrating cap on W, which rests near WR.
-* In OFF and WAIT a switch holds W at WR; in RUN its gate is at VSS and both
-* its sides over 0.4 V (op: under 1 fA at ff_hot)
+* servo tails from PB: the RUN OTA runs whenever VDDA is up, so its mirror's
+* gate never swings; a separate CAL OTA runs while CAL = 1, its outputs
+* joined to W through pMOS switches (in RUN their gates at VDDA, W their
+* source: fA at ff_hot; nMOS switches there leaked 1 to 9 nA at ff_hot), its
+* pair's sources pulled to VSS in RUN. Both mirrors self-cascoded: a plain
+* 4u/8u mirror gave 1.18 from V_DS 0.23 to 0.66 V
+XTR1  C1 PB VDDA VDDA sg13_lv_pmos w=0.9u l=70u     ; 50 nA at tt, near 9 kHz with 8 pF: a leak at W counts against this current
+XTR2  C2 PB VDDA VDDA sg13_lv_pmos w=0.9u l=70u
+XTC1  TC1 PB VDDA VDDA sg13_lv_pmos w=1.6u l=4u     ; near 1 us in CAL
+XSC1  CC1 CALB TC1 VDDA sg13_lv_pmos w=0.5u l=0.13u
+XCP1  CC1 CALB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XQAc1 MC1 SS CC1 CC1 sg13_lv_pmos w=40u l=8u ng=4
+XQBc1 QC1 SY CC1 CC1 sg13_lv_pmos w=40u l=8u ng=4
+XMDc1 MBc1 MC1 VSS VSS sg13_lv_nmos w=4u l=8u
+XMKc1 MC1 MC1 MBc1 VSS sg13_lv_nmos w=16u l=1u      ; top W/L 32 times the bottom's: at 4 times the bottoms sat at 60 mV, in triode, 7% apart
+XMOc1 MOc1 MC1 VSS VSS sg13_lv_nmos w=4u l=8u
+XMPc1 NC1 MC1 MOc1 VSS sg13_lv_nmos w=16u l=1u
+XWP1  W1 CALB QC1 VDDA sg13_lv_pmos w=2u l=0.13u
+XWN1  W1 CALB NC1 VDDA sg13_lv_pmos w=10u l=0.13u ng=2   ; wide: W is 0.53 V at ss_cold, near this switch's threshold
+XTC2  TC2 PB VDDA VDDA sg13_lv_pmos w=1.6u l=4u
+XSC2  CC2 CALB TC2 VDDA sg13_lv_pmos w=0.5u l=0.13u
+XCP2  CC2 CALB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XQAc2 MC2 SA CC2 CC2 sg13_lv_pmos w=40u l=8u ng=4
+XQBc2 QC2 SS CC2 CC2 sg13_lv_pmos w=40u l=8u ng=4
+XMDc2 MBc2 MC2 VSS VSS sg13_lv_nmos w=4u l=8u
+XMKc2 MC2 MC2 MBc2 VSS sg13_lv_nmos w=16u l=1u
+XMOc2 MOc2 MC2 VSS VSS sg13_lv_nmos w=4u l=8u
+XMPc2 NC2 MC2 MOc2 VSS sg13_lv_nmos w=16u l=1u
+XWP2  W2 CALB QC2 VDDA sg13_lv_pmos w=2u l=0.13u
+XWN2  W2 CALB NC2 VDDA sg13_lv_pmos w=10u l=0.13u ng=2
 XQA1  M1 SS C1 VDDA sg13_lv_pmos w=40u l=10u
 XQB1  W1 SY C1 VDDA sg13_lv_pmos w=40u l=10u
-XMD1  MB1 M1 VSS VSS sg13_lv_nmos w=2u l=200u     ; W/L 0.01: VGS over 4 V_T at the RUN tail's current
-XMK1  M1 M1 MB1 VSS sg13_lv_nmos w=2u l=10u       ; self-cascode: both bottoms at one V_DS, the ratio holds at any W (plain, +7% from W = 0.2 to 0.6 V)
-XMO1  MO1 M1 VSS VSS sg13_lv_nmos w=2u l=200u
-XMP1  W1 M1 MO1 VSS sg13_lv_nmos w=2u l=10u
-XCI1  VSS W1 cap_cmim w=51.6u l=51.6u       ; 4 pF: through the range stage's gain near 0.2 it acts as 20 pF at VQA; the model's inner node on VSS
+XMD1  MB1 M1 VSS VSS sg13_lv_nmos w=1u l=100u     ; W/L 0.01: VGS over 4 V_T at the RUN tail's current; 100 um2: M1 charges in 10 us from power-up (at 400 um2 M1 was still charging 60 us on, and W drifted)
+XMK1  M1 M1 MB1 VSS sg13_lv_nmos w=2u l=2u       ; self-cascode, top W/L 100 times the bottom's: both bottoms at one V_DS (plain, +7% from W = 0.2 to 0.6 V)
+XMO1  MO1 M1 VSS VSS sg13_lv_nmos w=1u l=100u
+XMP1  W1 M1 MO1 VSS sg13_lv_nmos w=2u l=2u
+XCI1  VSS W1 cap_cmim w=73u l=73u       ; 8 pF: through the range stage's gain near 0.2 it acts as 40 pF at VQA; the model's inner node on VSS
 XZ1   W1 CLAMP WR VSS sg13_lv_nmos w=0.3u l=1u
 XQA2  M2 SA C2 VDDA sg13_lv_pmos w=40u l=10u
 XQB2  W2 SS C2 VDDA sg13_lv_pmos w=40u l=10u
-XMD2  MB2 M2 VSS VSS sg13_lv_nmos w=2u l=200u
-XMK2  M2 M2 MB2 VSS sg13_lv_nmos w=2u l=10u
-XMO2  MO2 M2 VSS VSS sg13_lv_nmos w=2u l=200u
-XMP2  W2 M2 MO2 VSS sg13_lv_nmos w=2u l=10u
-XCI2  VSS W2 cap_cmim w=51.6u l=51.6u
+XMD2  MB2 M2 VSS VSS sg13_lv_nmos w=1u l=100u
+XMK2  M2 M2 MB2 VSS sg13_lv_nmos w=2u l=2u
+XMO2  MO2 M2 VSS VSS sg13_lv_nmos w=1u l=100u
+XMP2  W2 M2 MO2 VSS sg13_lv_nmos w=2u l=2u
+XCI2  VSS W2 cap_cmim w=73u l=73u
 XZ2   W2 CLAMP WR VSS sg13_lv_nmos w=0.3u l=1u
 XWR   WR WR VDDA VDDA sg13_lv_pmos w=1.5u l=4u      ; WR within 80 mV of the sense diodes at every corner
 XWRJ  WR NB VSS VSS sg13_lv_nmos w=0.3u l=6u
@@ -334,7 +349,8 @@ XWRJ  WR NB VSS VSS sg13_lv_nmos w=0.3u l=6u
 * drives W back, so no DC state holds a section dead or a servo at a rail.
 * 10 pF across R: its noise at f0 down by 2.6
 XGP1  GD1 W1 GT1 VSS sg13_lv_nmos w=2u l=0.5u
-XGN1  VDDA WR GT1 VSS sg13_lv_nmos w=2u l=0.5u
+XGN1  GE1 WR GT1 VSS sg13_lv_nmos w=2u l=0.5u      ; into a diode as XGP1: both drains at one V_DS
+XGE1  GE1 GE1 VDDA VDDA sg13_lv_pmos w=2u l=4u
 XGT1a GT1 NB VSS VSS sg13_lv_nmos w=0.3u l=6u
 XGT1b GT1 NB VSS VSS sg13_lv_nmos w=0.3u l=6u
 XGD1  GD1 GD1 VDDA VDDA sg13_lv_pmos w=2u l=4u
@@ -343,7 +359,8 @@ XGS1  VQA1 NB VSS VSS sg13_lv_nmos w=0.3u l=6u
 XGR1  VQA1 VQ1 VSS rppd w=1u l=115u
 XGC1  VQ1 VQA1 cap_cmim w=81.6u l=81.6u
 XGP2  GD2 W2 GT2 VSS sg13_lv_nmos w=2u l=0.5u
-XGN2  VDDA WR GT2 VSS sg13_lv_nmos w=2u l=0.5u
+XGN2  GE2 WR GT2 VSS sg13_lv_nmos w=2u l=0.5u
+XGE2  GE2 GE2 VDDA VDDA sg13_lv_pmos w=2u l=4u
 XGT2a GT2 NB VSS VSS sg13_lv_nmos w=0.3u l=6u
 XGT2b GT2 NB VSS VSS sg13_lv_nmos w=0.3u l=6u
 XGD2  GD2 GD2 VDDA VDDA sg13_lv_pmos w=2u l=4u
