@@ -294,15 +294,30 @@ XDY   SY SY VDDA VDDA sg13_lv_pmos w=80u l=4u
 XDS   SS SS VDDA VDDA sg13_lv_pmos w=80u l=4u
 XDA   SA SA VDDA VDDA sg13_lv_pmos w=80u l=4u
 
-* servo tails from PB: the RUN OTA runs whenever VDDA is up, so its mirror's
-* gate never swings; a separate CAL OTA runs while CAL = 1, its outputs
-* joined to W through pMOS switches (in RUN their gates at VDDA, W their
-* source: fA at ff_hot; nMOS switches there leaked 1 to 9 nA at ff_hot), its
-* pair's sources pulled to VSS in RUN. Both mirrors self-cascoded: a plain
-* 4u/8u mirror gave 1.18 from V_DS 0.23 to 0.66 V
-XTR1  C1 PB VDDA VDDA sg13_lv_pmos w=0.9u l=70u     ; 50 nA at tt, near 9 kHz with 8 pF: a leak at W counts against this current
+* servo integrators, one a section, on W1 and W2: servo 1 lowers W1 while
+* s1 exceeds y, servo 2 lowers W2 while a exceeds s1
+* RUN OTAs, on whenever VDDA is up, so their mirrors' gates never swing;
+* pair bulk on VDDA, so W has room under its sources
+XTR1  C1 PB VDDA VDDA sg13_lv_pmos w=0.9u l=70u     ; 46 nA at tt, near 7 kHz with 8 pF: a leak at W counts against this current
+XQA1  M1 SS C1 VDDA sg13_lv_pmos w=40u l=10u
+XQB1  W1 SY C1 VDDA sg13_lv_pmos w=40u l=10u
+XMD1  MB1 M1 VSS VSS sg13_lv_nmos w=1u l=100u     ; W/L 0.01: VGS over 4 V_T at the tail's current; 100 um2: M1 settles 10 us after power-up (at 400 um2 it still moved 25 us on, and W with it)
+XMK1  M1 M1 MB1 VSS sg13_lv_nmos w=2u l=2u       ; self-cascode, top W/L 100 times the bottom's: both bottoms at one V_DS (plain, +7% from W = 0.2 to 0.6 V)
+XMO1  MO1 M1 VSS VSS sg13_lv_nmos w=1u l=100u
+XMP1  W1 M1 MO1 VSS sg13_lv_nmos w=2u l=2u
+XCI1  VSS W1 cap_cmim w=73u l=73u       ; 8 pF: through the range stage's gain near 0.2 it acts as 40 pF at VQA; the model's inner node on VSS
 XTR2  C2 PB VDDA VDDA sg13_lv_pmos w=0.9u l=70u
-XTC1  TC1 PB VDDA VDDA sg13_lv_pmos w=1.6u l=4u     ; near 1 us in CAL
+XQA2  M2 SA C2 VDDA sg13_lv_pmos w=40u l=10u
+XQB2  W2 SS C2 VDDA sg13_lv_pmos w=40u l=10u
+XMD2  MB2 M2 VSS VSS sg13_lv_nmos w=1u l=100u
+XMK2  M2 M2 MB2 VSS sg13_lv_nmos w=2u l=2u
+XMO2  MO2 M2 VSS VSS sg13_lv_nmos w=1u l=100u
+XMP2  W2 M2 MO2 VSS sg13_lv_nmos w=2u l=2u
+XCI2  VSS W2 cap_cmim w=73u l=73u
+* CAL OTAs, on while CAL = 1, joined to W through pMOS switches: in RUN
+* their gates sit at VDDA with W their source (fA at ff_hot; nMOS switches
+* there leaked 1 to 9 nA); the pair's sources go to VSS
+XTC1  TC1 PB VDDA VDDA sg13_lv_pmos w=1.6u l=4u     ; CAL time constant near 1.4 us
 XSC1  CC1 CALB TC1 VDDA sg13_lv_pmos w=0.5u l=0.13u
 XCP1  CC1 CALB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XQAc1 MC1 SS CC1 CC1 sg13_lv_pmos w=40u l=8u ng=4
@@ -324,21 +339,8 @@ XMOc2 MOc2 MC2 VSS VSS sg13_lv_nmos w=4u l=8u
 XMPc2 NC2 MC2 MOc2 VSS sg13_lv_nmos w=16u l=1u
 XWP2  W2 CALB QC2 VDDA sg13_lv_pmos w=2u l=0.13u
 XWN2  W2 CALB NC2 VDDA sg13_lv_pmos w=10u l=0.13u ng=2
-XQA1  M1 SS C1 VDDA sg13_lv_pmos w=40u l=10u
-XQB1  W1 SY C1 VDDA sg13_lv_pmos w=40u l=10u
-XMD1  MB1 M1 VSS VSS sg13_lv_nmos w=1u l=100u     ; W/L 0.01: VGS over 4 V_T at the RUN tail's current; 100 um2: M1 charges in 10 us from power-up (at 400 um2 M1 was still charging 60 us on, and W drifted)
-XMK1  M1 M1 MB1 VSS sg13_lv_nmos w=2u l=2u       ; self-cascode, top W/L 100 times the bottom's: both bottoms at one V_DS (plain, +7% from W = 0.2 to 0.6 V)
-XMO1  MO1 M1 VSS VSS sg13_lv_nmos w=1u l=100u
-XMP1  W1 M1 MO1 VSS sg13_lv_nmos w=2u l=2u
-XCI1  VSS W1 cap_cmim w=73u l=73u       ; 8 pF: through the range stage's gain near 0.2 it acts as 40 pF at VQA; the model's inner node on VSS
+* reset: W held at WR in OFF and WAIT
 XZ1   W1 CLAMP WR VSS sg13_lv_nmos w=0.3u l=1u
-XQA2  M2 SA C2 VDDA sg13_lv_pmos w=40u l=10u
-XQB2  W2 SS C2 VDDA sg13_lv_pmos w=40u l=10u
-XMD2  MB2 M2 VSS VSS sg13_lv_nmos w=1u l=100u
-XMK2  M2 M2 MB2 VSS sg13_lv_nmos w=2u l=2u
-XMO2  MO2 M2 VSS VSS sg13_lv_nmos w=1u l=100u
-XMP2  W2 M2 MO2 VSS sg13_lv_nmos w=2u l=2u
-XCI2  VSS W2 cap_cmim w=73u l=73u
 XZ2   W2 CLAMP WR VSS sg13_lv_nmos w=0.3u l=1u
 XWR   WR WR VDDA VDDA sg13_lv_pmos w=1.5u l=4u      ; WR within 80 mV of the sense diodes at every corner
 XWRJ  WR NB VSS VSS sg13_lv_nmos w=0.3u l=6u

@@ -34,15 +34,14 @@ Cs SRC 0 2p
 Ccpl SRC S2 1
 Vis S2 IINX 0
 Vblk VDDA VDDB 0
-* servo pins: reset held (CLAMP high, CAL low), the VQA outputs follow VQ; S1 on a
-* compressor unit at I_f; IF2 cascode gates and VQ as the sections give them at tt
+* servo pins: reset held (CLAMP high, CAL low), so W sits at WR and VQA near VQ;
+* VU1 and VU2 on one compressor unit at I_f; VQ as pd_set gives it at tt
 Vcl CLP 0 {VDDV}
 Vcal CALP 0 0
-Vq VQB 0 0.3
-Vf2 IF2B 0 0.35
+Vq VQB 0 0.42
 Is1 VDDA S1B dc 5u
 XS1 S1B S1B 0 0 sg13_lv_nmos w=40u l=1u
-X1 IINX FB YOUT IOUT QA1 QA2 VDDB 0 NB PB CALP CLP S1B VQB VQB IF2B IF2B adder
+X1 IINX FB YOUT IOUT QA1 QA2 VDDB 0 NB PB CALP CLP S1B S1B VQB VQB adder
 
 * ---- stability probe: adder_core with the input array's gates on their own port XG
 * copy 1: series voltage injection; copy 2: shunt current injection (same AC run)
@@ -58,7 +57,7 @@ VioP IOUTP 0 0.6
 RsP SRCP 0 100k
 CsP SRCP 0 2p
 CcplP SRCP IINP 1u
-XP IINP FBP YP IOUTP QP1 QP2 VDDP 0 NBP PBP CALP CLP S1B VQB VQB IF2B IF2B XD XG adder_core
+XP IINP FBP YP IOUTP QP1 QP2 VDDP 0 NBP PBP CALP CLP S1B S1B VQB VQB XD XG adder_core
 Vpr XG XD dc 0 ac 1
 Ipr 0 XG dc 0 ac 0
 VDDP2 VDDP2 0 {VDDV}
@@ -73,7 +72,7 @@ VioP2 IOUTP2 0 0.6
 RsP2 SRCP2 0 100k
 CsP2 SRCP2 0 2p
 CcplP2 SRCP2 IINP2 1u
-XP2 IINP2 FBP2 YP2 IOUTP2 QP3 QP4 VDDP2 0 NBP2 PBP2 CALP CLP S1B VQB VQB IF2B IF2B XD2 XG2 adder_core
+XP2 IINP2 FBP2 YP2 IOUTP2 QP3 QP4 VDDP2 0 NBP2 PBP2 CALP CLP S1B S1B VQB VQB XD2 XG2 adder_core
 Vpr2 XG2 XD2 dc 0 ac 0
 Ipr2 0 XG2 dc 0 ac 1
 
@@ -117,31 +116,31 @@ meas ac iout_gain find giom at=1.3e6
 print k3 zin_kohm iout_gain
 * ---- stack margins from the operating point: vds - vdsat of every stack device (V)
 op
-let mg_xr_1 = abs(@n.x1.xr_1.nsg13_lv_pmos[vds]) - abs(@n.x1.xr_1.nsg13_lv_pmos[vdss])
-let mg_xcr = abs(@n.x1.xcr.nsg13_lv_pmos[vds]) - abs(@n.x1.xcr.nsg13_lv_pmos[vdss])
-let mg_xk2_1 = abs(@n.x1.xk2_1.nsg13_lv_pmos[vds]) - abs(@n.x1.xk2_1.nsg13_lv_pmos[vdss])
-let mg_xck = abs(@n.x1.xck.nsg13_lv_pmos[vds]) - abs(@n.x1.xck.nsg13_lv_pmos[vdss])
-let mg_xc2_1 = abs(@n.x1.xc2_1.nsg13_lv_pmos[vds]) - abs(@n.x1.xc2_1.nsg13_lv_pmos[vdss])
-let mg_xcc = abs(@n.x1.xcc.nsg13_lv_pmos[vds]) - abs(@n.x1.xcc.nsg13_lv_pmos[vdss])
-let mg_xm1_1 = abs(@n.x1.xm1_1.nsg13_lv_pmos[vds]) - abs(@n.x1.xm1_1.nsg13_lv_pmos[vdss])
-let mg_xmc = abs(@n.x1.xmc.nsg13_lv_pmos[vds]) - abs(@n.x1.xmc.nsg13_lv_pmos[vdss])
-let mg_xie = abs(@n.x1.xie.nsg13_lv_pmos[vds]) - abs(@n.x1.xie.nsg13_lv_pmos[vdss])
-let mg_xk3y_1 = abs(@n.x1.xk3y_1.nsg13_lv_pmos[vds]) - abs(@n.x1.xk3y_1.nsg13_lv_pmos[vdss])
-let mg_xc3y = abs(@n.x1.xc3y.nsg13_lv_pmos[vds]) - abs(@n.x1.xc3y.nsg13_lv_pmos[vdss])
-let mg_xk3c_1 = abs(@n.x1.xk3c_1.nsg13_lv_pmos[vds]) - abs(@n.x1.xk3c_1.nsg13_lv_pmos[vdss])
-let mg_xc3c = abs(@n.x1.xc3c.nsg13_lv_pmos[vds]) - abs(@n.x1.xc3c.nsg13_lv_pmos[vdss])
-let mg_xj1 = abs(@n.x1.xj1.nsg13_lv_nmos[vds]) - abs(@n.x1.xj1.nsg13_lv_nmos[vdss])
-let mg_xjc = abs(@n.x1.xjc.nsg13_lv_nmos[vds]) - abs(@n.x1.xjc.nsg13_lv_nmos[vdss])
-let mg_xix1 = abs(@n.x1.xix1.nsg13_lv_nmos[vds]) - abs(@n.x1.xix1.nsg13_lv_nmos[vdss])
-let mg_xixc = abs(@n.x1.xixc.nsg13_lv_nmos[vds]) - abs(@n.x1.xixc.nsg13_lv_nmos[vdss])
-let mg_xd1 = abs(@n.x1.xd1.nsg13_lv_nmos[vds]) - abs(@n.x1.xd1.nsg13_lv_nmos[vdss])
-let mg_xdc = abs(@n.x1.xdc.nsg13_lv_nmos[vds]) - abs(@n.x1.xdc.nsg13_lv_nmos[vdss])
-let mg_xo1 = abs(@n.x1.xo1.nsg13_lv_nmos[vds]) - abs(@n.x1.xo1.nsg13_lv_nmos[vdss])
-let mg_xnci = abs(@n.x1.xnci.nsg13_lv_nmos[vds]) - abs(@n.x1.xnci.nsg13_lv_nmos[vdss])
-let mg_xnb1 = abs(@n.x1.xnb1.nsg13_lv_nmos[vds]) - abs(@n.x1.xnb1.nsg13_lv_nmos[vdss])
-let mg_xpb1 = abs(@n.x1.xpb1.nsg13_lv_pmos[vds]) - abs(@n.x1.xpb1.nsg13_lv_pmos[vdss])
-let mg_xpb2 = abs(@n.x1.xpb2.nsg13_lv_pmos[vds]) - abs(@n.x1.xpb2.nsg13_lv_pmos[vdss])
-let mg_xpb3 = abs(@n.x1.xpb3.nsg13_lv_pmos[vds]) - abs(@n.x1.xpb3.nsg13_lv_pmos[vdss])
+let mg_xr_1 = abs(@n.x1.xcore.xr_1.nsg13_lv_pmos[vds]) - abs(@n.x1.xcore.xr_1.nsg13_lv_pmos[vdss])
+let mg_xcr = abs(@n.x1.xcore.xcr.nsg13_lv_pmos[vds]) - abs(@n.x1.xcore.xcr.nsg13_lv_pmos[vdss])
+let mg_xk2_1 = abs(@n.x1.xcore.xk2_1.nsg13_lv_pmos[vds]) - abs(@n.x1.xcore.xk2_1.nsg13_lv_pmos[vdss])
+let mg_xck = abs(@n.x1.xcore.xck.nsg13_lv_pmos[vds]) - abs(@n.x1.xcore.xck.nsg13_lv_pmos[vdss])
+let mg_xc2_1 = abs(@n.x1.xcore.xc2_1.nsg13_lv_pmos[vds]) - abs(@n.x1.xcore.xc2_1.nsg13_lv_pmos[vdss])
+let mg_xcc = abs(@n.x1.xcore.xcc.nsg13_lv_pmos[vds]) - abs(@n.x1.xcore.xcc.nsg13_lv_pmos[vdss])
+let mg_xm1_1 = abs(@n.x1.xcore.xm1_1.nsg13_lv_pmos[vds]) - abs(@n.x1.xcore.xm1_1.nsg13_lv_pmos[vdss])
+let mg_xmc = abs(@n.x1.xcore.xmc.nsg13_lv_pmos[vds]) - abs(@n.x1.xcore.xmc.nsg13_lv_pmos[vdss])
+let mg_xie = abs(@n.x1.xcore.xie.nsg13_lv_pmos[vds]) - abs(@n.x1.xcore.xie.nsg13_lv_pmos[vdss])
+let mg_xk3y_1 = abs(@n.x1.xcore.xk3y_1.nsg13_lv_pmos[vds]) - abs(@n.x1.xcore.xk3y_1.nsg13_lv_pmos[vdss])
+let mg_xc3y = abs(@n.x1.xcore.xc3y.nsg13_lv_pmos[vds]) - abs(@n.x1.xcore.xc3y.nsg13_lv_pmos[vdss])
+let mg_xk3c_1 = abs(@n.x1.xcore.xk3c_1.nsg13_lv_pmos[vds]) - abs(@n.x1.xcore.xk3c_1.nsg13_lv_pmos[vdss])
+let mg_xc3c = abs(@n.x1.xcore.xc3c.nsg13_lv_pmos[vds]) - abs(@n.x1.xcore.xc3c.nsg13_lv_pmos[vdss])
+let mg_xj1 = abs(@n.x1.xcore.xj1.nsg13_lv_nmos[vds]) - abs(@n.x1.xcore.xj1.nsg13_lv_nmos[vdss])
+let mg_xjc = abs(@n.x1.xcore.xjc.nsg13_lv_nmos[vds]) - abs(@n.x1.xcore.xjc.nsg13_lv_nmos[vdss])
+let mg_xix1 = abs(@n.x1.xcore.xix1.nsg13_lv_nmos[vds]) - abs(@n.x1.xcore.xix1.nsg13_lv_nmos[vdss])
+let mg_xixc = abs(@n.x1.xcore.xixc.nsg13_lv_nmos[vds]) - abs(@n.x1.xcore.xixc.nsg13_lv_nmos[vdss])
+let mg_xd1 = abs(@n.x1.xcore.xd1.nsg13_lv_nmos[vds]) - abs(@n.x1.xcore.xd1.nsg13_lv_nmos[vdss])
+let mg_xdc = abs(@n.x1.xcore.xdc.nsg13_lv_nmos[vds]) - abs(@n.x1.xcore.xdc.nsg13_lv_nmos[vdss])
+let mg_xo1 = abs(@n.x1.xcore.xo1.nsg13_lv_nmos[vds]) - abs(@n.x1.xcore.xo1.nsg13_lv_nmos[vdss])
+let mg_xnci = abs(@n.x1.xcore.xnci.nsg13_lv_nmos[vds]) - abs(@n.x1.xcore.xnci.nsg13_lv_nmos[vdss])
+let mg_xnb1 = abs(@n.x1.xcore.xnb1.nsg13_lv_nmos[vds]) - abs(@n.x1.xcore.xnb1.nsg13_lv_nmos[vdss])
+let mg_xpb1 = abs(@n.x1.xcore.xpb1.nsg13_lv_pmos[vds]) - abs(@n.x1.xcore.xpb1.nsg13_lv_pmos[vdss])
+let mg_xpb2 = abs(@n.x1.xcore.xpb2.nsg13_lv_pmos[vds]) - abs(@n.x1.xcore.xpb2.nsg13_lv_pmos[vdss])
+let mg_xpb3 = abs(@n.x1.xcore.xpb3.nsg13_lv_pmos[vds]) - abs(@n.x1.xcore.xpb3.nsg13_lv_pmos[vdss])
 print mg_xr_1 mg_xcr mg_xk2_1 mg_xck mg_xc2_1 mg_xcc mg_xm1_1 mg_xmc mg_xie
 print mg_xk3y_1 mg_xc3y mg_xk3c_1 mg_xc3c mg_xj1 mg_xjc mg_xix1 mg_xixc
 print mg_xd1 mg_xdc mg_xo1 mg_xnci mg_xnb1 mg_xpb1 mg_xpb2 mg_xpb3
@@ -167,7 +166,6 @@ print fu_mhz pm_deg
 alter vdda dc=0
 alter vcl dc=0
 alter vq dc=0
-alter vf2 dc=0
 alter is1 dc=0
 alter ibn dc=0
 alter ibp dc=0

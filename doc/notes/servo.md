@@ -1,152 +1,247 @@
-# Gain servos, loop opening in CAL, sequencer CAL state
+# Gain servos, loop opening in CAL
 
-Branch `servo`. Runs are `signoff sim signoff/aitpass.toml BENCH --corner C
---samples N --out /tmp/h_servo/RUN -j 2`; "mc" is `ac --corner tt --samples 16`.
-Scratch tools (not committed): `/tmp/h_servo/tools/mc.py` reruns the 16 sample
-decks of an mc run with mismatch kept in one group (mm_ok=0 elsewhere) and
-reads K as |T| at the -180 degree point of the double injection;
-`/tmp/h_servo/tr/mk.py` writes the wake transient.
+Second cut, branch `servo2`; the first cut (branch `servo`) is summarised at
+the end. Figures name their runs:
+
+- `RUN` is `signoff sim signoff/aitpass.toml ac --corner C --samples 0
+  --out /tmp/h_servo2/RUN -j 1` from the worktree's root; `mc3` is the same
+  with `--corner tt --samples 16 -j 2`.
+- Scratch decks (not committed, `/tmp/h_servo2/s`) are the ac deck's circuit
+  with its control block replaced: "op" decks print the operating point in
+  RUN and then in CAL (`alter vcal`); "rail" decks force W1 and W2 to VSS or
+  VDDA by sources; "tr" decks run a transient from power-up: PWR_ON at
+  0.5 us, CLAMP high to 9 us, CAL 9 to 14 us, RUN to 60 us, Gear of order 2,
+  5 ns largest step.
+- Every run named here was checked for "Transient op started" in its log:
+  none has it.
 
 ## Ports
 
-- `adder IIN FB YOUT IOUT VQA1 VQA2 VDDA VSS NB PB CAL CLAMP S1 VQ1 VQ2 IF2A IF2B`
-  (`adder_core` adds `X XG`)
-- `aitpass_analog VDD VSS IIN IOUT PWR_ON CLAMP CAL`
-- `aitpass_seq CLK RST_N EN PWR_ON CLAMP CAL READY` (N = 16, M = 10; 9 flops,
-  36 cells; Icarus check by hand: PWR_ON 0.75 us after EN, CAL 16 CLK later,
-  READY 10 CLK after that)
-- `scripts/synth_seq.ys` is now a Tcl script: `yosys -c scripts/synth_seq.ys`,
-  kit from `$PDK_ROOT`.
+Unchanged: `adder IIN FB YOUT IOUT VQA1 VQA2 VDDA VSS NB PB CAL CLAMP VU1 VU2
+VQ1 VQ2`; `adder_core` adds `X XG`.
 
 ## The servo as built
 
-- Sense: a unit on section 1's compressor gate (y), a unit on section 2's
-  (s1), each cascoded on its section's IF2 so its drain sits at VF2; a as
-  J' - I_R' (two J units and a copy of the 31-unit reference array on FB).
-  Each current into its own pMOS diode (80u/4u). The s1 sense is shared by
-  both servos, so its error cancels in K.
-- Servo i: a pMOS pair (40u/10u) compares two sense diodes into a nMOS mirror
-  (2u/200u); its output is the integrating node VQA_i, 20 pF cap_cmim to
-  VQ_i. Tails from PB: RUN 0.15u/70u (switch on CLAMP low), CAL 0.8u/4u (switch
-  on CAL), so the speed is switched ahead of the node. Reset: a second pair
-  (follower VQA -> VQ) with its own tail, on while CLAMP is high.
-- Loop opening in CAL: the K2 arrays' gates (FBK) switch from FB to FBR, a
-  31-unit replica at I_f; the K3 copies' gates (K3G) from XG to XGR, a 31-unit
-  replica of the input array at I_f (transmission gates on CAL, CALB).
-- J units (XJ, XAJ) 8u/32u for matching: they carry 4.36 uA, not 5 uA, at tt.
+- Sense (unchanged): a unit on each compressor's gate (VU1: y, VU2: s1),
+  cascoded on VQ; a as J' - I_R'. Each into its own pMOS diode 80u/4u (SY,
+  SS, SA).
+- Integrator, one per section, on node W_i: 8 pF cap_cmim from W to VSS.
+  - RUN OTA: pMOS pair 40u/10u on two sense diodes, bulk on VDDA; tail
+    0.9u/70u from PB (46 nA at tt), on whenever VDDA is up; self-cascoded
+    nMOS mirror, bottoms 1u/100u, tops 2u/2u.
+  - CAL OTA: pMOS pair 40u/8u ng=4, bulk at its source; tail 1.6u/4u
+    switched by CAL; self-cascoded mirror, bottoms 4u/8u, tops 16u/1u; both
+    its outputs reach W through pMOS switches (gate CALB; 2u and 10u wide);
+    in RUN its pair's sources are pulled to VSS.
+  - Reset: an nMOS switch (0.3u/1u, gate CLAMP) holds W at WR in OFF and
+    WAIT. WR: a pMOS diode 1.5u/4u on one NB unit, within 80 mV of the
+    sense diodes at every corner.
+- Range stage, one per section: nMOS pair 2u/0.5u (gates W and WR), tail
+  two NB units 0.3u/6u, both drains into pMOS diodes 2u/4u, one mirrored
+  into VQA (I1); one NB unit sinks I_b/2 out of VQA; R = rppd 1u/115u
+  (30 kOhm) from VQA to VQ, 10 pF across it. VQA - VQ = R (I1 - I_b/2) is
+  bounded whatever W does, and PTAT like n V_T (I_b from I_f, R rppd):
+  +-19 mV at tt, wider than the architecture's +-9 mV since the first cut's
+  16 samples needed up to 11.6 mV.
+  Gain dVQA/dW near 0.2, so 8 pF at W acts as 40 pF at VQA.
+- Loop opening in CAL (unchanged): FBK from FB to FBR, K3G from XG to XGR.
+- K2 = 18.80/31: 18 units and two fractional units of the same width,
+  l=3u (0.53 of a unit) and l=6u (0.27); l=12u (0.14) and l=24u (0.07) are
+  the finer steps. Each its own instance; the same in the IOUT copy (XC2_*).
+  Fractions measured on a unit at FB's bias at each corner, within 4% of
+  their value over corners (0.53, 0.27, 0.14, 0.07 at tt).
+- K3 = 2.14/31: two units and one of l=32u in each copy.
+- y trim XYT and XDT 4.5u/8u (were 2.3u/8u): y_dc 4.78 uA at tt, was 4.31.
 
-## Figures (commit 27b5ae6 unless named)
+Current from VDDA into the adder, servos included: 60.7 uA at tt, 75.9 uA
+at ff_hot; the macro 333.6 uA at tt, 435 uA at ff_hot (op decks at commit
+70e68d4). Budget 60 + 20 uA; limit 350 uA at tt.
 
-Acceptance, mc (run mc6): all 16 samples stable, Q 8.09 to 26.63 (sigma
-5.49), f0 1.219 to 1.290 MHz. Before the servos (commit 0cd333e, run
-base_mc): 5 of 16 unstable.
+## Figures (commit 70e68d4; the later commits reorder and relabel, and give
+the same ac figures at tt and ss_cold: runs g_tt, g_ss_cold)
 
-Nominal corners, ac (runs c6_CORNER; before: the design notes' CI figures):
+Nominal corners, ac; before: the lead's commit 5f3adc8 (runs b_tt, b_ssc
+and the lead's own):
 
-| corner | f0 MHz | Q | loop dB | gain dB | before: f0, Q |
-|---|---|---|---|---|---|
-| tt | 1.2555 | 11.9 | -0.78 | -2.66 | 1.286, 15.5 |
-| ss_cold | 1.0296 | 10.71 | -0.86 | -3.40 | 1.066, - |
-| ss_hot | 1.0417 | **5.75** | -1.61 | -8.62 | -, 7.8 |
-| ff_cold | 1.562 | 14.44 | -0.63 | -0.93 | -, 25.6 |
-| ff_hot | **2.176** | 8.13 | -1.19 | -8.58 | 2.24, 6.1 |
+| corner | run | f0 MHz | Q | gain dB | loop dB | before: f0, Q, gain, loop |
+|---|---|---|---|---|---|---|
+| tt | r15_tt | 1.2123 | 15.58 | -0.02 | -0.632 | 1.2224, 13.49, -2.32, -0.75 |
+| ss_cold | f_ss_cold | 0.9861 | 22.56 | 3.16 | -0.437 | no figure (op failed) |
+| ss_hot | f_ss_hot | 0.9523 | 9.16 | -4.45 | -1.065 | 0.946, 4.89 |
+| ff_cold | f_ff_cold | 1.5391 | 22.49 | 3.00 | -0.444 | 1.547, 22.6 |
+| ff_hot | f_ff_hot | 1.4840 | 3.86 | -12.93 | -2.608 | 1.474, 3.14, -, -3.25 |
 
-K's mean fell: nominal K 0.935 -> 0.914 at tt (loop -0.59 -> -0.78 dB), Q
-15.5 -> 11.9, gain_f0 row missed (-2.66 dB). The sections' DC gain was 1.031
-before; the servos hold it near one, and the servo's own systematic offset
-(below) adds. One K2 unit is 4% of K (Q by 60%), too coarse: K2 left at
-25/31. Lever: remove the systematic offset, then trim K2.
+Mismatch, mc3 (16 samples at tt): f0 1.1958 to 1.2288 MHz (sigma 0.0080),
+Q 12.1 to 47.9 (sigma 10.6), 3 of 16 over 30: Q by sample 30.0, 12.46,
+47.87, 14.03, 13.02, 13.23, 13.24, 32.18, 12.44, 15.25, 13.4, 12.33, 19.83,
+16.79, 12.1, 33.54; loop -0.81 to -0.21 dB. K from 0.920 to 0.979 about
+the nominal 0.938: it would hold 8 to 30 centred near Q 13, not 15.6.
+Earlier states: mc (commit f4d2d5a, Q 14.6 nominal) Q 7.84 to 29.14, one
+under 8; mc2 (commit d571d8f, Q 15.4) Q 7.15 to 32.3, two outside.
 
-sigma(K) by group, mismatch in that group only, servos on (run s3_mc, the
-previous tail sizes; `mc.py ... GROUP servo`), against the first cut (R16):
+Operating point: a plain `op` (no nodeset) converges without the transient
+fallback at all five corners (runs f_*, r15_tt) and on all 16 samples
+(mc3); at ss_cold the lead's run fell back to a transient op.
 
-| group | before (R16) | after |
+Range of each correction (rail decks, W forced to VSS and VDDA): VQA - VQ
+from -18.7 to +19.7 mV at tt, -13.9 to +14.0 mV at ss_cold, -24.0 to +25.5
+mV at ff_hot. At every one of the four rail combinations at these three
+corners both sections conduct (a from 0.23 to 15.5 uA) and each servo's
+sense points back inside: W low gives s1 < y (servo 1) or a < s1 (servo 2),
+which raises W, and W high the reverse. No DC state holds a servo at a rail
+or a section off.
+
+Sense ratios held (op decks, sense units' currents y : s1 : a), RUN and CAL:
+
+| corner | RUN s1/y, a/s1 | CAL s1/y, a/s1 |
 |---|---|---|
-| all | 22% (5 unstable); 20.0% on this design with VQA tied to VQ (mc6, `mc.py ... all noservo`, K 0.618 to 1.199) | 2.89% (2.90% at 27b5ae6) |
-| four conveyors | 24% | 2.91% |
-| sections' other devices | 4.0% | 1.81% |
-| adder, servo part (sense, OTAs) | - | 0.73% |
-| adder, rest (arrays, J) | 1.0% | 1.46% |
-| reference and power-down set | 0.2% | 0.24% |
+| tt | 0.991, 0.991 | 0.982, 0.982 |
+| ss_cold | 0.989, 0.990 | 1.021, 1.035 |
+| ss_hot | 0.990, 0.990 | 0.984, 0.984 |
+| ff_cold | 0.990, 0.990 | 0.978, 0.978 |
+| ff_hot | 0.985, 0.984 | 0.975, 0.975 |
 
-Per-sample DC gains at commit 27b5ae6 (s1/y and a/s1 from the compressors'
-currents and i(Vx), operating point of the ac deck; run mc6 through
-`mc.py ... all servo`): sigma(K) 2.90%, K 0.877 to 0.965, mean 0.925.
-The servo holds its sensed ratio; the true DC gain spreads about 3% by the
-sense errors (compressor 1 against its copy unit, J' against J, XR against
-its copy).
+Wake-up path (tr decks, nominal): VQA - VQ at the end of WAIT, of CAL and
+at 60 us, servo 1 / servo 2, and the loop's ringing (a, peak to peak):
 
-| sample | g1 = s1/y | g2 = a/s1 | VQA1-VQ1 mV | VQA2-VQ2 mV | K |
-|---|---|---|---|---|---|
-| 1 | 0.9223 | 1.0204 | -0.21 | 1.80 | 0.8809 |
-| 2 | 1.0112 | 1.0014 | 3.45 | 7.93 | 0.9555 |
-| 3 | 1.0348 | 0.9831 | -1.17 | 4.09 | 0.9538 |
-| 4 | 0.9850 | 1.0079 | 3.77 | 4.67 | 0.9374 |
-| 5 | 1.0599 | 0.9450 | 1.16 | 3.72 | 0.9167 |
-| 6 | 0.9862 | 0.9686 | -3.21 | 0.10 | 0.8943 |
-| 7 | 0.9631 | 0.9748 | 3.62 | 8.34 | 0.8766 |
-| 8 | 1.0182 | 0.9891 | 6.00 | 3.17 | 0.9268 |
-| 9 | 1.0012 | 0.9810 | -7.67 | -1.40 | 0.9260 |
-| 10 | 0.9748 | 1.0271 | 3.46 | -2.91 | 0.9156 |
-| 11 | 0.9748 | 1.0258 | -1.87 | 3.04 | 0.9516 |
-| 12 | 1.0487 | 0.9886 | -2.14 | -6.29 | 0.9652 |
-| 13 | 1.0035 | 1.0016 | -11.61 | 10.09 | 0.9032 |
-| 14 | 0.9651 | 1.0131 | 0.05 | -0.55 | 0.9141 |
-| 15 | 1.0216 | 0.9837 | 4.39 | 10.94 | 0.9412 |
-| 16 | 0.9605 | 1.0204 | 0.28 | -0.22 | 0.9434 |
+| corner | WAIT mV | CAL end mV | 60 us mV | ringing |
+|---|---|---|---|---|
+| tt | -0.37 / -0.37 | -0.07 / -0.53 | +0.14 / +0.24 | 0.64 uA at 15 us, 0 by 40 us |
+| ss_cold | -1.66 / -1.80 | +0.76 / +0.58 | +0.43 / +0.04 | 4.5 uA at 20 us, 0.5 uA at 59 us |
+| ss_hot | -1.25 / -1.27 | +1.35 / +0.81 | +1.57 / +1.29 | 1.4 uA at 15 us, 0 by 40 us |
+| ff_hot | +0.56 / +0.61 | +0.02 / +0.28 | +0.16 / +1.21 | 1.2 uA at 15 us, 0 by 20 us |
 
-Speeds and stability, stab tt (run st2_tt): servo 1 CAL 67.6 deg at 113
-kHz (tau 1.4 us), servo 2 CAL 69.8 deg at 128 kHz, RUN 74.0 and 73.5 deg at
-3.15 and 3.29 kHz; regulated input 66.0 deg; least of all loops 62.1 deg
-(conveyor a2l, unchanged). Names written: va_/vb_/iy_ sv1c sv1r sv2c sv2r.
-The sweep now starts at 10 mHz (the RUN loop crosses at 3 kHz).
+From the clamp release to 60 us VQA - VQ stays between -2.7 and +2.2 mV
+at tt, -5.3 and +2.8 mV at ss_cold, -1.3 and +3.3 mV at ss_hot, -12.9 and
++8.0 mV at ff_hot (the extremes within 1 us of the release). a dips to
+-3.4 uA at ss_cold 0.6 us after the release (a transient, not a state) and
+is 4.6 to 5.7 uA from 40 us on at all four: the dead state of the lead's
+ss_cold run is not reached from reset. At ss_cold the CAL OTA's offset (CAL a/s1 1.035) leaves K high
+at the release; the loop rings to 4.5 uA and the RUN servo takes it down
+over about 40 us.
 
-Leak at VQA1, ac tt operating point (run s3_tt, cap then the other way
-round): the OTA's net output 113 pA (XQB1 8.07 nA in, XMO1 7.96 nA out),
-of which rshunt 2 x 30 pA (node and the cap model's inner node; the cap is
-now turned so the inner node is on VQ), conveyor A's Y1 gate 5.3 pA. At
-tau 53 us and 20 pF, 113 pA is 0.3 mV at VQA, 0.8% of g: over the 0.1%.
-Not measured at ff_hot.
+Off switches on W (op, ff_hot, RUN): 0.04 pA (pair side), 0.17 pA (mirror
+side), reset switch under 1 fA.
 
-Transient (Gear 2, 1 ns step; run /tmp/h_servo/tr/tt_a, seed 13; with 5 ns
-steps it stalled at 8.5 us, node src): CAL 10.75 to 15.75 us; VQA - VQ at
-the CAL to RUN edge -12.4 and +10.5 mV (operating-point equilibria -11.5 and
-+10.2 mV). ss_hot seed 13 (tr/ss_hot_s13): servo 2 at +108 mV at the edge,
-not acquired.
+Block bench `benches/blocks/adder_tb.sp` at tt (its adder instances given
+the current ports, VQ 0.42 V, margins read inside xcore; run by hand in
+benches/blocks): k2 0.6061 (18.80/31 = 0.6065), FB at 177.4 degrees at f0,
+FB's pole 33.0 MHz, k3 0.0665 (2.14/31 = 0.0690), Zin 1.87 kOhm, IOUT/YOUT
+0.9988, regulated input 68.4 degrees at 4.28 MHz, 60.2 uA from VDDA (servos
+in reset), IOUT in power-down 0.31 nA; margins under zero: XDC -27 mV, XCR
+-8 mV.
 
-Current: 282 uA from VDD at tt (ac operating point, run s2_tt; was 269 uA). idd and pd not run.
+### The hot corners' K: the adder's and the servo's share
 
-## Design failures
+- Servo offset in RUN from leakage: with the lead's RUN tail (0.15u/70u,
+  9 nA) and the 40u pair drain on the integrating node, the pair's drain
+  junctions (AD from w) leak 0.46 and 0.86 nA at ss_hot, unequal because
+  their drains sit at W and at the mirror diode; against 9 nA that held the
+  DC ratios 8% low at ss_hot (op decks, commit f4d2d5a). The same circuit
+  with the RUN tail ten times larger (scratch x_ssh, x_ffh): ss_hot loop
+  -1.655 to -1.321 dB, Q 5.97 to 7.21; ff_hot -3.11 to -2.85 dB. That part,
+  0.33 dB at ss_hot and 0.26 dB at ff_hot, came from the servo; this cut
+  removes most of it (RUN ratios within 1.6% at every corner, above).
+- What is left (commit 70e68d4, scratch y_* and yx_*: RUN tail ten times
+  larger in a copy): VQA rises 0.30 and 0.31 mV at ss_hot (K +1.4%, loop
+  +0.12 dB), 0.46 and 0.47 mV at ff_hot (K +2.1%). The ten-times tail moves
+  the servo's loop into the ac band (the extractor refused both responses),
+  so these are read from the operating points.
+- Sense units' error (sense currents against the compressors' and i(Vx)):
+  ss_hot y -0.67%, s1 -0.68%, a -0.34%: a/s1 held 0.34% low (K -0.2%);
+  ff_hot y +1.5%, s1 +1.5%, a -0.65%: a/s1 held 2.2% high (K +1.1%).
+- Leak at W from the simulator's rshunt (1e10 from every node): 65 pA at
+  tt, 80 pA at ff_hot, against 50 nA.
+- So of ff_hot's loop loss against tt (-2.61 against -0.63 dB) the adder and
+  servos hold about 0.1 dB net; of ss_hot's (-1.07 against -0.63 dB) about
+  0.15 dB. The rest is the sections' gain at f0 against their DC gain.
 
-1. Device names clashed (XPB1 bias and pair): renamed the pairs XQ*.
-2. The first mirror (20u/20u) ran at VGS 23 mV at 5 nA, under 4 V_T: the
-   diode in triode, a 2:1 mirror, 25 mV of systematic offset, y at 10 uA.
-   A stacked cascode left a 4 mV VDS difference (7%). Fix: W/L 0.01
-   (2u/200u), VGS 0.195 V; 2% ratio error remains from its VDS (0.195 vs
-   0.295 V): 0.7 mV of offset, 1.3% of g1 (g1 0.987 at tt).
-3. J at 8u/16u carried 8 uA per unit (long-L threshold): the fold ran at 2x
-   density. Fix: 8u/32u, 4.36 uA.
-4. Open: with the conveyors' mismatch alone the servos hold both DC gains
-   within 0.2%, yet K spreads 2.9% (0.875 to 0.988): the conveyors move the
-   gain at f0 apart from the DC gain (sample 8: section 1's gain at f0 1.11
-   at DC gain 0.985; sample 7: 1.025 at 0.988; AC ratio v(s1)/v(yin), decks
-   mc_ddcc_servo/s7, s8). A DC servo cannot take that out; not explained.
-5. Open: at ss_hot in CAL the W/L 0.01 mirror needs about 0.45 V of VDS at
-   the CAL current (VGS 0.67 V), above VQ: servo 2 stays at VQ + 122 mV, a
-   above J, the a sense clipped (stab ss_hot: sv2c DC loop gain -0.0017; the
-   transient agrees). The reset pair shares the mirror and fails the same
-   way: VQA 50 mV over VQ in WAIT at tt. Tried: a W/L 1/15 mirror (tt Q 8.9,
-   ss_hot 2.6: the diode at 0.104 V); a level-shifted diode with separate
-   CAL and reset mirrors (dead: lv nMOS carry nA at VGS = 0, the off CAL
-   mirror leaked 0.5 nA into VQA). Both reverted. Lever: separate RUN and
-   CAL/reset output stages with pMOS-switched sources, or more RUN current
-   with a larger C.
-6. Open: after RUN at tt the filter rang up (3.7 uA pk-pk) and then latched
-   (y 8.9 uA, a over J), VQA running away to -97 and -75 mV. J at 8.7 uA
-   leaves little range for a: J units back to 5 uA each.
+## Design failures, this cut
 
-## Unmet
+7. **No operating point at ss_cold** (lead's run of commit 5f3adc8, and
+   rerun b_ssc): dynamic gmin, true gmin and source stepping failed; the
+   transient op left VQA1 - VQ1 at -38 mV, VQA2 - VQ2 at -122 mV, section 2
+   dead. Cause: VQA was the integrating node with nothing bounding it; a
+   section whose g falls under 0.5 gives no DC output (2g - 1 < 0), its
+   servo's sense then clips, and that state is a solution. Fix: the
+   integrator on its own node W and a range stage that bounds VQA - VQ,
+   PTAT (above).
+8. **The W/L 0.01 mirror's output current rose 7% from V_DS 0.2 to 0.6 V**
+   (2u/200u, tt, bench of the pair and mirror alone): with W above the diode
+   that is a systematic offset of the servo (sense ratios 5.7% low at tt,
+   op decks at an intermediate commit). Fix: self-cascoded mirrors.
+9. **A self-cascode with tops only four times the bottoms' W/L** (CAL mirror
+   4u/8u under 4u/2u) left the bottoms at 60 mV, in triode, 7 mV apart: CAL
+   ratios 4 to 8% off. Fix: tops 16u/1u (CAL ratios within 2.5%), RUN tops
+   2u/2u.
+10. **Leak at W against a few nA** (above, failure of the lead's tail):
+    junctions of the 40u pair drains, 0.4 nA apart at 105 C. Fix: RUN tail
+    six times (46 nA), the cap 8 pF to keep the speed; the junction leaks
+    still differ, now 1% of the tail.
+11. **CAL ran the wrong way in the transient** (tr decks at commit 882698f:
+    VQA at +19 mV, the range's top, through CAL with s1 over y by 57 mV of
+    sense; then -15 mV in RUN, not settled at 60 us). Cause: one OTA with
+    its tail switched from 9 nA to 0.67 uA; its 2u/200u mirror (about 6 pF
+    of gate) charged for microseconds while the pair's other half drove W
+    up, and at the RUN edge it would have discharged 2 pC into W. Fix: the
+    RUN OTA runs always, so its mirror's gate never swings; a separate CAL
+    OTA with a small mirror joins W through switches. The RUN mirror went
+    to 1u/100u: at 400 um2 its gate was still charging 25 us after
+    power-up (M1 0.07 to 0.16 V, tr trace at tt) and W drifted with it.
+12. **nMOS switches on W leaked at ff_hot**: 9 nA through a 1u/0.5u switch
+    stacked on the off CAL mirror; a mirror switched at its source with a
+    transmission gate on W held the RUN ratios 11 to 15% off at ff_hot.
+    Fix: pMOS switches only, gate at VDDA in RUN with W their source: under
+    0.2 pA at ff_hot.
+13. **A 2u pMOS switch could not pass the CAL current at ss_cold** (W at
+    0.53 V, near its threshold): CAL ratios 43% off there. Fix: 10u, ng=2.
+14. **The gain at f0 was -2.32 dB and K2 moved K by 4% a unit** (lead's run).
+    Cause: K2 = 19/31 and K3 = 2/31 in whole units; y_dc 15% low (trim sized
+    for K2 = 25/31). Fix: fractional units (above), K2 and K3 set from ac
+    at tt; trim resized.
 
-sigma(K) 2.9% against 1.2%; K's mean down 2.2%; ss_hot Q and ff_hot f0
-(sections); CAL and reset at ss_hot; RUN latch in the transient; leak at
-ff_hot unmeasured; CAL tau 1.4 us at tt (M = 10 CLK is 3.6 tau).
+## Levers tried
+
+| lever | result | run |
+|---|---|---|
+| range stage, pair 10u/2u, integrator 4 pF, WR on a 40u/4u diode | op at all corners; the OTA's pair in triode at ff_hot (W 0.13 V over SY) | op decks, commit before f4d2d5a |
+| WR on 16u/4u, then 1.5u/4u (single wide pMOS fingers carry little) | WR within 80 mV of SY | op decks |
+| pair bulk on VDDA | pair V_SD 0.21 V at ff_hot (was 0.03) | op decks |
+| range pair 2u/0.5u | no change in the ratios (the gate current read at first was the probe node's rshunt) | op decks |
+| RUN tail three times (0.45u/70u) | RUN ratios 2.6% to 1.5% at tt, 8.5% to 3% hot; tt Q 14.6 to 13.2 before the K2 retrim | c2_* |
+| CAL pair 40u/8u for 20u/2u | no change: the CAL offset was the mirror (failure 9) | op decks |
+| K2 fractional steps 18.41, 18.48, 18.53, 18.60, 18.67, 18.74, 18.80 | Q 14.4 to 16 at the earlier states; 14.3 and 15.6 at this one | r8 to r15 |
+
+## Unmet and open
+
+- q row: 3 of 16 over 30 at Q 15.6 nominal (mc3). The spread is the
+  sections' (first cut: sigma(K) 1.8% in the sections' other devices, 2.9%
+  in the conveyors with the servos holding DC to 0.2%). The samples' K runs
+  from -1.9% to +4.4% of the nominal: a nominal Q of 13 or under (K2 about
+  1.3% lower, near 18.55/31, and K3 retrimmed for the gain) puts all 16 in
+  8 to 30, against the brief's Q near 15.
+- f0_typical 1.212 MHz at tt against 1.235 (the sections' C).
+- Hot corners' Q (3.9 at ff_hot): the sections (above).
+- CAL offsets up to 3.5% of a DC ratio (ss_cold), so K is 2 to 3% off at the
+  release there; the RUN servo corrects it over about 40 us.
+- Speeds not measured: RUN estimated near 7 kHz (tail 4.9 times the first
+  cut's, 40 pF at VQA against 20; the architecture asks 3 kHz), CAL near
+  1.4 us (tail and capacitance both doubled against the first cut). The
+  stab bench does not run the servos' loops.
+- The range stage's offset leaves VQA 0.4 mV (tt) to 1.8 mV (ss_cold) from
+  VQ in WAIT.
+- Noise of R (30 kOhm) at VQA: 22 nV/rtHz, down by 2.6 at f0 by the 10 pF;
+  not yet in a noise run.
+
+## First cut (branch `servo`), in short
+
+One servo per section, VQA the integrating node (20 pF to VQ), one pMOS
+pair into a W/L 0.01 mirror, tails RUN (switched by CLAMP), CAL and reset (a
+second pair, follower VQA to VQ). Its failures: device names clashed (pairs
+renamed XQ*); a 20u/20u mirror ran at V_GS 23 mV, a 2:1 mirror (W/L 0.01);
+J at 8u/16u carried 8 uA (8u/32u); the conveyors move the gain at f0 apart
+from the DC gain (open, sigma(K) 2.9% with the servos); at ss_hot the CAL
+mirror needed 0.45 V of V_DS above VQ and servo 2 stayed at +122 mV (now:
+W has its own level, failure 11); after RUN at tt the loop rang up and
+latched with VQA at -97 mV (the tail switch's mirror charge, failure 11).
+Its acceptance run (mc6, commit 27b5ae6): Q 8.09 to 26.63 over 16 samples.
