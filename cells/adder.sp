@@ -137,7 +137,8 @@ XGRJ  XGRJ NB VSS VSS sg13_lv_nmos w=1u l=2u     ; I_f, the input array's rest c
 
 * K2 array to YOUT: 18 units and fractional units of the same width, l=3u
 * (0.53 of a unit), 6u (0.27), 12u (0.14), 24u (0.07), each its own instance;
-* K2 = 18.80/31 (sim ac tt: Q 15.6); add or remove XK2_* and XC2_* lines alike
+* K2 = 18.53/31 (sim ac tt: Q 13.2, so the 16 samples hold 8 to 30; 18.80
+* gave 15.6 and three samples over 30); add or remove XK2_* and XC2_* alike
 XK2_1   KD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
 XK2_2   KD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
 XK2_3   KD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
@@ -157,7 +158,6 @@ XK2_16   KD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
 XK2_17   KD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
 XK2_18   KD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
 XK2_h   KD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=3u
-XK2_q   KD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=6u
 XCK   YOUT VCP KD VDDA sg13_lv_pmos w=2u l=0.5u
 * K2 copy for the IOUT path
 XC2_1   CD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
@@ -179,7 +179,6 @@ XC2_16   CD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
 XC2_17   CD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
 XC2_18   CD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
 XC2_h   CD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=3u
-XC2_q   CD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=6u
 XCC   D VCP CD VDDA sg13_lv_pmos w=2u l=0.5u
 
 * regulated input (pMOS flipped-voltage follower): Zin = 1/(gm(MC) (1+T))
@@ -221,15 +220,19 @@ XM1_28  IIN XG VDDA VDDA sg13_lv_pmos w=0.3u l=4u
 XM1_29  IIN XG VDDA VDDA sg13_lv_pmos w=0.3u l=4u
 XM1_30  IIN XG VDDA VDDA sg13_lv_pmos w=0.3u l=4u
 XM1_31  IIN XG VDDA VDDA sg13_lv_pmos w=0.3u l=4u
-* K3 = 2.14/31 (two units and one of l=32u, about 0.14 of a unit): copies to YOUT
-* and to the IOUT path; sets the gain at f0 (-0.02 dB at tt)
+* K3 = 2.48/31 (two units and l=16u, 32u, 64u: 0.27, 0.14, 0.07 of a unit):
+* copies to YOUT and to the IOUT path; sets the gain at f0 (-0.25 dB at tt)
 XK3Y_1   K3Y K3G VDDA VDDA sg13_lv_pmos w=0.3u l=4u
 XK3Y_2   K3Y K3G VDDA VDDA sg13_lv_pmos w=0.3u l=4u
 XK3Y_e   K3Y K3G VDDA VDDA sg13_lv_pmos w=0.3u l=32u
+XK3Y_q   K3Y K3G VDDA VDDA sg13_lv_pmos w=0.3u l=16u
+XK3Y_s   K3Y K3G VDDA VDDA sg13_lv_pmos w=0.3u l=64u
 XC3Y  YOUT VCP K3Y VDDA sg13_lv_pmos w=0.5u l=0.5u
 XK3C_1   K3C K3G VDDA VDDA sg13_lv_pmos w=0.3u l=4u
 XK3C_2   K3C K3G VDDA VDDA sg13_lv_pmos w=0.3u l=4u
 XK3C_e   K3C K3G VDDA VDDA sg13_lv_pmos w=0.3u l=32u
+XK3C_q   K3C K3G VDDA VDDA sg13_lv_pmos w=0.3u l=16u
+XK3C_s   K3C K3G VDDA VDDA sg13_lv_pmos w=0.3u l=64u
 XC3C  D VCP K3C VDDA sg13_lv_pmos w=0.5u l=0.5u
 
 * DC trim of y: (1 - K2 - K3) I_f
