@@ -45,51 +45,64 @@ VQ1 VQ2`; `adder_core` adds `X XG`.
   16 samples needed up to 11.6 mV.
   Gain dVQA/dW near 0.2, so 8 pF at W acts as 40 pF at VQA.
 - Loop opening in CAL (unchanged): FBK from FB to FBR, K3G from XG to XGR.
-- K2 = 18.80/31: 18 units and two fractional units of the same width,
-  l=3u (0.53 of a unit) and l=6u (0.27); l=12u (0.14) and l=24u (0.07) are
-  the finer steps. Each its own instance; the same in the IOUT copy (XC2_*).
-  Fractions measured on a unit at FB's bias at each corner, within 4% of
+- K2 = 18.53/31: 18 units and a fractional unit of the same width, l=3u
+  (0.53 of a unit); l=6u (0.27), l=12u (0.14) and l=24u (0.07) are the
+  finer steps (0.07 of a unit is 0.4% of K). Each its own instance; the
+  same in the IOUT copy (XC2_*). Fractions measured on a unit at FB's bias at each corner, within 4% of
   their value over corners (0.53, 0.27, 0.14, 0.07 at tt).
-- K3 = 2.14/31: two units and one of l=32u in each copy.
+- K3 = 2.48/31: two units and three of l=16u, 32u and 64u (0.27, 0.14,
+  0.07 of a unit) in each copy.
 - y trim XYT and XDT 4.5u/8u (were 2.3u/8u): y_dc 4.78 uA at tt, was 4.31.
 
 Current from VDDA into the adder, servos included: 60.7 uA at tt, 75.9 uA
 at ff_hot; the macro 333.6 uA at tt, 435 uA at ff_hot (op decks at commit
 70e68d4). Budget 60 + 20 uA; limit 350 uA at tt.
 
-## Figures (commit 70e68d4; the later commits reorder and relabel, and give
-the same ac figures at tt and ss_cold: runs g_tt, g_ss_cold)
+## Figures
 
-Nominal corners, ac; before: the lead's commit 5f3adc8 (runs b_tt, b_ssc
-and the lead's own):
+Final state (commit of this note; K2 18.53/31, K3 2.48/31), nominal corners,
+ac; before: the lead's commit 5f3adc8 (runs b_tt, b_ssc and the lead's own);
+and the state with Q 15.6 at tt (commit 70e68d4, K2 18.80/31, K3 2.14/31):
 
-| corner | run | f0 MHz | Q | gain dB | loop dB | before: f0, Q, gain, loop |
-|---|---|---|---|---|---|---|
-| tt | r15_tt | 1.2123 | 15.58 | -0.02 | -0.632 | 1.2224, 13.49, -2.32, -0.75 |
-| ss_cold | f_ss_cold | 0.9861 | 22.56 | 3.16 | -0.437 | no figure (op failed) |
-| ss_hot | f_ss_hot | 0.9523 | 9.16 | -4.45 | -1.065 | 0.946, 4.89 |
-| ff_cold | f_ff_cold | 1.5391 | 22.49 | 3.00 | -0.444 | 1.547, 22.6 |
-| ff_hot | f_ff_hot | 1.4840 | 3.86 | -12.93 | -2.608 | 1.474, 3.14, -, -3.25 |
+| corner | run | f0 MHz | Q | gain dB | loop dB | at 70e68d4: Q, gain, loop (runs r15_tt, f_*) | before: f0, Q, gain, loop |
+|---|---|---|---|---|---|---|---|
+| tt | h_tt | 1.2153 | 13.20 | -0.25 | -0.744 | 15.58, -0.02, -0.632 | 1.2224, 13.49, -2.32, -0.75 |
+| ss_cold | h_ss_cold | 0.9895 | 18.07 | 2.02 | -0.544 | 22.56, 3.16, -0.437 | no figure (op failed) |
+| ss_hot | h_ss_hot | 0.9547 | 8.28 | -4.15 | -1.173 | 9.16, -4.45, -1.065 | 0.946, 4.89 |
+| ff_cold | h_ff_cold | 1.5432 | 17.82 | 2.24 | -0.558 | 22.49, 3.00, -0.444 | 1.547, 22.6 |
+| ff_hot | h_ff_hot | 1.4877 | 3.70 | -12.13 | -2.714 | 3.86, -12.93, -2.608 | 1.474, 3.14, -, -3.25 |
 
-Mismatch, mc3 (16 samples at tt): f0 1.1958 to 1.2288 MHz (sigma 0.0080),
-Q 12.1 to 47.9 (sigma 10.6), 3 of 16 over 30: Q by sample 30.0, 12.46,
-47.87, 14.03, 13.02, 13.23, 13.24, 32.18, 12.44, 15.25, 13.4, 12.33, 19.83,
-16.79, 12.1, 33.54; loop -0.81 to -0.21 dB. K from 0.920 to 0.979 about
-the nominal 0.938: it would hold 8 to 30 centred near Q 13, not 15.6.
-Earlier states: mc (commit f4d2d5a, Q 14.6 nominal) Q 7.84 to 29.14, one
-under 8; mc2 (commit d571d8f, Q 15.4) Q 7.15 to 32.3, two outside.
+Mismatch, 16 samples at tt:
+
+- mc_alt (K2 18.53/31; K3 was 2.41/31 in that run, and K3 sits outside the
+  loop: Q at tt 13.18 there, 13.20 with the final K3): q row met, Q 10.42
+  to 28.3 (sigma 6.1): 19.51, 11.56, 27.79, 11.78, 12.46, 11.6, 11.4, 28.3,
+  11.62, 12.83, 11.68, 10.42, 15.59, 14.7, 10.63, 23.85; f0 1.1986 to
+  1.2317 MHz (sigma 0.0084); loop -0.94 to -0.35 dB.
+- mc3 (commit 70e68d4, Q 15.58 nominal): Q 12.1 to 47.9 (sigma 10.6), 3 of
+  16 over 30; f0 1.1958 to 1.2288 MHz. The samples' K ran from -1.9% to
+  +4.4% of the nominal, so the nominal went to Q 13.2.
+- Earlier states: mc (commit f4d2d5a, Q 14.6 nominal) Q 7.84 to 29.14, one
+  under 8; mc2 (commit d571d8f, Q 15.4) Q 7.15 to 32.3, two outside.
+
+The servo figures below (ratios, rails, transients, leaks) were taken at
+commit 70e68d4 or 1a879cb, whose servos are those of the final state; K2
+and K3 do not enter them.
 
 Operating point: a plain `op` (no nodeset) converges without the transient
-fallback at all five corners (runs f_*, r15_tt) and on all 16 samples
-(mc3); at ss_cold the lead's run fell back to a transient op.
+fallback at all five corners (runs h_*, and f_*, r15_tt at 70e68d4) and on
+all 16 samples (mc_alt, mc3); at ss_cold the lead's run fell back to a
+transient op.
 
-Range of each correction (rail decks, W forced to VSS and VDDA): VQA - VQ
-from -18.7 to +19.7 mV at tt, -13.9 to +14.0 mV at ss_cold, -24.0 to +25.5
-mV at ff_hot. At every one of the four rail combinations at these three
-corners both sections conduct (a from 0.23 to 15.5 uA) and each servo's
-sense points back inside: W low gives s1 < y (servo 1) or a < s1 (servo 2),
-which raises W, and W high the reverse. No DC state holds a servo at a rail
-or a section off.
+Range of each correction (rail decks at commit 0983431, W forced to VSS
+and VDDA): VQA - VQ from -18.7 to +19.7 mV at tt, -13.9 to +14.0 mV at
+ss_cold, -24.0 to +25.5 mV at ff_hot. At every one of the four rail
+combinations at these three corners each servo calls for W back inside:
+with W low its sense reads s1 < y (servo 1) or a < s1 (servo 2) and its
+OTA pushes 30 to 70 nA into the forcing source; with W high the senses read
+s1 > y and a > s1. At ff_hot with both W low section 2's output reverses
+(a -2.8 uA into FB), the a-sense reads 27 nA, and servo 2 still pushes W2
+up. No DC state holds a servo at a rail or a section off.
 
 Sense ratios held (op decks, sense units' currents y : s1 : a), RUN and CAL:
 
@@ -210,18 +223,18 @@ in reset), IOUT in power-down 0.31 nA; margins under zero: XDC -27 mV, XCR
 | range pair 2u/0.5u | no change in the ratios (the gate current read at first was the probe node's rshunt) | op decks |
 | RUN tail three times (0.45u/70u) | RUN ratios 2.6% to 1.5% at tt, 8.5% to 3% hot; tt Q 14.6 to 13.2 before the K2 retrim | c2_* |
 | CAL pair 40u/8u for 20u/2u | no change: the CAL offset was the mirror (failure 9) | op decks |
-| K2 fractional steps 18.41, 18.48, 18.53, 18.60, 18.67, 18.74, 18.80 | Q 14.4 to 16 at the earlier states; 14.3 and 15.6 at this one | r8 to r15 |
+| K2 fractional steps 18.41, 18.48, 18.53, 18.60, 18.67, 18.74, 18.80 | Q 14.4 to 16 at the earlier states; at the final servos 18.53: 13.2, 18.74: 14.3, 18.80: 15.6 | r8 to r15, alt_tt, h_tt |
+| K3 2.14, 2.41, 2.48 units with K2 18.53 | gain at f0 -0.50 (alt_tt, 2.41), -0.25 dB (h_tt, 2.48) | alt_tt, h_tt |
 
 ## Unmet and open
 
-- q row: 3 of 16 over 30 at Q 15.6 nominal (mc3). The spread is the
-  sections' (first cut: sigma(K) 1.8% in the sections' other devices, 2.9%
-  in the conveyors with the servos holding DC to 0.2%). The samples' K runs
-  from -1.9% to +4.4% of the nominal: a nominal Q of 13 or under (K2 about
-  1.3% lower, near 18.55/31, and K3 retrimmed for the gain) puts all 16 in
-  8 to 30, against the brief's Q near 15.
-- f0_typical 1.212 MHz at tt against 1.235 (the sections' C).
-- Hot corners' Q (3.9 at ff_hot): the sections (above).
+- Q at tt is 13.2, not near 15 as the brief asked: at Q 15.6 three of the
+  16 samples went over 30 (mc3). The spread is the sections' (first cut:
+  sigma(K) 1.8% in the sections' other devices, 2.9% in the conveyors with
+  the servos holding DC to 0.2%). For Q 15.6 at tt take K2 18.80/31 and K3
+  2.14/31 (commit 70e68d4).
+- f0_typical 1.215 MHz at tt against 1.235 (the sections' C).
+- Hot corners' Q (3.7 at ff_hot, 8.3 at ss_hot): the sections (above).
 - CAL offsets up to 3.5% of a DC ratio (ss_cold), so K is 2 to 3% off at the
   release there; the RUN servo corrects it over about 40 us.
 - Speeds not measured: RUN estimated near 7 kHz (tail 4.9 times the first
