@@ -129,14 +129,14 @@ at tt, -5.3 and +2.8 mV at ss_cold, -1.3 and +3.3 mV at ss_hot, -12.9 and
 +8.0 mV at ff_hot (the extremes within 1 us of the release). a dips to
 -3.4 uA at ss_cold 0.6 us after the release (a transient, not a state) and
 is 4.6 to 5.7 uA from 40 us on at all four: the dead state of the lead's
-ss_cold run is not reached from reset. At ss_cold the CAL OTA's offset (CAL a/s1 1.035) leaves K high
-at the release; the loop rings to 4.5 uA and the RUN servo takes it down
-over about 40 us.
+ss_cold run is not reached from reset. At ss_cold the CAL OTA's offset
+(CAL a/s1 1.035) leaves K high at the release; the loop rings to 4.5 uA and
+the RUN servo takes it down over about 40 us.
 
 Off switches on W (op, ff_hot, RUN): 0.04 pA (pair side), 0.17 pA (mirror
 side), reset switch under 1 fA.
 
-Block bench `benches/blocks/adder_tb.sp` at tt (its adder instances given
+Block bench `benches/blocks/adder_tb.sp` at tt, commit 70e68d4 (its adder instances given
 the current ports, VQ 0.42 V, margins read inside xcore; run by hand in
 benches/blocks): k2 0.6061 (18.80/31 = 0.6065), FB at 177.4 degrees at f0,
 FB's pole 33.0 MHz, k3 0.0665 (2.14/31 = 0.0690), Zin 1.87 kOhm, IOUT/YOUT
@@ -164,7 +164,7 @@ in reset), IOUT in power-down 0.31 nA; margins under zero: XDC -27 mV, XCR
   ss_hot y -0.67%, s1 -0.68%, a -0.34%: a/s1 held 0.34% low (K -0.2%);
   ff_hot y +1.5%, s1 +1.5%, a -0.65%: a/s1 held 2.2% high (K +1.1%).
 - Leak at W from the simulator's rshunt (1e10 from every node): 65 pA at
-  tt, 80 pA at ff_hot, against 50 nA.
+  tt, 80 pA at ff_hot, against 46 nA.
 - So of ff_hot's loop loss against tt (-2.61 against -0.63 dB) the adder and
   servos hold about 0.1 dB net; of ss_hot's (-1.07 against -0.63 dB) about
   0.15 dB. The rest is the sections' gain at f0 against their DC gain.
