@@ -136,13 +136,14 @@ the RUN servo takes it down over about 40 us.
 Off switches on W (op, ff_hot, RUN): 0.04 pA (pair side), 0.17 pA (mirror
 side), reset switch under 1 fA.
 
-Block bench `benches/blocks/adder_tb.sp` at tt, commit 70e68d4 (its adder instances given
+Block bench `benches/blocks/adder_tb.sp` at tt (its adder instances given
 the current ports, VQ 0.42 V, margins read inside xcore; run by hand in
-benches/blocks): k2 0.6061 (18.80/31 = 0.6065), FB at 177.4 degrees at f0,
-FB's pole 33.0 MHz, k3 0.0665 (2.14/31 = 0.0690), Zin 1.87 kOhm, IOUT/YOUT
-0.9988, regulated input 68.4 degrees at 4.28 MHz, 60.2 uA from VDDA (servos
-in reset), IOUT in power-down 0.31 nA; margins under zero: XDC -27 mV, XCR
--8 mV.
+benches/blocks), final state: k2 0.5978 (18.53/31 = 0.5977), FB at 177.6
+degrees at f0, FB's pole 32.5 MHz, k3 0.0764 (2.48/31 = 0.0800), Zin 2.13
+kOhm, IOUT/YOUT 0.9988, regulated input 73.5 degrees, 60.2 uA from VDDA
+(servos in reset), y_dc 4.48 uA, IOUT in power-down 0.31 nA; margins under
+zero: XDC -27 mV, XCR -8 mV. At commit 70e68d4: k2 0.6061 (18.80/31 =
+0.6065), k3 0.0665 (2.14/31), Zin 1.87 kOhm, 68.4 degrees.
 
 ### The hot corners' K: the adder's and the servo's share
 
