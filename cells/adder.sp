@@ -15,8 +15,6 @@ XNB3  VN1 VN1 VSS VSS sg13_lv_nmos w=3u l=8u      ; wider than the NB unit: the 
 XPB3  VCO PB VDDA VDDA sg13_lv_pmos w=3u l=8u
 XNB4  VCO VCO VN2 VSS sg13_lv_nmos w=1u l=0.5u
 XNB5  VN2 VN2 VSS VSS sg13_lv_nmos w=4u l=4u      ; 4x an XD unit: XD and XO keep VGS - 0.08 V of VDS
-XCLI  CLAMPB CLAMP VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u
-XCLN  CLAMPB CLAMP VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XCAI  CALB CAL VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u
 XCAN  CALB CAL VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
@@ -137,7 +135,10 @@ XGR_31  XGR XGR VDDA VDDA sg13_lv_pmos w=0.3u l=4u
 XGRC  XGR VCN XGRJ VSS sg13_lv_nmos w=4u l=0.5u
 XGRJ  XGRJ NB VSS VSS sg13_lv_nmos w=1u l=2u     ; I_f, the input array's rest current
 
-* K2 array to YOUT: K2 = 19/31 (sim ac tt with the servos: Q 14.3); add or remove XK2_* and XC2_* lines in equal numbers
+* K2 array to YOUT: 18 units and fractional units of the same width, l=3u
+* (0.53 of a unit), 6u (0.27), 12u (0.14), 24u (0.07), each its own instance;
+* K2 = 18.53/31 (sim ac tt: Q 13.2, so the 16 samples hold 8 to 30; 18.80
+* gave 15.6 and three samples over 30); add or remove XK2_* and XC2_* alike
 XK2_1   KD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
 XK2_2   KD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
 XK2_3   KD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
@@ -156,7 +157,7 @@ XK2_15   KD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
 XK2_16   KD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
 XK2_17   KD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
 XK2_18   KD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XK2_19   KD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XK2_h   KD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=3u
 XCK   YOUT VCP KD VDDA sg13_lv_pmos w=2u l=0.5u
 * K2 copy for the IOUT path
 XC2_1   CD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
@@ -177,7 +178,7 @@ XC2_15   CD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
 XC2_16   CD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
 XC2_17   CD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
 XC2_18   CD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XC2_19   CD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XC2_h   CD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=3u
 XCC   D VCP CD VDDA sg13_lv_pmos w=2u l=0.5u
 
 * regulated input (pMOS flipped-voltage follower): Zin = 1/(gm(MC) (1+T))
@@ -219,17 +220,24 @@ XM1_28  IIN XG VDDA VDDA sg13_lv_pmos w=0.3u l=4u
 XM1_29  IIN XG VDDA VDDA sg13_lv_pmos w=0.3u l=4u
 XM1_30  IIN XG VDDA VDDA sg13_lv_pmos w=0.3u l=4u
 XM1_31  IIN XG VDDA VDDA sg13_lv_pmos w=0.3u l=4u
-* K3 = 2/31: copies to YOUT and to the IOUT path
+* K3 = 2.48/31 (two units and l=16u, 32u, 64u: 0.27, 0.14, 0.07 of a unit):
+* copies to YOUT and to the IOUT path; sets the gain at f0 (-0.25 dB at tt)
 XK3Y_1   K3Y K3G VDDA VDDA sg13_lv_pmos w=0.3u l=4u
 XK3Y_2   K3Y K3G VDDA VDDA sg13_lv_pmos w=0.3u l=4u
+XK3Y_e   K3Y K3G VDDA VDDA sg13_lv_pmos w=0.3u l=32u
+XK3Y_q   K3Y K3G VDDA VDDA sg13_lv_pmos w=0.3u l=16u
+XK3Y_s   K3Y K3G VDDA VDDA sg13_lv_pmos w=0.3u l=64u
 XC3Y  YOUT VCP K3Y VDDA sg13_lv_pmos w=0.5u l=0.5u
 XK3C_1   K3C K3G VDDA VDDA sg13_lv_pmos w=0.3u l=4u
 XK3C_2   K3C K3G VDDA VDDA sg13_lv_pmos w=0.3u l=4u
+XK3C_e   K3C K3G VDDA VDDA sg13_lv_pmos w=0.3u l=32u
+XK3C_q   K3C K3G VDDA VDDA sg13_lv_pmos w=0.3u l=16u
+XK3C_s   K3C K3G VDDA VDDA sg13_lv_pmos w=0.3u l=64u
 XC3C  D VCP K3C VDDA sg13_lv_pmos w=0.5u l=0.5u
 
-* DC trim of y: (1 - K2 - K3) I_f, about 0.19 I_f
-XYT   YOUT PB VDDA VDDA sg13_lv_pmos w=2.3u l=8u
-XDT   D PB VDDA VDDA sg13_lv_pmos w=2.3u l=8u
+* DC trim of y: (1 - K2 - K3) I_f
+XYT   YOUT PB VDDA VDDA sg13_lv_pmos w=4.5u l=8u
+XDT   D PB VDDA VDDA sg13_lv_pmos w=4.5u l=8u
 
 * IOUT path: D carries a copy of y; nMOS 1:1 mirror, cascoded, to IOUT (R10)
 XD1   DD D VSS VSS sg13_lv_nmos w=1u l=4u
@@ -291,54 +299,91 @@ XDY   SY SY VDDA VDDA sg13_lv_pmos w=80u l=4u
 XDS   SS SS VDDA VDDA sg13_lv_pmos w=80u l=4u
 XDA   SA SA VDDA VDDA sg13_lv_pmos w=80u l=4u
 
-* low-pass of the sensed voltages ahead of the servos' pairs, about 30 kHz in
-* RUN (ten times the servo's crossing), bypassed in CAL; without it the
-* signal at f0 rectified in the slow RUN mirror and walked VQA2 3.4 mV in
-* 70 us at 0.63 I_f out (tone tt)
+* low-pass of the sensed voltages ahead of the RUN OTAs, about 30 kHz; the
+* signal at f0 otherwise rectified in the slow RUN mirror (which passes the
+* mean of the log of its current) and walked VQA2 3.4 mV in 70 us at
+* 0.63 I_f out (tone tt). In CAL the loop is open and no signal comes.
 XRFY  SY SYF VSS rhigh w=0.5u l=368u
 XRFS  SS SSF VSS rhigh w=0.5u l=368u
 XRFA  SA SAF VSS rhigh w=0.5u l=368u
 XCFY  SYF VDDA cap_cmim w=57.7u l=57.7u
 XCFS  SSF VDDA cap_cmim w=57.7u l=57.7u
 XCFA  SAF VDDA cap_cmim w=57.7u l=57.7u
-XBYN  SY CAL SYF VSS sg13_lv_nmos w=1u l=0.13u
-XBYP  SY CALB SYF VDDA sg13_lv_pmos w=2u l=0.13u
-XBSN  SS CAL SSF VSS sg13_lv_nmos w=1u l=0.13u
-XBSP  SS CALB SSF VDDA sg13_lv_pmos w=2u l=0.13u
-XBAN  SA CAL SAF VSS sg13_lv_nmos w=1u l=0.13u
-XBAP  SA CALB SAF VDDA sg13_lv_pmos w=2u l=0.13u
 
-* servo tails from PB: RUN (on while CLAMP = 0), CAL (added while CAL = 1),
-* reset (while CLAMP = 1); the switches sit ahead of the integrating nodes
-XTR1  TR1 PB VDDA VDDA sg13_lv_pmos w=0.15u l=70u    ; a few nA: 3 kHz with 20 pF
-XSR1  C1 CLAMP TR1 VDDA sg13_lv_pmos w=0.5u l=0.13u
-XTC1  TC1 PB VDDA VDDA sg13_lv_pmos w=0.8u l=4u     ; near 1 us in CAL
-XSC1  C1 CALB TC1 VDDA sg13_lv_pmos w=0.5u l=0.13u
-XTZ1  TZ1 PB VDDA VDDA sg13_lv_pmos w=1u l=3u
-XSZ1  Z1 CLAMPB TZ1 VDDA sg13_lv_pmos w=0.5u l=0.13u
-XPZ1  Z1 CLAMPB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XTR2  TR2 PB VDDA VDDA sg13_lv_pmos w=0.15u l=70u
-XSR2  C2 CLAMP TR2 VDDA sg13_lv_pmos w=0.5u l=0.13u
-XTC2  TC2 PB VDDA VDDA sg13_lv_pmos w=0.8u l=4u
-XSC2  C2 CALB TC2 VDDA sg13_lv_pmos w=0.5u l=0.13u
-XTZ2  TZ2 PB VDDA VDDA sg13_lv_pmos w=1u l=3u
-XSZ2  Z2 CLAMPB TZ2 VDDA sg13_lv_pmos w=0.5u l=0.13u
-XPZ2  Z2 CLAMPB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-* servo 1: VQA1 falls while s1 exceeds y; servo 2: VQA2 falls while a
-* exceeds s1. Sense pairs (bulk on their sources for headroom), reset pairs
-* (bulk on VDDA: off while their sources sit at VSS), one mirror each
-XQA1  M1 SSF C1 C1 sg13_lv_pmos w=40u l=10u
-XQB1  VQA1 SYF C1 C1 sg13_lv_pmos w=40u l=10u
-XRA1  M1 VQ1 Z1 VDDA sg13_lv_pmos w=4u l=2u
-XRB1  VQA1 VQA1 Z1 VDDA sg13_lv_pmos w=4u l=2u
-XMD1  M1 M1 VSS VSS sg13_lv_nmos w=2u l=200u      ; W/L 0.01: VGS over 4 V_T at the RUN tail's few nA, so the mirror saturates
-XMO1  VQA1 M1 VSS VSS sg13_lv_nmos w=2u l=200u
-XCI1  VQ1 VQA1 cap_cmim w=115u l=115u        ; 20 pF; the model's inner node on the VQ side
-XQA2  M2 SAF C2 C2 sg13_lv_pmos w=40u l=10u
-XQB2  VQA2 SSF C2 C2 sg13_lv_pmos w=40u l=10u
-XRA2  M2 VQ2 Z2 VDDA sg13_lv_pmos w=4u l=2u
-XRB2  VQA2 VQA2 Z2 VDDA sg13_lv_pmos w=4u l=2u
-XMD2  M2 M2 VSS VSS sg13_lv_nmos w=2u l=200u
-XMO2  VQA2 M2 VSS VSS sg13_lv_nmos w=2u l=200u
-XCI2  VQ2 VQA2 cap_cmim w=115u l=115u
+* servo integrators, one a section, on W1 and W2: servo 1 lowers W1 while
+* s1 exceeds y, servo 2 lowers W2 while a exceeds s1
+* RUN OTAs, on whenever VDDA is up, so their mirrors' gates never swing;
+* pair bulk on VDDA, so W has room under its sources
+XTR1  C1 PB VDDA VDDA sg13_lv_pmos w=0.9u l=70u     ; 46 nA at tt, near 7 kHz with 8 pF: a leak at W counts against this current
+XQA1  M1 SSF C1 VDDA sg13_lv_pmos w=40u l=10u
+XQB1  W1 SYF C1 VDDA sg13_lv_pmos w=40u l=10u
+XMD1  MB1 M1 VSS VSS sg13_lv_nmos w=1u l=100u     ; W/L 0.01: VGS over 4 V_T at the tail's current; 100 um2: M1 settles 10 us after power-up (at 400 um2 it still moved 25 us on, and W with it)
+XMK1  M1 M1 MB1 VSS sg13_lv_nmos w=2u l=2u       ; self-cascode, top W/L 100 times the bottom's: both bottoms at one V_DS (plain, +7% from W = 0.2 to 0.6 V)
+XMO1  MO1 M1 VSS VSS sg13_lv_nmos w=1u l=100u
+XMP1  W1 M1 MO1 VSS sg13_lv_nmos w=2u l=2u
+XCI1  VSS W1 cap_cmim w=73u l=73u       ; 8 pF: through the range stage's gain near 0.2 it acts as 40 pF at VQA; the model's inner node on VSS
+XTR2  C2 PB VDDA VDDA sg13_lv_pmos w=0.9u l=70u
+XQA2  M2 SAF C2 VDDA sg13_lv_pmos w=40u l=10u
+XQB2  W2 SSF C2 VDDA sg13_lv_pmos w=40u l=10u
+XMD2  MB2 M2 VSS VSS sg13_lv_nmos w=1u l=100u
+XMK2  M2 M2 MB2 VSS sg13_lv_nmos w=2u l=2u
+XMO2  MO2 M2 VSS VSS sg13_lv_nmos w=1u l=100u
+XMP2  W2 M2 MO2 VSS sg13_lv_nmos w=2u l=2u
+XCI2  VSS W2 cap_cmim w=73u l=73u
+* CAL OTAs, on while CAL = 1, joined to W through pMOS switches: in RUN
+* their gates sit at VDDA with W their source (fA at ff_hot; nMOS switches
+* there leaked 1 to 9 nA); the pair's sources go to VSS
+XTC1  TC1 PB VDDA VDDA sg13_lv_pmos w=1.6u l=4u     ; CAL time constant near 1.4 us
+XSC1  CC1 CALB TC1 VDDA sg13_lv_pmos w=0.5u l=0.13u
+XCP1  CC1 CALB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XQAc1 MC1 SS CC1 CC1 sg13_lv_pmos w=40u l=8u ng=4
+XQBc1 QC1 SY CC1 CC1 sg13_lv_pmos w=40u l=8u ng=4
+XMDc1 MBc1 MC1 VSS VSS sg13_lv_nmos w=4u l=8u
+XMKc1 MC1 MC1 MBc1 VSS sg13_lv_nmos w=16u l=1u      ; top W/L 32 times the bottom's: at 4 times the bottoms sat at 60 mV, in triode, 7% apart
+XMOc1 MOc1 MC1 VSS VSS sg13_lv_nmos w=4u l=8u
+XMPc1 NC1 MC1 MOc1 VSS sg13_lv_nmos w=16u l=1u
+XWP1  W1 CALB QC1 VDDA sg13_lv_pmos w=2u l=0.13u
+XWN1  W1 CALB NC1 VDDA sg13_lv_pmos w=10u l=0.13u ng=2   ; wide: W is 0.53 V at ss_cold, near this switch's threshold
+XTC2  TC2 PB VDDA VDDA sg13_lv_pmos w=1.6u l=4u
+XSC2  CC2 CALB TC2 VDDA sg13_lv_pmos w=0.5u l=0.13u
+XCP2  CC2 CALB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XQAc2 MC2 SA CC2 CC2 sg13_lv_pmos w=40u l=8u ng=4
+XQBc2 QC2 SS CC2 CC2 sg13_lv_pmos w=40u l=8u ng=4
+XMDc2 MBc2 MC2 VSS VSS sg13_lv_nmos w=4u l=8u
+XMKc2 MC2 MC2 MBc2 VSS sg13_lv_nmos w=16u l=1u
+XMOc2 MOc2 MC2 VSS VSS sg13_lv_nmos w=4u l=8u
+XMPc2 NC2 MC2 MOc2 VSS sg13_lv_nmos w=16u l=1u
+XWP2  W2 CALB QC2 VDDA sg13_lv_pmos w=2u l=0.13u
+XWN2  W2 CALB NC2 VDDA sg13_lv_pmos w=10u l=0.13u ng=2
+* reset: W held at WR in OFF and WAIT
+XZ1   W1 CLAMP WR VSS sg13_lv_nmos w=0.3u l=1u
+XZ2   W2 CLAMP WR VSS sg13_lv_nmos w=0.3u l=1u
+XWR   WR WR VDDA VDDA sg13_lv_pmos w=1.5u l=4u      ; WR within 80 mV of the sense diodes at every corner
+XWRJ  WR NB VSS VSS sg13_lv_nmos w=0.3u l=6u
+
+* range stages: VQA - VQ = R (I1 - I_b/2), bounded by +-R I_b/2 whatever W
+* does: +-19 mV at tt, +-14 mV at ss_cold, +-25 mV at ff_hot (I_b from I_f
+* and R of rppd, so PTAT as n V_T); at either bound each servo's sense
+* drives W back, so no DC state holds a section dead or a servo at a rail.
+* 10 pF across R: its noise at f0 down by 2.6
+XGP1  GD1 W1 GT1 VSS sg13_lv_nmos w=2u l=0.5u
+XGN1  GE1 WR GT1 VSS sg13_lv_nmos w=2u l=0.5u      ; into a diode as XGP1: both drains at one V_DS
+XGE1  GE1 GE1 VDDA VDDA sg13_lv_pmos w=2u l=4u
+XGT1a GT1 NB VSS VSS sg13_lv_nmos w=0.3u l=6u
+XGT1b GT1 NB VSS VSS sg13_lv_nmos w=0.3u l=6u
+XGD1  GD1 GD1 VDDA VDDA sg13_lv_pmos w=2u l=4u
+XGO1  VQA1 GD1 VDDA VDDA sg13_lv_pmos w=2u l=4u
+XGS1  VQA1 NB VSS VSS sg13_lv_nmos w=0.3u l=6u
+XGR1  VQA1 VQ1 VSS rppd w=1u l=115u
+XGC1  VQ1 VQA1 cap_cmim w=81.6u l=81.6u
+XGP2  GD2 W2 GT2 VSS sg13_lv_nmos w=2u l=0.5u
+XGN2  GE2 WR GT2 VSS sg13_lv_nmos w=2u l=0.5u
+XGE2  GE2 GE2 VDDA VDDA sg13_lv_pmos w=2u l=4u
+XGT2a GT2 NB VSS VSS sg13_lv_nmos w=0.3u l=6u
+XGT2b GT2 NB VSS VSS sg13_lv_nmos w=0.3u l=6u
+XGD2  GD2 GD2 VDDA VDDA sg13_lv_pmos w=2u l=4u
+XGO2  VQA2 GD2 VDDA VDDA sg13_lv_pmos w=2u l=4u
+XGS2  VQA2 NB VSS VSS sg13_lv_nmos w=0.3u l=6u
+XGR2  VQA2 VQ2 VSS rppd w=1u l=115u
+XGC2  VQ2 VQA2 cap_cmim w=81.6u l=81.6u
 .ends adder_core
