@@ -24,7 +24,7 @@ XMf1 DF  VF2 VSS VSS sg13_lv_nmos w=40u l=1u
 XMf2 DF  VF2 VSS VSS sg13_lv_nmos w=40u l=1u
 XKf1 IF2 VQ  DF  VSS sg13_lv_nmos w=40u l=0.5u
 XKf2 IF2 VQ  DF  VSS sg13_lv_nmos w=40u l=0.5u
-XFf  VDDA IF2 VF2 VSS VF2 ap_lift
+XFf  VDDA IF2 VF2 VSS VF2 ap_lift_dc
 
 * conveyor A: V(XA) = VQA - VC + VU, I_f u/x into VC
 XDA  VQA VC  VU  XAD XA  VC  VDDA VSS NB ddcc_plus
@@ -62,8 +62,19 @@ XMsw VC CLAMP VQ VSS sg13_lv_nmos w=2u l=0.13u
 .ends ap_section
 
 * follower from the cascodes' drain D to the units' gate G; the sink is one
-* unit on VF2, since G sits at 2 V_T at ff_hot (an NB sink kept 2 of 7 uA)
+* unit on VF2, since G sits at 1 to 2 V_T at ff_hot (an NB sink kept 2 of
+* 7 uA)
 .subckt ap_lift VDDA D G VSS VB
+XMF VDDA D  S   VSS sg13_lv_nmos w=1u l=2u
+XMS S    VB VSS VSS sg13_lv_nmos w=40u l=1u
+* 0.54 MOhm to the gate: from 100 kHz up G follows D through the
+* drain-to-gate cap alone. Tied to G, the sink (in triode at ff_hot,
+* 64 uS) took the cap's current and K fell 23% there
+XR  S    G  VSS rhigh w=0.5u l=200u
+.ends ap_lift
+
+* the same follower without the resistor, for VF2 (a DC node)
+.subckt ap_lift_dc VDDA D G VSS VB
 XMF VDDA D  G   VSS sg13_lv_nmos w=1u l=2u
 XMS G    VB VSS VSS sg13_lv_nmos w=40u l=1u
-.ends ap_lift
+.ends ap_lift_dc
