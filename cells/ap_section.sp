@@ -48,7 +48,7 @@ XCe  XBD XB  cap_cmim w=30u l=30u
 
 * state capacitor: below I_f/(w0 n V_T), for the conveyors' lag; sets the
 * macro's typical f0 (ac, tt)
-XC VC VSS cap_cmim w=93.6u l=93.6u
+XC VC VSS cap_cmim w=88.4u l=88.4u
 
 * I_f sink, cascodes self-biased on the input diode; its output resistance
 * against n V_T/I_f is a loss of gain
