@@ -32,6 +32,9 @@ TRIODE = {
 
 SERVO = 0.009
 
+# the exponential units: the sections' own and the servos' sense copies
+UNITS = r"xs[12]\.(xmc|xmu|xmx|xme[12]|xmf[12])|xadd\.xcore\.(xsy|xss)"
+
 
 def margins(folder, deck, shift):
     """Margins of one operating point, with VQA = VQ + shift in both sections."""
@@ -84,6 +87,16 @@ def main(folder, count=None):
         if re.match(r"xseq\.", n):
             note = "sequencer (logic)"
         print(f"{m * 1e3:10.0f} {vds:8.3f} {vdss:8.3f} {ids * 1e6:8.3f}  {n}  {note}")
+    temp = re.search(r"(?im)^\.temp\s+(\S+)", deck)
+    if not temp:
+        sys.exit("headroom: no .temp in run.sp")
+    vt = 1.380649e-23 * (float(temp.group(1)) + 273.15) / 1.602176634e-19
+    units = sorted((min(r[n][2] for r in runs) / vt, n) for n in runs[0] if re.fullmatch(UNITS, n))
+    if not units:
+        sys.exit("headroom: no exponential unit found")
+    print(f"exponential units, V_DS / V_T (V_T {vt * 1e3:.2f} mV), the least of the three")
+    for x, n in units:
+        print(f"{x:10.1f}  {n}")
 
 if __name__ == "__main__":
     if len(sys.argv) < 2:

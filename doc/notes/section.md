@@ -1,3 +1,147 @@
+# Sections over corners, third cut (branch section2)
+
+Runs: `sim ac C` is `signoff sim signoff/aitpass.toml ac --corner C
+--samples 0 --out /tmp/h_section2/RUN_C -j 1` from this branch at the commit
+named; run folders under /tmp/h_section2. In situ figures come from scratch
+copies of those decks (scripts under /tmp/h_section2/tools, not committed):
+`secgain` puts zero-volt sources at each section's IN and OUT and at the
+adder's FB, drives the loop at FB, and freezes VQA in AC (1e9 H to the servo,
+1 F to VQ), or ties it to VQ plus a set offset ("tied"); it prints each
+section's DC gain (10 Hz), its gain and phase where the loop crosses -180
+degrees, and K. `instr` adds sources inside the section: compressor current
+over IN current (tc), X unit over conveyor A's X current (ea), expander
+units over conveyor B's X current (eb). "DC gains at one" sets the two VQA
+offsets by hand (three passes) until both DC gains read 1.000.
+
+## Why K fell at the hot corners
+
+At 5f3adc8 (lead's runs reproduced: sim ac tt 1.2224 MHz, Q 13.49, loop
+-0.748 dB; ff_hot 1.4742, 3.144, -3.254; ss_hot 0.9463, 4.892, -2.016;
+ff_cold 1.5472, 22.55, -0.452; runs b0_C). With the DC gains at one the loop
+at -180 degrees is 0.946 at tt, 0.900 at ss_hot and 0.722 at ff_hot (runs
+d1_b0_C): the sections lose 24% of K at ff_hot and 5% at ss_hot by
+themselves. The rest of the lead's figures is the servos' residue (below).
+
+| cause | how measured (ff_hot, in situ, servo frozen) | share of K at ff_hot |
+|---|---|---|
+| lift sinks in triode, through the drain-to-gate caps | G sits at 1.1 V_T (VU 36 mV, XB 35 mV, XA 53 mV); the sink (one unit on VF2) has 64 uS against the compressor's 112 uS. Above a few MHz the caps drive G, and the part of their current that the sink takes never reaches the units: tc 0.906 at -12.4 deg (tt 1.003, -1.5), ea 0.913 at -7.7 (tt 0.992, -1.7), eb 0.946 at -7.2 (tt 1.000, -0.8). All three sinks ideal (a current source at a saturated VF2 unit's current): loop -0.85 dB against -3.37 (tt -0.87) | -23% |
+| XCc | its partner above: without XCc the ff_hot loop reads -0.06 dB, tt unchanged, but the lift rings (kick at tt, tools/kick: 50 mV at VU, sustained) | in the row above |
+| conveyors' lag | V_XB/V_Y lags 9.6 deg at tt, 10.9 deg at ff_hot at f0; with the sinks fixed K at ff_hot equals tt's within 0.3% | under 0.5% |
+| I_f sink output resistance | ideal sink (F source on its input diode): +0.09 dB at ff_hot, +0.07 at tt | 0.1% |
+| leakage at 105 C into VC and IN | not separable: the netlists give no junction areas (no drain leakage simulated); a leak at VC is a lossy integrator that the servo cancels at DC; bounded by the ideal I_f sink row | under 0.1% |
+| V_DS of the units | 9.3 V_T and more at ff_hot (headroom.py); but the compressor's, u copy's and expanders' cascodes run at V_DS 0.07 to 0.08 V (triode, IN at 0.41 V) | see the sense row |
+| sense units against the compressor | Mc at V_DS 0.326 V, the adder's sense unit at 0.347 V: the senses read 1.7% high, both alike (cancels in servo 1, not in servo 2, whose other side is the a array) | about 1% |
+| the servos themselves (adder) | both servos hold the sensed ratio at 0.965 (tt), 0.93 (ff_hot), 0.88 (ss_hot) | tt -3.5%, ff_hot -7%, ss_hot -12% |
+
+The servos' residue (adder's file, runs o2_C, devices by `show`): each
+servo's mirror XMD1/XMO1 (2u/200u) carries 4 nA; its diode sits at
+V_DS = V_GS = 0.123 V at ss_hot against V_DSsat 0.147 V and the output at
+0.454 V, so the pair balances at 3 against 4 nA and the sense diodes 8.8 mV
+apart: the DC gains sit at 0.880 and 0.886 (0.959, 0.968 at tt; 0.913,
+0.968 at ff_hot). That, not the sections, is most of ss_hot's Q.
+
+## Fix: the follower drives the gate through a resistor
+
+`ap_lift` (compressor, conveyor A's X, conveyor B's X): the follower and its
+sink now meet at S, and S drives the units' gate G through rhigh
+w=0.5u l=200u (0.54 MOhm). From about 100 kHz up G follows D through the
+drain-to-gate cap alone (the compressor node's pole then tracks w0, as R2
+asks), and the sink's conductance sits behind 0.54 MOhm. At DC G = S, as
+before. The VF2 lift (a DC node) keeps the plain follower (`ap_lift_dc`).
+Commit 1060a12; C unchanged (93.6 um).
+
+| corner | f0 MHz | Q | loop dB | run |
+|---|---|---|---|---|
+| tt | 1.1998 | 16.35 | -0.624 | r1s_tt |
+| ss_hot | 0.9271 | 6.142 | -1.632 | r1s_ss_hot |
+| ff_cold | 1.5175 | 23.45 | -0.441 | r1s_ff_cold |
+| ff_hot | 1.4001 | 12.21 | -0.855 | r1s_ff_hot |
+
+In situ after the fix (runs i2_tt, i2_ffh): tc 0.998 at -2.1 deg (tt), 0.983
+at -2.9 (ff_hot); ea 1.005 / 0.999; eb 1.000 / 0.992.
+
+## f0
+
+State capacitor 93.6 -> 89.5 um: tt 1.2783 MHz, Q 21.43 (c895_tt); 88.4 um:
+1.3006 MHz (c884_tt). Committed at 88.4 um.
+
+| corner | f0 MHz | Q | gain dB | loop dB | run |
+|---|---|---|---|---|---|
+| tt | 1.3006 | 23.36 | 2.089 | -0.444 | c884_tt |
+| ss_cold | op fails (servo) | | | | c884_ss_cold |
+| ss_hot | 1.0061 | **7.016** | -7.823 | -1.446 | c884_ss_hot |
+| ff_cold | 1.6437 | **38.84** | 6.371 | -0.272 | c884_ff_cold |
+| ff_hot | 1.5149 | 15.99 | -2.927 | -0.659 | c884_ff_hot |
+
+f0 holds 0.91 to 1.69 MHz at every corner and 1.235 to 1.365 at tt. Q does
+not: K2 = 19/31 was set for the old sections, and the servos' residue moves
+K by up to 12% between corners.
+
+With the DC gains at one (both VQA set by hand, servos out) K over
+corners (c884 decks, tied): tt 0.981, ss_hot 0.963 (-1.9%, of which the
+adder's K2 -1.1%: FB to YIN 0.607 against 0.614), ff_hot 0.984, ff_cold
+0.983; ss_cold at DC gains 1.010 and 1.004: loop -0.059 dB. The ac deck so
+(servos out, VQA offsets by hand, the adder's K2 cut to 18/31 in a scratch
+copy; tools/acrun, runs a18_C):
+
+| corner | VQA1, VQA2 - VQ (mV) | f0 MHz | Q | gain dB |
+|---|---|---|---|---|
+| tt | 0.40, 0.29 | 1.3184 | 17.37 | -0.46 |
+| ss_cold | 0.63, -0.12 | 1.0844 | 17.97 | 0.04 |
+| ss_hot | 1.73, 1.10 | 1.0362 | 13.86 | -2.37 |
+| ff_cold | 0.13, 0.31 | 1.6631 | 18.10 | -0.15 |
+| ff_hot | 0.97, 0.85 | 1.5427 | 19.26 | -1.48 |
+
+So with servos that null the DC gain, K2 = 18/31 puts Q in 8 to 30 and f0
+in its limits at all five corners.
+
+## Levers tried
+
+| what | why | result | run |
+|---|---|---|---|
+| ideal lift sinks (all three) | find the cause | ff_hot loop -0.85 dB (tt -0.87) | e4_ffhot |
+| ideal compressor sink alone | which lift | ff_hot 0.00 dB, f180 1.78 MHz | e6_ffhot |
+| ideal X sinks alone | which lift | ff_hot -3.38 dB, f180 1.18 MHz | e7_ffhot |
+| no XCc | cause | ff_hot -0.06 dB; oscillates (kick, tt) | e1_ffhot, k_nocc_tt |
+| no XCc, XCx, XCe | cause | ff_hot +0.28, tt -0.35 dB | e5_C |
+| ideal I_f sink | cause | +0.09 dB | e2_C |
+| flipped-voltage-follower lifts (pMOS source I_f from a local bias, shunt nMOS 4u/1u on S) | an active sink | ff_hot -2.73, tt -1.86 dB: the shunt in triode has gm/gds 0.2, loop gain 2.6 | f1_C |
+| the same, shunt 2u/2u | more loop gain | ff_hot -3.20 dB: shunt at V_GS 1.0 V, source in triode | f2_C |
+| follower to gate through rhigh 200u | take the sink off the gate above 100 kHz | kept (above) | r1_C, r1s_C |
+| units w=56u (IC at ss_cold 0.089 against 0.129; lift sinks and the adder's sense units w=56u too) | task 2 | ff_hot: VU 15 mV, IN 0.31 V, cascodes at V_DS 10 to 18 mV, servo 2's DC gain 1.146, loop +0.27 dB: costs the hot corners, not taken | v_w56_C |
+| C 89.5 um, 88.4 um | f0 at tt | 1.2783, 1.3006 MHz | c895_tt, c884_tt |
+
+Inversion coefficient (ic.sp in /tmp/h_section2/ic: gm/I of one unit at
+V_DS 0.2 V, ss, -40 C, at I_f = 3.62 uA, n from 5 nA): w=40u 0.129, 56u
+0.089, 64u 0.077. Unmet: 0.129 at rest. Any W/L that meets it lowers the
+gates at ff_hot under the cascodes' room; a fix needs more lift at ff_hot
+(a follower whose V_GS does not fall with the triode sink's current), not a
+smaller unit.
+
+## Headroom (scripts/headroom.py, VQA at VQ and VQ +- 9 mV)
+
+headroom.py now also prints each exponential unit's V_DS over V_T (the
+sections' and the servos' sense units). Least section unit: tt 9.1, ss_cold
+8.2 (xs1.xmu), ss_hot 8.8, ff_cold 9.4, ff_hot 9.3 V_T; the adder's sense
+unit xsy 7.7 V_T at ss_cold (runs c884_C). At ss_cold the stack works with
+VQA tied (the op fails only with the servos): least section margins the I_f
+sink bottoms -58 mV (cascoded, as before), conveyor B's driver in section 2
+-21 mV at VQA + 9 mV, conveyor mirrors +16 mV.
+
+## Stability
+
+Kick (tools/kick: 1 uA for 10 ns into YIN and S1 from the op, Gear 2, 2 us):
+no ringing at tt, ss_hot, ff_cold, ff_hot (HF residue 4 to 20 uV after
+0.5 us, the filter's own ring); the old cell without XCc: 50 mV sustained.
+stab tt (st_tt): conveyor A fixtures a1r 28.7, a1h 47.9 deg (old lift 30.9,
+57.1); conveyor B 98 deg and more; regulated input 66.1; the a1l and a2l
+fixtures read a DC loop gain of 1e-10 with the old lift too (the bench
+fails at tt on main as well).
+
+## Current
+
+323 uA from VDD at tt (op of c884_tt), unchanged: the resistors carry none.
+
 # Sections, conveyors and reference over corners (branch section)
 
 Runs: `sim ac C` is `signoff sim signoff/aitpass.toml ac --corner C
