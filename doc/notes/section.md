@@ -11,7 +11,11 @@ section's DC gain (10 Hz), its gain and phase where the loop crosses -180
 degrees, and K. `instr` adds sources inside the section: compressor current
 over IN current (tc), X unit over conveyor A's X current (ea), expander
 units over conveyor B's X current (eb). "DC gains at one" sets the two VQA
-offsets by hand (three passes) until both DC gains read 1.000.
+offsets by hand (three passes) until both DC gains read 1.000. The block
+bench `benches/blocks/ap_section_tb.sp` does the same by hand (VQA tied to
+VQ plus off1, off2): at tt with off 0, 0 it prints DC gains 0.980 and 0.985,
+f180 1.302 MHz, gains 1.246 and 1.257 at -89.3 and -88.9 deg, FB to YIN
+0.614, K 0.962, as the scratch copy of the ac deck does.
 
 ## Why K fell at the hot corners
 
