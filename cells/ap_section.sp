@@ -67,9 +67,9 @@ XMsw VC CLAMP VQ VSS sg13_lv_nmos w=2u l=0.13u
 .subckt ap_lift VDDA D G VSS VB
 XMF VDDA D  S   VSS sg13_lv_nmos w=1u l=2u
 XMS S    VB VSS VSS sg13_lv_nmos w=40u l=1u
-* 0.54 MOhm to the gate: from 100 kHz up G follows D through the
-* drain-to-gate cap alone. Tied to G, the sink (in triode at ff_hot,
-* 64 uS) took the cap's current and K fell 23% there
+* 0.65 MOhm (0.49 to 0.81) to the gate: from about 100 kHz up G follows D
+* through the drain-to-gate cap alone. Tied to G, the sink (in triode at
+* ff_hot, 64 uS) took the cap's current and K fell 23% there
 XR  S    G  VSS rhigh w=0.5u l=200u
 .ends ap_lift
 

@@ -48,9 +48,10 @@ apart: the DC gains sit at 0.880 and 0.886 (0.959, 0.968 at tt; 0.913,
 
 `ap_lift` (compressor, conveyor A's X, conveyor B's X): the follower and its
 sink now meet at S, and S drives the units' gate G through rhigh
-w=0.5u l=200u (0.54 MOhm). From about 100 kHz up G follows D through the
-drain-to-gate cap alone (the compressor node's pole then tracks w0, as R2
-asks), and the sink's conductance sits behind 0.54 MOhm. At DC G = S, as
+w=0.5u l=200u (0.65 MOhm at 27 C, 0.49 bcs to 0.81 wcs). From about
+100 kHz up G follows D through the drain-to-gate cap alone (the compressor
+node's pole then tracks w0, as R2 asks), and the sink's conductance sits
+behind 0.65 MOhm. At DC G = S, as
 before. The VF2 lift (a DC node) keeps the plain follower (`ap_lift_dc`).
 Commit 1060a12; C unchanged (93.6 um).
 
@@ -141,6 +142,13 @@ stab tt (st_tt): conveyor A fixtures a1r 28.7, a1h 47.9 deg (old lift 30.9,
 57.1); conveyor B 98 deg and more; regulated input 66.1; the a1l and a2l
 fixtures read a DC loop gain of 1e-10 with the old lift too (the bench
 fails at tt on main as well).
+
+## Mismatch
+
+mc at c884 (`ac --corner tt --samples 16 -j 2`, run mc_c884, K2 19/31,
+servos on): f0 1.2739 to 1.3158 MHz (sigma 0.0132), Q 10.24 to 58.02, 5 of
+16 over 30, loop sigma 0.258 dB (about 3% of K, as before the change): the
+nominal K is high (Q 23.4) until K2 is trimmed.
 
 ## Current
 
