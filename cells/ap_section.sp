@@ -25,7 +25,7 @@ XMf1 DF  VF2 VSS VSS sg13_lv_nmos w=40u l=1u ng=4
 XMf2 DF  VF2 VSS VSS sg13_lv_nmos w=40u l=1u ng=4
 XKf1 IF2 VQ  DF  VSS sg13_lv_nmos w=40u l=0.5u ng=4
 XKf2 IF2 VQ  DF  VSS sg13_lv_nmos w=40u l=0.5u ng=4
-XFf  VDDA IF2 VF2 VSS VF2 ap_lift
+XFf  VDDA IF2 VF2 VSS VF2 ap_lift_dc
 
 * conveyor A: V(XA) = VQA - VC + VU, I_f u/x into VC
 XDA  VQA VC  VU  XAD XA  VC  VDDA VSS NB ddcc_plus
@@ -49,7 +49,7 @@ XCe  XBD XB  cap_cmim w=30u l=30u
 
 * state capacitor: below I_f/(w0 n V_T), for the conveyors' lag; sets the
 * macro's typical f0 (ac, tt)
-XC VC VSS cap_cmim w=93.6u l=93.6u
+XC VC VSS cap_cmim w=88.4u l=88.4u
 
 * I_f sink, cascodes self-biased on the input diode; its output resistance
 * against n V_T/I_f is a loss of gain
@@ -63,8 +63,19 @@ XMsw VC CLAMP VQ VSS sg13_lv_nmos w=2u l=0.13u
 .ends ap_section
 
 * follower from the cascodes' drain D to the units' gate G; the sink is one
-* unit on VF2, since G sits at 2 V_T at ff_hot (an NB sink kept 2 of 7 uA)
+* unit on VF2, since G sits at 1 to 2 V_T at ff_hot (an NB sink kept 2 of
+* 7 uA)
 .subckt ap_lift VDDA D G VSS VB
+XMF VDDA D  S   VSS sg13_lv_nmos w=1u l=2u
+XMS S    VB VSS VSS sg13_lv_nmos w=40u l=1u ng=4
+* 0.65 MOhm (0.49 to 0.81) to the gate: from about 100 kHz up G follows D
+* through the drain-to-gate cap alone. Tied to G, the sink (in triode at
+* ff_hot, 64 uS) took the cap's current and K fell 23% there
+XR  S    G  VSS rhigh w=0.5u l=200u
+.ends ap_lift
+
+* the same follower without the resistor, for VF2 (a DC node)
+.subckt ap_lift_dc VDDA D G VSS VB
 XMF VDDA D  G   VSS sg13_lv_nmos w=1u l=2u
 XMS G    VB VSS VSS sg13_lv_nmos w=40u l=1u ng=4
-.ends ap_lift
+.ends ap_lift_dc
