@@ -62,12 +62,12 @@ SECTION = {
     "Ke2": ("n", "XBD VQ DB", 40, 0.5, 1),
     "Kf1": ("n", "IF2 VQ DF", 40, 0.5, 1),
     "Kf2": ("n", "IF2 VQ DF", 40, 0.5, 1),
-    "Fc": ("n", "VDDA IN VU", 1, 2, 1),
-    "Sc": ("n", "VU VF2 VSS", 40, 1, 1),
-    "Fx": ("n", "VDDA XAD XA", 1, 2, 1),
-    "Sx": ("n", "XA VF2 VSS", 40, 1, 1),
-    "Fe": ("n", "VDDA XBD XB", 1, 2, 1),
-    "Se": ("n", "XB VF2 VSS", 40, 1, 1),
+    "Fc": ("n", "VDDA IN LC", 1, 2, 1),
+    "Sc": ("n", "LC VF2 VSS", 40, 1, 1),
+    "Fx": ("n", "VDDA XAD LX", 1, 2, 1),
+    "Sx": ("n", "LX VF2 VSS", 40, 1, 1),
+    "Fe": ("n", "VDDA XBD LE", 1, 2, 1),
+    "Se": ("n", "LE VF2 VSS", 40, 1, 1),
     "Ff": ("n", "VDDA IF2 VF2", 1, 2, 1),
     "Sf": ("n", "VF2 VF2 VSS", 40, 1, 1),
     "Mbi": ("n", "IFC IF VSS", 10, 16, 1),
@@ -77,10 +77,11 @@ SECTION = {
     "Msw": ("n", "VC CLAMP VQ", 2, 0.13, 1),
     "dE": ("n", "VSS VSS VSS", 20, 1, 1),
 }
-SECTION_C = ("VC VSS", 93.6)
+SECTION_C = ("VC VSS", 88.4)
 SECTION_CX = ("XAD XA", 40)         # bootstrap caps, conveyor A
 SECTION_CE = ("XBD XB", 30)         # and B
 SECTION_CC = ("IN VU", 30)          # and the compressor's lift
+SECTION_RL = {"rc": "LC VU", "rx": "LX XA", "re": "LE XB"}   # the lifts' rhigh to the gates
 DDCC_PORTS = "Y1 Y2 Y3 X XFB Z VDDA VSS NB"
 SECTION_PORTS = "IN OUT VDDA VSS IF IF2 VQ VQA CLAMP NB VU"
 CORE_PORTS = "YIN S1 A VDDA VSS IFA IF2A IFB IF2B VQ1 VQ2 VQA1 VQA2 CLAMP NB VU1 VU2"
@@ -97,7 +98,7 @@ DDCC_ROWS = [
 ]
 EXP = ["Mf1", "Me1", "Mx", "Mf2", "Me2", "Mu", "Mc"]
 SECTION_ROWS = [
-    [(None, ["c", "cxe", "cc"])],
+    [(None, ["c", "cxe", "cc", "rc", "rx", "re"])],
     [("VSS", ["dE"] + EXP + EXP[::-1] + ["dE"])],
     [("VSS", ["Kf1", "Ke1", "Kx", "Kc", "Ku", "Ke2", "Kf2", "Sc", "Sx", "Se", "Sf",
               "Mbi", "Mci", "Mco", "Mbo", "Fc", "Fx", "Fe", "Ff", "Msw"])],
@@ -251,12 +252,12 @@ def cap(nets, side):
     return Unit(cell, [(xb, side + 1.2, "m5", bot), (xt, side + 2.8, "m5", top)])
 
 
-def resistor(nets, w, l, segments=4):
-    """rppd as segments in series (the PCell's serial segments), both ends
-    below."""
+def resistor(nets, w, l, segments=4, kind="rppd"):
+    """rppd or rhigh as segments in series (the PCell's serial segments),
+    both ends below."""
     a, b = nets.split()
-    cell = ly.create_cell(f"rppd_w{w:g}_l{l:g}".replace(".", "p"))
-    res = pcell("rppd", w=um(w), l=um(l / segments), NumberOfSegments=segments, SegmentConnection="Serial")
+    cell = ly.create_cell(f"{kind}_w{w:g}_l{l:g}_{a}".replace(".", "p"))
+    res = pcell(kind, w=um(w), l=um(l / segments), NumberOfSegments=segments, SegmentConnection="Serial")
     cell.insert(db.DCellInstArray(res.cell_index(), db.DTrans()))
     ends = [e for e in shapes(res, "m1") if e.top < 0]
     return Unit(cell, [(ends[0].center().x, ends[0].center().y, "m1", a),
@@ -365,6 +366,7 @@ def main(path):
                  lambda n: {"cc": cc, "rz": rz}.get(n) or device(DDCC, n), DDCC_PORTS)
     caps = {"c": cap(*SECTION_C), "cxe": stacked("caps_boot", cap(*SECTION_CX), cap(*SECTION_CE)),
             "cc": cap(*SECTION_CC)}
+    caps.update({k: resistor(n, 0.5, 200, kind="rhigh") for k, n in SECTION_RL.items()})
     sec = block("ap_section", SECTION_ROWS,
                 lambda n: caps[n] if n in caps else renamed(ddcc, SECTION_BLOCKS[n], DDCC_PORTS)
                 if n in SECTION_BLOCKS else device(SECTION, n), SECTION_PORTS)
