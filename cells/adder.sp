@@ -157,7 +157,7 @@ XK2_15   KD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
 XK2_16   KD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
 XK2_17   KD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
 XK2_18   KD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XK2_h   KD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=3u
+XK2_t   KD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=24u
 XCK   YOUT VCP KD VDDA sg13_lv_pmos w=2u l=0.5u
 * K2 copy for the IOUT path
 XC2_1   CD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
@@ -178,7 +178,7 @@ XC2_15   CD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
 XC2_16   CD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
 XC2_17   CD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
 XC2_18   CD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XC2_h   CD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=3u
+XC2_t   CD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=24u
 XCC   D VCP CD VDDA sg13_lv_pmos w=2u l=0.5u
 
 * regulated input (pMOS flipped-voltage follower): Zin = 1/(gm(MC) (1+T))
@@ -236,8 +236,8 @@ XK3C_s   K3C K3G VDDA VDDA sg13_lv_pmos w=0.3u l=64u
 XC3C  D VCP K3C VDDA sg13_lv_pmos w=0.5u l=0.5u
 
 * DC trim of y: (1 - K2 - K3) I_f
-XYT   YOUT PB VDDA VDDA sg13_lv_pmos w=4.5u l=8u
-XDT   D PB VDDA VDDA sg13_lv_pmos w=4.5u l=8u
+XYT   YOUT PB VDDA VDDA sg13_lv_pmos w=4.7u l=8u
+XDT   D PB VDDA VDDA sg13_lv_pmos w=4.7u l=8u
 
 * IOUT path: D carries a copy of y; nMOS 1:1 mirror, cascoded, to IOUT (R10)
 XD1   DD D VSS VSS sg13_lv_nmos w=1u l=4u

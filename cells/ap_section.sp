@@ -26,6 +26,9 @@ XMf2 DF  VF2 VSS VSS sg13_lv_nmos w=40u l=1u ng=4
 XKf1 IF2 VQ  DF  VSS sg13_lv_nmos w=40u l=0.5u ng=4
 XKf2 IF2 VQ  DF  VSS sg13_lv_nmos w=40u l=0.5u ng=4
 XFf  VDDA IF2 VF2 VSS VF2 ap_lift_dc
+* 1.35 pF from drain to gate as on the other lifts: without it this lift's
+* loop kept 15 to 27 degrees (stab, fl1 and fl2)
+XCf  IF2 VF2 cap_cmim w=30u l=30u
 
 * conveyor A: V(XA) = VQA - VC + VU, I_f u/x into VC
 XDA  VQA VC  VU  XAD XA  VC  VDDA VSS NB ddcc_plus
@@ -49,7 +52,7 @@ XCe  XBD XB  cap_cmim w=30u l=30u
 
 * state capacitor: below I_f/(w0 n V_T), for the conveyors' lag; sets the
 * macro's typical f0 (ac, tt)
-XC VC VSS cap_cmim w=88.4u l=88.4u
+XC VC VSS cap_cmim w=87.6u l=87.6u
 
 * I_f sink, cascodes self-biased on the input diode; its output resistance
 * against n V_T/I_f is a loss of gain

@@ -77,10 +77,11 @@ SECTION = {
     "Msw": ("n", "VC CLAMP VQ", 2, 0.13, 1),
     "dE": ("n", "VSS VSS VSS", 20, 1, 1),
 }
-SECTION_C = ("VC VSS", 88.4)
+SECTION_C = ("VC VSS", 87.6)
 SECTION_CX = ("XAD XA", 40)         # bootstrap caps, conveyor A
 SECTION_CE = ("XBD XB", 30)         # and B
 SECTION_CC = ("IN VU", 30)          # and the compressor's lift
+SECTION_CF = ("IF2 VF2", 30)        # and VF2's
 SECTION_RL = {"rc": "LC VU", "rx": "LX XA", "re": "LE XB"}   # the lifts' rhigh to the gates
 DDCC_PORTS = "Y1 Y2 Y3 X XFB Z VDDA VSS NB"
 SECTION_PORTS = "IN OUT VDDA VSS IF IF2 VQ VQA CLAMP NB VU"
@@ -98,7 +99,7 @@ DDCC_ROWS = [
 ]
 EXP = ["Mf1", "Me1", "Mx", "Mf2", "Me2", "Mu", "Mc"]
 SECTION_ROWS = [
-    [(None, ["c", "cxe", "cc", "rc", "rx", "re"])],
+    [(None, ["c", "cxe", "cc", "cf", "rc", "rx", "re"])],
     [("VSS", ["dE"] + EXP + EXP[::-1] + ["dE"])],
     [("VSS", ["Kf1", "Ke1", "Kx", "Kc", "Ku", "Ke2", "Kf2", "Sc", "Sx", "Se", "Sf",
               "Mbi", "Mci", "Mco", "Mbo", "Fc", "Fx", "Fe", "Ff", "Msw"])],
@@ -365,7 +366,7 @@ def main(path):
     ddcc = block("ddcc_plus", DDCC_ROWS,
                  lambda n: {"cc": cc, "rz": rz}.get(n) or device(DDCC, n), DDCC_PORTS)
     caps = {"c": cap(*SECTION_C), "cxe": stacked("caps_boot", cap(*SECTION_CX), cap(*SECTION_CE)),
-            "cc": cap(*SECTION_CC)}
+            "cc": cap(*SECTION_CC), "cf": cap(*SECTION_CF)}
     caps.update({k: resistor(n, 0.5, 200, kind="rhigh") for k, n in SECTION_RL.items()})
     sec = block("ap_section", SECTION_ROWS,
                 lambda n: caps[n] if n in caps else renamed(ddcc, SECTION_BLOCKS[n], DDCC_PORTS)
