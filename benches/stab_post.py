@@ -1,14 +1,32 @@
 #!/usr/bin/env python3
-"""Post script of the stab bench: the least phase margin of every loop.
+"""Post script of the stab bench: the margins of every loop of the macro.
 
-Reads stab_v.txt (va_*, vb_*: voltage injection) and stab_i.txt (iy_*:
-current injection) and, for each loop, computes the loop gain T by
-Middlebrook's double injection (aitpass_post.loop_gain) and its phase margin
-at every crossing of |T| = 1: 180 degrees plus the phase of T, with T's phase
-taken continuous from its low-frequency value (0 for negative feedback). A
-loop whose gain never falls through unity in the sweep, or whose DC loop gain
-is not positive, fails the run. Prints pm_<loop>_deg for each loop and
-pm_min_deg, the least.
+Reads stab_meta.txt (the reference current, and the DC of each node the
+fixtures copy), stab_v_<g>.txt (va_*, vb_*: voltage injection) and
+stab_i_<g>.txt (iy_*: current injection) for each sweep group g, and
+computes each loop's gain T by Middlebrook's double injection
+(aitpass_post.loop_gain).
+
+Phase margins: T must be a positive gain over 1 at the sweep's first point
+and fall through unity in the sweep, else the run fails; at every crossing
+of |T| = 1 the margin is 180 degrees plus the phase of T, taken continuous
+from its first point (0 for negative feedback, -90 for an integrator).
+Prints pm_<loop>_deg and fu_<loop>_mhz (the least margin and its crossing),
+crossings_<loop> when there are several, and pm_min_deg over them all.
+
+The macro's own loop (section 2's output to the adder's FB) is no amplifier
+loop: it is negative at DC and regenerative at f0 with |T| = K under one, and
+an all-pass loop keeps |T| near K far past f0. Its f0 is the first crossing
+of its phase through -180 degrees; that region is the filter's resonance and
+is judged by the q rows, not here. Every later crossing of -180 - k 360
+degrees would oscillate if |T| were over one there: gm_loop_db is the least
+-20 log10 |T| over those crossings (printed only when there is one), and
+peak_loop_db with fpeak_loop_mhz is the largest |T| above 2 f0. None of
+these enter pm_min_deg.
+
+A node copied to the fixtures at 0 V (a name the deck no longer finds), an
+operating point that ngspice reached by a transient, or a loop missing from
+the files fails the run.
 """
 import math
 import os
@@ -19,43 +37,130 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from aitpass_post import ExtractError, check_reference, loop_gain, read_meta, read_wrdata  # noqa: E402
 
+GROUPS = ("a", "b", "c", "d", "e")
+CONVEYORS = [f"{c}{s}{v}" for s in (1, 2) for c in "ab" for v in "rlh"]
+PM_LOOPS = CONVEYORS + ["cl1", "cl2", "fl1", "fl2", "ad", "bu", "bc", "sv1c", "sv2c", "sv1r", "sv2r"]
+GM_LOOPS = ["loop"]
+
+
+def _phase(t):
+    ph = np.unwrap(np.angle(t))
+    return ph - 2 * np.pi * np.round(ph[0] / (2 * np.pi))
+
 
 def margins(freq, t):
+    """(frequency, phase margin in degrees) at each crossing of |T| = 1."""
+    freq = np.asarray(freq, float)
+    t = np.asarray(t, complex)
+    if len(freq) < 3 or len(freq) != len(t) or np.any(np.diff(freq) <= 0):
+        raise ExtractError("loop gain sweep too short or not increasing")
     mag = np.abs(t)
-    ph = np.unwrap(np.angle(t))
-    # reference the phase to its low-frequency value, which is 0 (mod 360)
-    # for negative feedback
-    ph = ph - 2 * np.pi * np.round(ph[0] / (2 * np.pi))
+    if not np.all(mag > 0):
+        raise ExtractError("loop gain is zero at a point")
     if not (np.real(t[0]) > 0 and mag[0] > 1):
-        raise ExtractError(f"DC loop gain {t[0]:.3g} is not a positive gain over 1")
+        raise ExtractError(f"loop gain {t[0]:.3g} at the sweep's first point is not a positive gain over 1")
+    ph = _phase(t)
+    lm, lf = np.log(mag), np.log(freq)
     out = []
     for k in range(len(mag) - 1):
-        if (mag[k] - 1) * (mag[k + 1] - 1) < 0:
-            x = (1 - mag[k]) / (mag[k + 1] - mag[k])
+        if lm[k] * lm[k + 1] < 0:
+            x = lm[k] / (lm[k] - lm[k + 1])
+            f = math.exp(lf[k] + x * (lf[k + 1] - lf[k]))
             p = ph[k] + x * (ph[k + 1] - ph[k])
-            f = freq[k] + x * (freq[k + 1] - freq[k])
             out.append((f, 180 + math.degrees(p)))
     if not out:
         raise ExtractError("the loop gain never crosses unity in the sweep")
     return out
 
 
+def resonant_loop(freq, t):
+    """The macro's loop: f0, the gain margins at the phase crossings past f0,
+    and the peak of |T| above 2 f0 (see the module's text)."""
+    freq = np.asarray(freq, float)
+    t = np.asarray(t, complex)
+    mag = np.abs(t)
+    if not np.all(mag > 0):
+        raise ExtractError("loop gain is zero at a point")
+    if not np.real(t[0]) > 0:
+        raise ExtractError(f"loop gain {t[0]:.3g} at the sweep's first point is not negative feedback")
+    ph = np.degrees(_phase(t))
+    lf = np.log(freq)
+    cross = []
+    for k in range(len(ph) - 1):
+        lo, hi = sorted((ph[k], ph[k + 1]))
+        # the odd multiples of 180 degrees between the two points
+        for m in range(math.floor((lo - 180) / 360), math.ceil((hi - 180) / 360) + 1):
+            lvl = 180 + 360 * m
+            if (ph[k] - lvl) * (ph[k + 1] - lvl) < 0:
+                x = (lvl - ph[k]) / (ph[k + 1] - ph[k])
+                f = math.exp(lf[k] + x * (lf[k + 1] - lf[k]))
+                g = math.exp(math.log(mag[k]) + x * (math.log(mag[k + 1]) - math.log(mag[k])))
+                cross.append((f, g, lvl))
+    cross.sort()
+    down = [c for c in cross if c[2] < 0]
+    if not down or down[0][2] != -180:
+        raise ExtractError("the loop's phase never reaches -180 degrees: no f0")
+    f0 = down[0][0]
+    later = [c for c in cross if c[0] > f0]
+    hi = freq > 2 * f0
+    if np.count_nonzero(hi) < 2:
+        raise ExtractError("the sweep ends below 2 f0")
+    k = int(np.argmax(np.where(hi, mag, 0)))
+    return f0, later, (freq[k], mag[k])
+
+
+def read_groups(folder):
+    v, i, f = {}, {}, {}
+    for g in GROUPS:
+        fv, vg = read_wrdata(os.path.join(folder, f"stab_v_{g}.txt"))
+        fi, ig = read_wrdata(os.path.join(folder, f"stab_i_{g}.txt"))
+        if len(fv) != len(fi) or np.any(fv != fi):
+            raise ExtractError(f"group {g}: the two sweeps differ")
+        for k in vg:
+            if k.startswith("va_"):
+                lp = k[3:]
+                if lp in f:
+                    raise ExtractError(f"loop {lp} in two groups")
+                if "vb_" + lp not in vg or "iy_" + lp not in ig:
+                    raise ExtractError(f"loop {lp}: a vector is missing")
+                v[lp], i[lp], f[lp] = (vg[k], vg["vb_" + lp]), ig["iy_" + lp], fv
+    missing = [lp for lp in PM_LOOPS + GM_LOOPS if lp not in f]
+    if missing:
+        raise ExtractError("loops missing from the files: " + " ".join(missing))
+    return {lp: (f[lp], loop_gain(v[lp][0], v[lp][1], i[lp])) for lp in f}
+
+
+def check_log(folder):
+    path = os.path.join(folder, "run.log")
+    if not os.path.isfile(path):
+        raise ExtractError(f"{path}: no such file")
+    with open(path, errors="replace") as fi:
+        log = fi.read()
+    if "Transient op started" in log:
+        raise ExtractError("an operating point was reached by a transient (the DC solution failed)")
+
+
 def main(folder):
     try:
+        check_log(folder)
         meta = read_meta(os.path.join(folder, "stab_meta.txt"))
         check_reference(meta["if_ua"])
-        fv, v = read_wrdata(os.path.join(folder, "stab_v.txt"))
-        fi, i = read_wrdata(os.path.join(folder, "stab_i.txt"))
-        if len(fv) != len(fi):
-            raise ExtractError("the two sweeps differ")
-        loops = sorted(k[3:] for k in v if k.startswith("va_"))
-        if not loops:
-            raise ExtractError("no loop in the file")
+        taps = {k: x for k, x in meta.items() if k.startswith("tap_")}
+        if not taps:
+            raise ExtractError("no copied node in stab_meta.txt")
+        dead = [k[4:] for k, x in taps.items() if not abs(x) > 1e-3]
+        if dead:
+            raise ExtractError("nodes copied at 0 V (not found in the macro): " + " ".join(dead))
+        loops = read_groups(folder)
         pms = {}
-        for lp in loops:
-            t = loop_gain(v["va_" + lp], v["vb_" + lp], i["iy_" + lp])
-            cr = margins(fv, t)
-            pms[lp] = (min(p for _, p in cr), cr[0][0], len(cr))
+        for lp in PM_LOOPS:
+            try:
+                cr = margins(*loops[lp])
+            except ExtractError as e:
+                raise ExtractError(f"loop {lp}: {e}") from e
+            pm, fu = min((p, f) for f, p in cr)
+            pms[lp] = (pm, fu, len(cr))
+        f0, later, (fpk, tpk) = resonant_loop(*loops["loop"])
     except (ExtractError, OSError, KeyError) as e:
         print(f"stab_post: {e}")
         return 1
@@ -64,6 +169,13 @@ def main(folder):
         print(f"fu_{lp}_mhz = {fu / 1e6:.4g}")
         if n > 1:
             print(f"crossings_{lp} = {n}")
+    print(f"loop_f0_mhz = {f0 / 1e6:.4g}")
+    if later:
+        g, fg = max((g, f) for f, g, _ in later)
+        print(f"gm_loop_db = {-20 * math.log10(g):.4g}")
+        print(f"fgm_loop_mhz = {fg / 1e6:.4g}")
+    print(f"peak_loop_db = {20 * math.log10(tpk):.4g}")
+    print(f"fpeak_loop_mhz = {fpk / 1e6:.4g}")
     print(f"pm_min_deg = {min(p for p, _, _ in pms.values()):.4g}")
     return 0
 

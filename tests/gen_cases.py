@@ -17,6 +17,15 @@ columns of each complex vector):
   100 kHz to 10 MHz, R24); bandpass_grid.json holds each vector's f0 and Q.
   bandpass_grid_unstable.txt: the Q = 30 case with its poles mirrored into
   the right half-plane.
+- stab_twopole.txt: a loop T = A/((1 + s/w1)(1 + s/w2)), A = 1000,
+  f1 = 1 kHz, f2 = 2 MHz, on the stab bench's first grid (20 points a decade
+  from 10 Hz to 1 GHz), as the double injection sees it through a driver of
+  1 kOhm into a load of 1 MOhm (va, vb, iy); stab_twopole.json holds its
+  unity crossing and phase margin, solved here by bisection.
+  stab_twopole_garbled.txt: the same cut short mid-line, with a stray word.
+- stab_resonant.txt: the macro's loop as two ideal all-pass sections at
+  f0 = 1.3 MHz and three poles at 30 MHz, K = 0.93; stab_resonant.json holds
+  its -180 degree crossing (f0) and |T| at its -540 degree crossing.
 - wake_en5us.txt: a 1 MHz tone whose envelope is 0.3 before 12 us, then
   settles exponentially (time constant 2 us) to 1.0; EN rises at 5 us. The
   envelope enters 1 dB of 1.0 at 12 us + 2 us ln(0.7/(1-10^(-1/20))).
@@ -67,6 +76,67 @@ def grid_bandpass():
     return f, vecs, want
 
 
+def injections(f, t, zo=1e3, zi=1e6):
+    """va, vb, iy of a loop of return ratio t broken between a driver of
+    output impedance zo and a load of input impedance zi: the driver's source
+    is -g vb with g = t (zi + zo)/zi."""
+    g = t * (zi + zo) / zi
+    vb = -1 / (1 + g + zo / zi)
+    va = vb + 1
+    v = 1 / (1 / zi + (1 + g) / zo)
+    iy = v / zi - 1
+    return va, vb, iy
+
+
+def bisect(fn, lo, hi):
+    for _ in range(200):
+        mid = math.sqrt(lo * hi)
+        if (fn(lo) > 0) == (fn(mid) > 0):
+            lo = mid
+        else:
+            hi = mid
+    return math.sqrt(lo * hi)
+
+
+def stab_cases():
+    f = 10 * 10 ** (np.arange(161) / 20)
+    a, f1, f2 = 1000.0, 1e3, 2e6
+
+    def tp(x):
+        s = 1j * np.asarray(x, float)
+        return a / ((1 + s / f1) * (1 + s / f2))
+
+    va, vb, iy = injections(f, tp(f))
+    write_vectors("stab_twopole.txt", f, {"va_t": va, "vb_t": vb, "iy_t": iy})
+    fu = bisect(lambda x: abs(tp(x)) - 1, 1e3, 1e8)
+    pm = 180 - math.degrees(math.atan(fu / f1) + math.atan(fu / f2))
+    with open(os.path.join(HERE, "stab_twopole.json"), "w") as fo:
+        json.dump({"fu_hz": fu, "pm_deg": pm, "note": NOTE.strip("# \n")}, fo, indent=1)
+    with open(os.path.join(HERE, "stab_twopole.txt")) as fi:
+        lines = fi.readlines()
+    with open(os.path.join(HERE, "stab_twopole_garbled.txt"), "w") as fo:
+        fo.writelines(lines[:80])
+        fo.write(" 1.0e5 oops\n")
+        fo.write(lines[80][:17] + "\n")
+
+    k, f0, fp = 0.93, 1.3e6, 30e6
+
+    def tr(x):
+        s = 1j * np.asarray(x, float)
+        return k * ((1 - s / f0) / (1 + s / f0)) ** 2 / (1 + s / fp) ** 3
+
+    def phase(x):
+        return -4 * math.atan(x / f0) - 3 * math.atan(x / fp)
+
+    va, vb, iy = injections(f, tr(f))
+    write_vectors("stab_resonant.txt", f, {"va_loop": va, "vb_loop": vb, "iy_loop": iy})
+    f180 = bisect(lambda x: phase(x) + math.pi, 1e4, 1e8)
+    f540 = bisect(lambda x: phase(x) + 3 * math.pi, 1e6, 1e10)
+    with open(os.path.join(HERE, "stab_resonant.json"), "w") as fo:
+        json.dump({"f0_hz": f180, "f540_hz": f540, "t540": float(abs(tr(f540))),
+                   "note": NOTE.strip("# \n")}, fo, indent=1)
+
+
 def main():
     os.makedirs(HERE, exist_ok=True)
     f, z, f0, q = rlc()
@@ -103,6 +173,8 @@ def main():
     with open(os.path.join(HERE, "wake_en5us.json"), "w") as fo:
         json.dump({"t_wake_s": t_in - t_en, "f_hz": ftone, "t_en_s": t_en,
                    "settled": 2.5e-6, "note": NOTE.strip("# \n")}, fo, indent=1)
+
+    stab_cases()
 
 
 if __name__ == "__main__":
