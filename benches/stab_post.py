@@ -21,8 +21,8 @@ of its phase through -180 degrees; that region is the filter's resonance and
 is judged by the q rows, not here. Every later crossing of -180 - k 360
 degrees would oscillate if |T| were over one there: gm_loop_db is the least
 -20 log10 |T| over those crossings (printed only when there is one), and
-peak_loop_db with fpeak_loop_mhz is the largest |T| above 2 f0. None of
-these enter pm_min_deg.
+peak_loop_db with fpeak_loop_mhz is the largest |T| above 4 f0, past the
+resonance's skirt. None of these enter pm_min_deg.
 
 A node copied to the fixtures at 0 V (a name the deck no longer finds), an
 operating point that ngspice reached by a transient, or a loop missing from
@@ -75,7 +75,7 @@ def margins(freq, t):
 
 def resonant_loop(freq, t):
     """The macro's loop: f0, the gain margins at the phase crossings past f0,
-    and the peak of |T| above 2 f0 (see the module's text)."""
+    and the peak of |T| above 4 f0 (see the module's text)."""
     freq = np.asarray(freq, float)
     t = np.asarray(t, complex)
     mag = np.abs(t)
@@ -102,9 +102,9 @@ def resonant_loop(freq, t):
         raise ExtractError("the loop's phase never reaches -180 degrees: no f0")
     f0 = down[0][0]
     later = [c for c in cross if c[0] > f0]
-    hi = freq > 2 * f0
+    hi = freq > 4 * f0
     if np.count_nonzero(hi) < 2:
-        raise ExtractError("the sweep ends below 2 f0")
+        raise ExtractError("the sweep ends below 4 f0")
     k = int(np.argmax(np.where(hi, mag, 0)))
     return f0, later, (freq[k], mag[k])
 

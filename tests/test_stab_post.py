@@ -76,7 +76,7 @@ def test_resonant_loop():
     assert lvl == -540
     assert f540 == pytest.approx(want["f540_hz"], rel=0.01)
     assert t540 == pytest.approx(want["t540"], rel=0.02)
-    assert fpk > 2 * f0 and tpk < 0.93
+    assert fpk > 4 * f0 and tpk < 0.93
 
 
 def test_garbled_file_fails():
