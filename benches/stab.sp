@@ -257,6 +257,9 @@ XFf VDDA G VF2 0 VF2 ap_lift
 .ends flift
 .control
 set num_threads=1
+* KLU: with the default solver the operating point failed at ss_hot on the
+* second analysis (source stepping, then a transient); KLU converges there
+option klu
 set wr_singlescale
 set wr_vecnames
 op
