@@ -257,8 +257,9 @@ XFf VDDA G VF2 0 VF2 ap_lift
 .ends flift
 .control
 set num_threads=1
-* KLU: with the default solver the operating point failed at ss_hot on the
-* second analysis (source stepping, then a transient); KLU converges there
+* KLU in RUN: with the default solver the operating point failed at ss_hot
+* (source stepping, then a transient); in CAL KLU failed at tt, the default
+* solver converges
 option klu
 set wr_singlescale
 set wr_vecnames
@@ -499,6 +500,7 @@ wrdata stab_i_c.txt iy_sv2r
 alter @Ix_sv2r[acmag]=0
 * CAL: the loop opened in the adder, the servos at full speed
 alter @Ecal[gain]=1
+option sparse
 * group d: sv1c
 save v(qa1) v(qa1s)
 alter @Vx_sv1r[acmag]=1
