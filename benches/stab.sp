@@ -18,8 +18,7 @@ Vout iout 0 0.6
 xpd  vdd vdda 0 pwr vq1 vq2 pb pd_set
 xref vdda 0 pwr ifa if2a ifb if2b nb pb ptat_ref
 xadd iin fb yin iout qa1 qa2 vdda 0 nb pb cal clamp vu1 vu2 vq1 vq2 adder
-xs1  yin s1 vdda 0 ifa if2a vq1 qa1s clamp nb vu1 ap_section
-xs2  s1 a vdda 0 ifb if2b vq2 qa2s clamp nb vu2 ap_section
+xcore yin s1 a vdda 0 ifa if2a ifb if2b vq1 vq2 qa1s qa2s clamp nb vu1 vu2 ap_core
 Vx_loop a fb 0 ac 0
 Ix_loop 0 fb 0 ac 0
 Vx_sv1r qa1 qa1s 0 ac 0
@@ -37,12 +36,12 @@ Xh_q1 vq1 fq1 hold
 Xh_q2 vq2 fq2 hold
 Xh_qa1 qa1 fqa1 hold
 Xh_qa2 qa2 fqa2 hold
-Xh_c1 xs1.vc fc1 hold
-Xh_c2 xs2.vc fc2 hold
+Xh_c1 xcore.xs1_vc fc1 hold
+Xh_c2 xcore.xs2_vc fc2 hold
 Xh_u1 vu1 fu1 hold
 Xh_u2 vu2 fu2 hold
-Xh_f1 xs1.vf2 ff1 hold
-Xh_f2 xs2.vf2 ff2 hold
+Xh_f1 xcore.xs1_vf2 ff1 hold
+Xh_f2 xcore.xs2_vf2 ff2 hold
 Xh_s1 s1 fs1 hold
 Xh_o2 a fo2 hold
 Xh_r xpd.vr fr hold
@@ -51,12 +50,12 @@ Xh_fbk xadd.xcore.fbk ffbk hold
 Xh_k3g xadd.xcore.k3g fk3g hold
 Xh_sy xadd.xcore.sy fsy hold
 Xh_ss xadd.xcore.ss fss hold
-Xh_gb1 xs1.xdb.xcore.g fgb1 hold
-Xh_cpb1 xs1.xdb.xcore.vcp fcpb1 hold
-Xh_xa1 xs1.xa fxa1 hold
-Xh_xa2 xs2.xa fxa2 hold
-Xh_xb1 xs1.xb fxb1 hold
-Xh_xb2 xs2.xb fxb2 hold
+Xh_gb1 xcore.xs1_xdb_xcore_g fgb1 hold
+Xh_cpb1 xcore.xs1_xdb_xcore_vcp fcpb1 hold
+Xh_xa1 xcore.xs1_xa fxa1 hold
+Xh_xa2 xcore.xs2_xa fxa2 hold
+Xh_xb1 xcore.xs1_xb fxb1 hold
+Xh_xb2 xcore.xs2_xb fxb2 hold
 
 * conveyors, each with its X load; Y1 of A at VQA and 40 mV either side
 * (the X current from about 0.3 to 3 times its rest)

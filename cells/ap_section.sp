@@ -52,7 +52,7 @@ XCe  XBD XB  cap_cmim w=30u l=30u
 
 * state capacitor: below I_f/(w0 n V_T), for the conveyors' lag; sets the
 * macro's typical f0 (ac, tt)
-XC VC VSS cap_cmim w=87.6u l=87.6u
+XC VC VSS cap_cmim w=88u l=88u
 
 * I_f sink, cascodes self-biased on the input diode; its output resistance
 * against n V_T/I_f is a loss of gain

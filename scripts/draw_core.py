@@ -77,7 +77,7 @@ SECTION = {
     "Msw": ("n", "VC CLAMP VQ", 2, 0.13, 1),
     "dE": ("n", "VSS VSS VSS", 20, 1, 1),
 }
-SECTION_C = ("VC VSS", 87.6)
+SECTION_C = ("VC VSS", 88)
 SECTION_CX = ("XAD XA", 40)         # bootstrap caps, conveyor A
 SECTION_CE = ("XBD XB", 30)         # and B
 SECTION_CC = ("IN VU", 30)          # and the compressor's lift
