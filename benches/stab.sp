@@ -1,5 +1,8 @@
 * stab: loop gain of every feedback loop of the macro, by double injection
+* fixtures: schematic copies of the conveyors and lifts, fed the drawn
+* core's node voltages
 .include $ROOT/cells/ap_section.sp
+.include $ROOT/cells/ddcc_plus.sp
 
 Vdd vdd 0 {vdd}
 Vpwr pwr 0 {vdd}

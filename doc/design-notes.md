@@ -79,7 +79,35 @@ reference), `doc/notes/servo.md` (servos, CAL, sequencer) and
     diodes' voltages with the signal on them; the slow RUN mirror (W/L 0.01
     at nA) passes the mean of the log of its current, not the mean, so the
     signal rectifies into a DC error. Fix: each sensed voltage through 1 MOhm
-    (rhigh) and 5 pF to the pair, about 30 kHz, bypassed in CAL.
+    (rhigh) and 5 pF to the RUN pair, about 30 kHz (the CAL pair sees no
+    signal: the loop is open in CAL).
+27. **No operating point at ss_cold with the servos** (sim ac ss_cold): gmin
+    and source stepping failed and the transient op left section 2 dead,
+    VQA2 - VQ2 at -122 mV. Cause: nothing bounded VQA; a section with g
+    under 0.5 gives no DC output, its servo's sense clips, and that state
+    is a solution. Fix: the integrator on its own node W and a range stage
+    that bounds VQA - VQ (+-14 to +-25 mV, PTAT); the servos' mirrors
+    self-cascoded, the RUN OTA always on and a separate CAL OTA joined to W
+    through pMOS switches (doc/notes/servo.md failures 7 to 13). Every
+    corner's op is now found by a plain op.
+28. **K fell 23% at ff_hot with the servos holding the DC gains at one.**
+    Cause: the lifts' sinks run in triode at ff_hot (the units' gates near
+    1 V_T) and took part of the drain-to-gate caps' current, so the units
+    saw less than the cap delivered. Fix: the follower and its sink meet at
+    a node of their own, joined to the gate through 0.65 MOhm (rhigh): above
+    about 100 kHz the gate follows the drain through the cap alone
+    (doc/notes/section.md). Q at ff_hot 3.1 -> 12.6 (sim ac ff_hot, this
+    cut's extracted core).
+29. **VF2's lift kept 15 to 27 degrees** (stab, new fixtures fl1 and fl2):
+    it had no drain-to-gate cap. Fix: 1.35 pF, as on the others (101
+    degrees in the fixture at tt). The stab bench had fed conveyor A's
+    fixtures VU = 0 since VU became a port (a node name that no longer
+    existed reads 0 V in ngspice): it now checks every copied node.
+30. **The fractional K2 and the state capacitor were set on the schematic;
+    the extracted core runs 2.5% lower in f0 and its K differs.** Fix: K2
+    18.07/31 and C 88 um square set on the extracted core (sim ac at the
+    five corners); C is bounded below by ap_core's own row, core_f180 at
+    ff_cold (1.681 MHz at 88 um against 1.69; 87.6 um gave 1.693).
 
 ## The section as built
 
