@@ -2,7 +2,7 @@
 *
 * The whole macro with the sequencer as the kit's transistor netlists. RST_N
 * is pulsed low at t = 0 (R7); CLK runs at 2 MHz; a tone at f0, sized for an
-* output peak of 0.5 I_f, runs from t = 0; EN rises at 5 us. The run lasts
+* output peak of 0.5 I_f, runs from t = 0; EN rises at 1 us. The run lasts
 * 5 tau past the release (tau = Q/(pi f0)). A second instance (the analog
 * part, held running) gives this bench's own AC: f0, Q, gain, and the
 * settled amplitude it predicts. benches/wake_post.py takes t_wake from EN's
@@ -16,7 +16,7 @@
 Vdd vdd 0 {vdd}
 Vclk clk 0 pulse(0 {vdd} 0.25u 2n 2n 248n 500n)
 Vrst rst 0 pwl(0 0 0.2u 0 0.202u {vdd})
-Ven en 0 pwl(0 0 5u 0 5.002u {vdd})
+Ven en 0 pwl(0 0 1u 0 1.002u {vdd})
 Iin 0 src dc 0 sin(0 1n 1.3Meg)
 * Rs returns to 0.6 V, near IIN's level: to AC the same as to ground (R18)
 Rs src sb 100k
@@ -74,15 +74,17 @@ let amp = 0.5*5e-6/$gpkv
 let per = 1/f0
 * release 2 + 16 + 10 CLK after EN (14 us); 5 tau past it and 2 us more, and
 * over 35 us past EN, so that a wake-up that never settles fails the row (R9)
-let tstop = 5e-6 + 14.5e-6 + 5*tau + 2e-6
-if tstop lt 41e-6
-  let tstop = 41e-6
+let tstop = 1e-6 + 14.5e-6 + 5*tau + 2e-6
+if tstop lt 37e-6
+  let tstop = 37e-6
 end
 let tstep = per/100
 alter @Iin[sin] = [ 0 $&amp $&f0 ]
 save i(Vm) v(en) v(ready) v(xdut.xana.xref.ns) i(Vrr)
-* largest step 5 ns: 150 steps a cycle of f0
-tran $&tstep $&tstop 0 5n
+* the reference instance off while the transient runs (its AC is taken);
+* largest step 10 ns: 80 steps a cycle of f0
+alter Vdd2 = 0
+tran $&tstep $&tstop 0 10n
 let yo = i(Vm)
 let en_v = v(en)
 let rdy = v(ready)
