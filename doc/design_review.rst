@@ -5,7 +5,7 @@ Every finding of the design review of the plan (R1 to R15), of the review of
 the first cut (R16 to R18), of the review of the servo change (R19 to R24),
 and the four cases of the second review of the plan. Runs: ``sim BENCH C``
 is ``signoff sim signoff/aitpass.toml BENCH --corner C --samples 0`` on the
-cells of this cut, ``mc`` the ac bench's 16 fixed-seed samples at tt,
+cells of commit c900062 (the macro on the extracted core), ``mc`` the ac bench's 16 fixed-seed samples at tt,
 ``core run`` is ``signoff run signoff/ap_core.toml``, ``test`` is pytest in
 ``tests/``. What is still open also stands in ``signoff/pending``.
 
@@ -22,36 +22,40 @@ cells of this cut, ``mc`` the ac bench's 16 fixed-seed samples at tt,
      - major
      - every 2 I_f device is two separate units of the I_f unit
      - sim ac tt
-     - closed: Q 14.3 at tt with the servos
+     - closed: Q 14.26 at tt on the extracted core
    * - R2 excess phase in the loop
      - major
      - C set from the measured f0; the ac bench prints the broken loop
      - sim ac C (loop_db, loop_deg)
-     - at tt -0.69 dB at 179.1 degrees; the spread over corners is open
-       (f0_corners, q_corners)
+     - closed: loop -0.62 to -0.97 dB over the five corners, f0 0.992 to
+       1.585 MHz and Q 10.6 to 15.2 (sim ac C, extracted core)
    * - R3 pMOS exponential devices against pMOS pairs
      - major
      - nMOS units, pMOS conveyor pairs
      - scripts/headroom.py on sim ac ss_cold
      - open at ss_cold: I_f sink bottoms -58 mV and VQ buffer tails -10 mV
-       by the model's V_DSsat (doc/notes/section.md)
+       by the model's V_DSsat; the units' inversion coefficient 0.129
+       (doc/notes/section.md)
    * - R4 areas four times the mismatch budget
      - major
      - per-section gain servos (R16); pairs and mirror sized up
      - mc
-     - q and f0 met over 16 samples: Q 8.7 to 28.3, f0 1.230 to 1.277 MHz;
-       sigma(K) 2.9% against 1.2% (doc/notes/servo.md)
+     - open: f0 met over 16 samples (1.2401 to 1.2737 MHz), Q 9.13 to
+       247.8, 2 over 30 (mc, extracted core); K 0.878 to 0.995
    * - R5 an oscillating loop can pass the Q row
      - major
      - the extractor refuses a rising phase and a fitted pole pair in the
        right half-plane
      - test (unstable cases on the ac grid and at 400 points a decade)
-     - closed: tests pass; ff_hot refused as unstable (sim ac ff_hot)
+     - closed: tests pass; the stab bench also judges the macro's own loop
+       to 1 GHz (gm_loop_db), after the 45 MHz ringing the ac rows missed
+       (design notes 24)
    * - R6 large-signal gain change inside the loop
      - major
      - tone corrects its level to 0.5 I_f within 2%
-     - tone at every corner (CI run of af709a6)
-     - open: tone ran past 30 minutes at every corner with the servos
+     - tone at every corner
+     - open: 4.085% at tt (sim tone tt); the gain grows with level near
+       0.5 I_f (design notes 26 and pending)
    * - R7 power-down needed clock edges
      - major
      - EN or RST_N low clears every flop; benches pulse RST_N
@@ -85,7 +89,7 @@ cells of this cut, ``mc`` the ac bench's 16 fixed-seed samples at tt,
      - minor
      - a current-controlled source senses IOUT
      - noise tt
-     - closed; the stretch row is unmet: 29.26 dB (CI run of af709a6)
+     - closed; the stretch row is unmet: 29.07 dB (sim noise tt)
    * - R13 the model would miss the excess phase
      - major
      - the model takes each block's gain and phase at f0
@@ -105,40 +109,44 @@ cells of this cut, ``mc`` the ac bench's 16 fixed-seed samples at tt,
      - critical
      - one gain servo per section in the adder, acquired in CAL
      - mc; sigma(K) by block in doc/notes/servo.md
-     - q and f0 over 16 samples met; sigma(K) 2.9% (conveyors' lag at f0
-       moves the gain away from the DC gain the servo holds)
+     - open: f0 met, q 2 of 16 over 30 (mc, extracted core); the gain at
+       f0 still moves with the conveyors' lag and the lifts
    * - R17 the exponential devices leave saturation when hot
      - critical
      - drains lifted by cascodes on VQ; reference pair in weak inversion
      - V_DS/V_T table in doc/notes/section.md; sim ac C
      - V_DS 8.6 to 10.4 V_T at every corner; with the servos the corners
-       are open (ss_cold dead loop, ss_hot Q 5.4, ff_hot unstable)
+       met: f0 0.992 to 1.585 MHz, Q 10.6 to 15.2 (sim ac C, extracted)
    * - R18 the sequencer's transients stall; Backward Euler damps
      - critical
      - cause at the step level found (doc/design-notes.md, failure 10);
        abstol 100 pA; Gear 2 everywhere
      - wake at every corner
-     - open: the first cut's wake ran at tt 11.66, ss_cold 9.40, ff_cold
-       24.82, ss_hot 8.36, ff_hot 10.72 us with Gear 2 (sim wake C before
-       the servo merge); the second cut stalls again at tt and ff_cold (CI
-       run of af709a6)
+     - closed at tt: the cause is the step taken at a clock edge (the
+       sequencer alone stalls too) and the source node's absolute Newton
+       test; trtol 1 with the sequencer and the source returned to 0.6 V
+       (design notes 10); wake 18.29 us at tt (sim wake tt); other corners
+       in the CI run
    * - R19 one servo for the loop leaves a second-order K error
      - major
      - one servo per section
      - mc
-     - 16 of 16 samples in 8 to 30
+     - open: 14 of 16 samples in 8 to 30 on the extracted core (mc)
    * - R20 the servo had no starting point
      - major
      - correction reset to zero in OFF and WAIT
      - the servo helper's transient (doc/notes/servo.md)
-     - open: the reset does not hold VQA in WAIT (+50 mV at tt); servo 2
-       does not acquire at ss_hot
+     - closed: W held at a reference in OFF and WAIT (VQA - VQ -0.37 mV at
+       tt, -1.8 mV at ss_cold in WAIT); both servos acquire in CAL at tt,
+       ss_cold, ss_hot, ff_hot (servo helper's transients,
+       doc/notes/servo.md); wake at tt met
    * - R21 a servo on quiescent currents fails where devices are not
        exponential
      - major
      - V_DS over 8 V_T at every corner
      - sim ac ff_hot
-     - V_DS met; ff_hot with the servos is unstable (open)
+     - closed: V_DS met; the lifts' triode sinks cost 23% of K at ff_hot,
+       fixed by the lift resistors (design notes 28): ff_hot Q 12.6
    * - R22 a smaller W/L breaks the cold stack
      - major
      - drains lifted, gates kept
@@ -146,10 +154,12 @@ cells of this cut, ``mc`` the ac bench's 16 fixed-seed samples at tt,
      - conveyor stacks positive; see R3
    * - R23 a slow servo integrates leakage
      - major
-     - no switch on the integrating node; speed switched ahead of it
-     - operating point at tt (doc/notes/servo.md)
-     - open: 113 pA at VQA1 at tt, 0.8% of g against 0.1% (60 pA of it is
-       the benches' rshunt)
+     - the integrator on its own node W; RUN OTA always on, CAL OTA joined
+       through pMOS switches (gate at VDDA in RUN, W their source)
+     - operating points (doc/notes/servo.md)
+     - open in part: three switches on W (reset and two CAL joins), off
+       leak under 0.2 pA at ff_hot against a 46 nA RUN tail; the benches'
+       rshunt adds 65 to 80 pA
    * - R24 the extractor reads Q low on the bench's grid
      - major
      - a second-order resonance fitted around the coarse peak
@@ -169,11 +179,11 @@ cells of this cut, ``mc`` the ac bench's 16 fixed-seed samples at tt,
      - major
      - core drawn and extracted; ap_core's own row on the extracted core
      - core run
-     - core_f180 1.266 MHz at tt extracted (1.059 to 1.603 over corners);
-       the macro benches on the extracted core are open (pending:
-       f0_typical_extracted)
+     - closed: every macro bench takes the extracted core (aitpass.toml
+       gives ap_core its layout); f0_typical 1.2581 MHz on it (sim ac tt);
+       core_f180 1.041 to 1.681 MHz (core run)
    * - case 4 unity passband gain held by no row
      - major
      - project row gain_f0
      - sim ac tt
-     - open: -1.68 dB with the servos (pending)
+     - closed: -0.16 dB at tt (sim ac tt, K3 2.48/31 in fractional units)
