@@ -8,13 +8,13 @@ Its limits are those of the "Aitpass specification", locked in
 `signoff/aitpass.limits.toml` and `signoff/ap_core.limits.toml`.
 
 State: the second cut. Each section's DC gain is held by its own servo
-(acquired in the sequencer's CAL state), the exponential devices' drains are
-lifted over 8 V_T at every corner, and the core (both sections with their
-four DDCC+) is drawn, DRC and LVS clean, extracted and simulated alone
-(`signoff/ap_core.toml`). The verdict of `signoff run signoff/aitpass.toml`
-is SIGNOFF OPEN: what fails stands in `signoff/pending` with its figure and
-reason (the corners with the servos, the gain at f0, stability, and the
-model and sequencer rows of the next issue).
+(bounded in range, acquired in the sequencer's CAL state), the exponential
+devices' drains are lifted over 8 V_T at every corner, and the core (both
+sections with their four DDCC+) is drawn, DRC and LVS clean, and extracted:
+every macro bench simulates the extracted core. The verdict of `signoff run
+signoff/aitpass.toml` is SIGNOFF OPEN: what fails stands in
+`signoff/pending` with its figure and reason (the q row over mismatch, THD,
+stability, and the model and sequencer rows of the next issue).
 
 ## Block diagram
 
@@ -23,8 +23,8 @@ model and sequencer rows of the next issue).
    |
  +-v----------+  YIN = Y0 - K3 IIN - K2 A   +------------+  S1  +------------+
  | adder      |---------------------------->| ap_section |----->| ap_section |--+ A
- | K3 = 2/31  |<----------------------------+     #1     |      |     #2     |  |
- | K2 = 19/31 |<---------------------------------------------------------------+
+ | K3 2.48/31 |<----------------------------+     #1     |      |     #2     |  |
+ | K2 18.07/31|<---------------------------------------------------------------+
  +-+----------+   FB = A
    | IOUT (class A copy of YIN, nMOS pin devices only)
  adder: also one DC-gain servo per section (VQA1, VQA2), loop opened in CAL
@@ -36,7 +36,8 @@ model and sequencer rows of the next issue).
 Each `ap_section` is a first-order companding all-pass,
 H(s) = -(s - w0)/(s + w0), w0 = I_f/(C n V_T): a compressor, two DDCC+
 (`ddcc_plus`), nMOS exponential units in weak inversion under cascodes on VQ (V_DS over
-8 V_T at every corner), one 13 pF cap_cmim and a clamp switch. Two in a loop of gain K = K1 K2 give
+8 V_T at every corner), lifted by followers with drain-to-gate caps, one
+11.6 pF cap_cmim and a clamp switch. Two in a loop of gain K = K1 K2 give
 Q = (1 + K)/(2 (1 - K)); K2 is set from the simulated sections' K1 so that
 K = 29/31 at tt.
 
@@ -48,7 +49,8 @@ K = 29/31 at tt.
 | `cells/ptat_ref.sp` | subthreshold beta-multiplier reference, static start-up |
 | `cells/pd_set.sp` | header, VQ replica and buffers |
 | `cells/aitpass_analog.sp`, `cells/aitpass.sp` | wiring |
-| `rtl/aitpass_seq.sv` | wake-up sequencer (OFF, WAIT for 16 CLK, RUN) |
+| `cells/ap_core.sp` | the drawn core: both sections (`scripts/draw_core.py` draws it) |
+| `rtl/aitpass_seq.sv` | wake-up sequencer (OFF, WAIT for 16 CLK, CAL for 10, RUN) |
 
 ## Results (second cut)
 
@@ -87,7 +89,9 @@ docs and pending reasons only), 52 minutes on 8 cores, on the schematic
 | `make mc` | the ac bench over its 16 fixed-seed mismatch samples at tt |
 | `make seq-netlist` | Yosys synthesis of the sequencer to sg13g2_stdcell, as a SPICE subcircuit |
 | `make cases` | rewrite the extractor's test cases (`tests/gen_cases.py`) |
-| `make layout drc lvs pex model seq` | not built yet (they fail, saying so) |
+| `make layout` | draws the core, `build/layout/ap_core.gds` (`scripts/draw_core.py`) |
+| `make drc lvs pex` | signoff's checks on the drawn core; drc adds the project's own rule check (`scripts/rule_check.py`) |
+| `make model seq` | not built yet (they fail, saying so) |
 
 ## Tools the project needs
 

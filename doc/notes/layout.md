@@ -194,3 +194,14 @@ M3.e 1, and neither M2.f nor TM2.bR (both rules ran, RECOMMENDED on). The
 same separation through klayout.db, shielded as by default, also finds none
 on those two pairs and two edge pairs unshielded: the wide part lies on its
 own line's edges and shields it. The own check runs unshielded.
+
+## This cut's additions
+
+The section's caps row now also holds the compressor's and VF2's
+drain-to-gate caps (30 um square each) and the three lifts' rhigh resistors
+(w 0.5 um, l 200 um, four serial segments); each lift's follower and sink
+meet at a net of their own (LC, LX, LE) that the resistor joins to the
+units' gate. The state capacitor is 88 um square. VU1 and VU2 are ports of
+the core (the adder's sense units sit on them). Core 492 x 315 um (`make
+layout`); DRC 0, LVS match, core_f180 1.041 to 1.681 MHz over the corners
+(core run of commit c900062).
