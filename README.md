@@ -55,28 +55,31 @@ K = 29/31 at tt.
 ## Results (second cut)
 
 Figures of the run `make test` (`.ci/run`) on a clean clone of commit
-af709a6 (the circuits and benches of this cut; the commits after it change
-docs and pending reasons only), 52 minutes on 8 cores, on the schematic
-(transistors) unless marked; every figure of that run is in `doc/results.md`
-(written by `scripts/results_table.py`); what is unmet stands in
-`signoff/pending` with its reason.
+c900062 with an empty HOME, 45.7 minutes on 8 cores (the commits after it
+change docs and pending reasons only). Every macro bench simulates the core
+extracted from its layout and the other blocks (adder, reference, pd_set,
+sequencer cells) from their transistor netlists; signoff's tables label
+such runs "schematic" because those blocks have no layout. Every figure of
+the passing rows is in `doc/results.md` (written by
+`scripts/results_table.py`); thd and wake come from the same run's post
+logs; what is unmet stands in `signoff/pending` with its reason.
 
 | row | limit | tt | other corners and samples | bench |
 |---|---|---|---|---|
-| f0_typical | 1.235 to 1.365 MHz, extracted core | 1.2504 MHz (schematic: the macro benches do not take the extracted core yet) | - | ac |
-| f0 | 0.91 to 1.69 MHz, 16 samples | 1.2504 MHz | samples 1.2297 to 1.2767 | ac |
-| q | 8 to 30, 16 samples | 14.31 | samples 8.715 to 28.34 | ac |
-| f0_corners (project) | 0.91 to 1.69 MHz, every corner | 1.2504 | ss_cold: no peak (loop dead at the operating point); ff_hot: refused, unstable | ac |
-| q_corners (project) | 8 to 30, every corner | 14.31 | as f0_corners | ac |
-| thd | at most 3% | no figure: tone ran past 30 minutes at every corner | | tone |
-| wake | at most 35 us | no figure: 'timestep too small' at 17.5 us | ss_cold, ff_cold stalled; ff_hot settled 1% of its AC prediction | wake |
-| i_pd | at most 1 uA at ff_hot | - | 0.694 uA (ff_hot) | pd |
-| i_active | at most 350 uA | 306.2 uA | - | idd |
-| noise (stretch) | at least 40 dB | 29.26 dB | - | noise |
-| stability | at least 60 degrees | no figure: a fixture's DC loop gain reads zero | | stab |
-| startup | at most 20 us | met | 5.37 to 8.96 us over the corners | startup |
-| gain_f0 (project) | -1 to +1 dB | -1.682 dB | - | ac |
-| core_f180 (ap_core) | 0.91 to 1.69 MHz, extracted | met, SIGNOFF PASS | 1.059 to 1.603 MHz over the corners (core run, doc/notes/layout.md) | core |
+| f0_typical | 1.235 to 1.365 MHz, extracted core | 1.2581 MHz | - | ac |
+| f0 | 0.91 to 1.69 MHz, 16 samples | 1.2581 MHz | samples 1.2401 to 1.2737 | ac |
+| q | 8 to 30, 16 samples | 14.26 | samples 9.133 to 247.8, 2 over 30 (unmet) | ac |
+| f0_corners (project) | 0.91 to 1.69 MHz, every corner | 1.2581 | ss_cold 1.0342, ss_hot 0.9923, ff_cold 1.585, ff_hot 1.4653 | ac |
+| q_corners (project) | 8 to 30, every corner | 14.26 | ss_cold 15.23, ss_hot 10.6, ff_cold 15.05, ff_hot 12.6 | ac |
+| gain_f0 (project) | -1 to +1 dB | -0.157 dB | - | ac |
+| thd | at most 3% | 4.085% (unmet) | ss_cold 3.16, ss_hot 3.876, ff_cold 2.962; ff_hot no figure (level 11% low after three corrections) | tone |
+| wake | at most 35 us | 18.29 us | ss_hot 19.14, ff_hot 17.01; ff_cold settled at 0.77 of its AC prediction, ss_cold no figure (its reference instance's AC failed) | wake |
+| i_pd | at most 1 uA at ff_hot | - | 0.697 uA (ff_hot) | pd |
+| i_active | at most 350 uA | 349.7 uA | - | idd |
+| noise (stretch) | at least 40 dB | 29.07 dB | - | noise |
+| stability | at least 60 degrees | no figure: conveyor B's +40 mV fixture has no loop gain | ss_hot, ff_hot: the compressor lift's fixture of section 2 reads under one at DC; ss_cold, ff_cold timed out | stab |
+| startup | at most 20 us | 7.269 us | 5.368 to 8.956 us over the corners | startup |
+| core_f180 (ap_core) | 0.91 to 1.69 MHz, extracted | 1.3273 MHz, SIGNOFF PASS | 1.0342 to 1.6814 MHz over the corners | core |
 | model_f0, seq_* | | not built yet (issue 7) | | |
 
 ## Make targets

@@ -5,73 +5,73 @@ do not edit. Limits are in `signoff/aitpass.limits.toml` and the
 project's rows in `signoff/aitpass.toml`; what is unmet stands in
 `signoff/pending`.
 
-Run: make test (.ci/run) on a clean clone of commit af709a6, 2026-12-24, 52 minutes on 8 cores
+Run: the CI run of commit c900062 (.ci/run on a clean clone, empty HOME, 45.7 minutes on 8 cores)
 
 ## f0_typical (MHz)
 
 | where | value | netlist |
 |---|---|---|
-| tt | 1.2504 | schematic |
+| tt | 1.2581 | schematic |
 
 ## f0 (MHz)
 
 | where | value | netlist |
 |---|---|---|
-| tt sample 1 | 1.2297 | schematic |
-| tt sample 2 | 1.2405 | schematic |
-| tt sample 3 | 1.2387 | schematic |
-| tt sample 4 | 1.2592 | schematic |
-| tt sample 5 | 1.2538 | schematic |
-| tt sample 6 | 1.2605 | schematic |
-| tt sample 7 | 1.2556 | schematic |
-| tt sample 8 | 1.2475 | schematic |
-| tt sample 9 | 1.252 | schematic |
-| tt sample 10 | 1.2468 | schematic |
-| tt sample 11 | 1.2767 | schematic |
-| tt sample 12 | 1.2301 | schematic |
-| tt sample 13 | 1.2433 | schematic |
-| tt sample 14 | 1.2529 | schematic |
-| tt sample 15 | 1.2534 | schematic |
-| tt sample 16 | 1.2532 | schematic |
+| tt sample 1 | 1.2524 | schematic |
+| tt sample 2 | 1.2456 | schematic |
+| tt sample 3 | 1.2528 | schematic |
+| tt sample 4 | 1.2601 | schematic |
+| tt sample 5 | 1.2619 | schematic |
+| tt sample 6 | 1.2678 | schematic |
+| tt sample 7 | 1.25 | schematic |
+| tt sample 8 | 1.2533 | schematic |
+| tt sample 9 | 1.2629 | schematic |
+| tt sample 10 | 1.2566 | schematic |
+| tt sample 11 | 1.2585 | schematic |
+| tt sample 12 | 1.2487 | schematic |
+| tt sample 13 | 1.2401 | schematic |
+| tt sample 14 | 1.2564 | schematic |
+| tt sample 15 | 1.2737 | schematic |
+| tt sample 16 | 1.2481 | schematic |
 
 ## q
 
 | where | value | netlist |
 |---|---|---|
-| tt sample 1 | 23.61 | schematic |
-| tt sample 2 | 10.52 | schematic |
-| tt sample 3 | 17.08 | schematic |
-| tt sample 4 | 12.61 | schematic |
-| tt sample 5 | 20.96 | schematic |
-| tt sample 6 | 14.09 | schematic |
-| tt sample 7 | 18.31 | schematic |
-| tt sample 8 | 13.82 | schematic |
-| tt sample 9 | 10.25 | schematic |
-| tt sample 10 | 8.715 | schematic |
-| tt sample 11 | 19.27 | schematic |
-| tt sample 12 | 25.49 | schematic |
-| tt sample 13 | 28.34 | schematic |
-| tt sample 14 | 8.888 | schematic |
-| tt sample 15 | 9.499 | schematic |
-| tt sample 16 | 13.29 | schematic |
+| tt sample 1 | 12.71 | schematic |
+| tt sample 2 | 17.37 | schematic |
+| tt sample 3 | 28.09 | schematic |
+| tt sample 4 | 13.61 | schematic |
+| tt sample 5 | 24.24 | schematic |
+| tt sample 6 | 11.41 | schematic |
+| tt sample 7 | 247.8 | schematic |
+| tt sample 8 | 52.56 | schematic |
+| tt sample 9 | 9.133 | schematic |
+| tt sample 10 | 9.56 | schematic |
+| tt sample 11 | 17.38 | schematic |
+| tt sample 12 | 9.456 | schematic |
+| tt sample 13 | 14.43 | schematic |
+| tt sample 14 | 10.36 | schematic |
+| tt sample 15 | 9.764 | schematic |
+| tt sample 16 | 14.25 | schematic |
 
 ## i_pd (uA)
 
 | where | value | netlist |
 |---|---|---|
-| ff_hot | 0.69366543 | schematic |
+| ff_hot | 0.69737345 | schematic |
 
 ## i_active (uA)
 
 | where | value | netlist |
 |---|---|---|
-| tt | 306.2499 | schematic |
+| tt | 349.6822 | schematic |
 
 ## noise (dB)
 
 | where | value | netlist |
 |---|---|---|
-| tt | 29.26 | schematic |
+| tt | 29.07 | schematic |
 
 ## startup (us)
 
@@ -87,5 +87,25 @@ Run: make test (.ci/run) on a clean clone of commit af709a6, 2026-12-24, 52 minu
 
 | where | value | netlist |
 |---|---|---|
-| tt | -1.682 | schematic |
+| tt | -0.1573 | schematic |
+
+## f0_corners (MHz)
+
+| where | value | netlist |
+|---|---|---|
+| tt | 1.2581 | schematic |
+| ss_cold | 1.0342 | schematic |
+| ss_hot | 0.99232 | schematic |
+| ff_cold | 1.585 | schematic |
+| ff_hot | 1.4653 | schematic |
+
+## q_corners
+
+| where | value | netlist |
+|---|---|---|
+| tt | 14.26 | schematic |
+| ss_cold | 15.23 | schematic |
+| ss_hot | 10.6 | schematic |
+| ff_cold | 15.05 | schematic |
+| ff_hot | 12.6 | schematic |
 
