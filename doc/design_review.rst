@@ -54,8 +54,9 @@ cells of commit c900062 (the macro on the extracted core), ``mc`` the ac bench's
      - major
      - tone corrects its level to 0.5 I_f within 2%
      - tone at every corner
-     - open: 4.085% at tt (sim tone tt); the gain grows with level near
-       0.5 I_f (design notes 26 and pending)
+     - open: 2.962 to 4.085% over four corners, ff_hot level not reached
+       (CI run of c900062); the gain grows with level near 0.5 I_f (design
+       notes 26 and pending)
    * - R7 power-down needed clock edges
      - major
      - EN or RST_N low clears every flop; benches pulse RST_N
@@ -125,8 +126,10 @@ cells of commit c900062 (the macro on the extracted core), ``mc`` the ac bench's
      - closed at tt: the cause is the step taken at a clock edge (the
        sequencer alone stalls too) and the source node's absolute Newton
        test; trtol 1 with the sequencer and the source returned to 0.6 V
-       (design notes 10); wake 18.29 us at tt (sim wake tt); other corners
-       in the CI run
+       (design notes 10); no stall in the CI run of c900062: wake 18.29 us
+       tt, 19.14 ss_hot, 17.01 ff_hot; ff_cold settles at 0.77 of its AC
+       prediction and ss_cold's reference instance gave no AC (open, wake
+       row in pending)
    * - R19 one servo for the loop leaves a second-order K error
      - major
      - one servo per section
