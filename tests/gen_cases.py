@@ -112,12 +112,7 @@ def stab_cases():
     pm = 180 - math.degrees(math.atan(fu / f1) + math.atan(fu / f2))
     with open(os.path.join(HERE, "stab_twopole.json"), "w") as fo:
         json.dump({"fu_hz": fu, "pm_deg": pm, "note": NOTE.strip("# \n")}, fo, indent=1)
-    with open(os.path.join(HERE, "stab_twopole.txt")) as fi:
-        lines = fi.readlines()
-    with open(os.path.join(HERE, "stab_twopole_garbled.txt"), "w") as fo:
-        fo.writelines(lines[:80])
-        fo.write(" 1.0e5 oops\n")
-        fo.write(lines[80][:17] + "\n")
+    garble("stab_twopole.txt", "stab_twopole_garbled.txt", 80, "1.0e5")
 
     k, f0, fp = 0.93, 1.3e6, 30e6
 
@@ -137,6 +132,17 @@ def stab_cases():
                    "note": NOTE.strip("# \n")}, fo, indent=1)
 
 
+def garble(src, dst, n, freq):
+    """A copy of src cut after n rows, with a row that is not a number and a
+    row cut short."""
+    with open(os.path.join(HERE, src)) as fi:
+        lines = fi.readlines()
+    with open(os.path.join(HERE, dst), "w") as fo:
+        fo.writelines(lines[:n])
+        fo.write(f" {freq} oops\n")
+        fo.write(lines[n][:17] + "\n")
+
+
 def main():
     os.makedirs(HERE, exist_ok=True)
     f, z, f0, q = rlc()
@@ -144,12 +150,7 @@ def main():
     with open(os.path.join(HERE, "rlc_bandpass.json"), "w") as fo:
         json.dump({"f0_hz": f0, "q": q, "note": NOTE.strip("# \n")}, fo, indent=1)
     write_ac("rlc_unstable.txt", f, np.conj(z))
-    with open(os.path.join(HERE, "rlc_bandpass.txt")) as fi:
-        lines = fi.readlines()
-    with open(os.path.join(HERE, "rlc_garbled.txt"), "w") as fo:
-        fo.writelines(lines[:200])
-        fo.write(" 1.0e6 oops\n")
-        fo.write(lines[200][:17] + "\n")
+    garble("rlc_bandpass.txt", "rlc_garbled.txt", 200, "1.0e6")
 
     fg, vecs, want = grid_bandpass()
     write_vectors("bandpass_grid.txt", fg, vecs)
