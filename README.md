@@ -56,7 +56,8 @@ K = 29/31 at tt.
 
 Figures of the run `make test` (`.ci/run`) on a clean clone of commit
 c900062 with an empty HOME, 45.7 minutes on 8 cores (the commits after it
-change docs and pending reasons only). Every macro bench simulates the core
+change docs, pending reasons and the case generator's code, whose cases
+came out byte-identical). Every macro bench simulates the core
 extracted from its layout and the other blocks (adder, reference, pd_set,
 sequencer cells) from their transistor netlists; signoff's tables label
 such runs "schematic" because those blocks have no layout. Every figure of
