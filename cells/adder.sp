@@ -137,8 +137,8 @@ XGRJ  XGRJ NB VSS VSS sg13_lv_nmos w=1u l=2u     ; I_f, the input array's rest c
 
 * K2 array to YOUT: 18 units and fractional units of the same width, l=3u
 * (0.53 of a unit), 6u (0.27), 12u (0.14), 24u (0.07), each its own instance;
-* K2 = 18.53/31 (sim ac tt: Q 13.2, so the 16 samples hold 8 to 30; 18.80
-* gave 15.6 and three samples over 30); add or remove XK2_* and XC2_* alike
+* K2 = 17.94/31 (Q 14.7 at tt on the extracted core); add or remove XK2_*
+* and XC2_* alike
 XK2_1   KD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
 XK2_2   KD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
 XK2_3   KD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
@@ -156,8 +156,9 @@ XK2_14   KD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
 XK2_15   KD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
 XK2_16   KD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
 XK2_17   KD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XK2_18   KD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XK2_t   KD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=24u
+XK2_f3  KD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=3u
+XK2_f6  KD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=6u
+XK2_f12 KD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=12u
 XCK   YOUT VCP KD VDDA sg13_lv_pmos w=2u l=0.5u
 * K2 copy for the IOUT path
 XC2_1   CD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
@@ -177,8 +178,9 @@ XC2_14   CD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
 XC2_15   CD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
 XC2_16   CD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
 XC2_17   CD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XC2_18   CD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
-XC2_t   CD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=24u
+XC2_f3  CD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=3u
+XC2_f6  CD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=6u
+XC2_f12 CD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=12u
 XCC   D VCP CD VDDA sg13_lv_pmos w=2u l=0.5u
 
 * regulated input (pMOS flipped-voltage follower): Zin = 1/(gm(MC) (1+T))
@@ -298,6 +300,13 @@ XAJC  SA VCN AJ VSS sg13_lv_nmos w=4u l=0.5u
 XDY   SY SY VDDA VDDA sg13_lv_pmos w=80u l=4u
 XDS   SS SS VDDA VDDA sg13_lv_pmos w=80u l=4u
 XDA   SA SA VDDA VDDA sg13_lv_pmos w=80u l=4u
+* 26 pF of pMOS gate across each diode (short fingers): the diode keeps 0.38
+* of the sensed swing at f0. With all of it, its log rectified the swing
+* (a's 1.35 times s1's) and servo 2 walked 1 mV at 0.46 I_f out, THD 1.9 to
+* 5.8% (design notes 31). A cap passes no mean current.
+XKY   VDDA SY VDDA VDDA sg13_lv_pmos w=1152u l=2u ng=48
+XKS   VDDA SS VDDA VDDA sg13_lv_pmos w=1152u l=2u ng=48
+XKA   VDDA SA VDDA VDDA sg13_lv_pmos w=1152u l=2u ng=48
 
 * low-pass of the sensed voltages ahead of the RUN OTAs, about 30 kHz; the
 * signal at f0 otherwise rectified in the slow RUN mirror (which passes the

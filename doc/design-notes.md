@@ -108,6 +108,28 @@ reference), `doc/notes/servo.md` (servos, CAL, sequencer) and
     18.07/31 and C 88 um square set on the extracted core (sim ac at the
     five corners); C is bounded below by ap_core's own row, core_f180 at
     ff_cold (1.681 MHz at 88 um against 1.69; 87.6 um gave 1.693).
+31. **The servos still walked with the tone, and the tone bench read THD
+    before they had.** A tone at f0 held 120 us (tt, 2.4 uA in, scratch copy
+    of the tone deck): VQA2 - VQ2 rose 1.0 mV and VQA1 - VQ1 0.25 mV, the
+    output grew 14% and THD went from 2.3% at 20 us to 5.8% from 60 us on;
+    the bench, reading 25 to 38 us, printed 4.1%. With the servos' integrators
+    frozen (1 F on W) the same run held 1.9%. Cause: each sense diode (pMOS
+    80/4, 1/gm 12 kOhm) carries the sensed current's whole swing, and its log
+    passes the mean of the log, not the mean; failure 26's low-pass comes
+    after the diode and cannot undo it. The three senses swing unequally
+    (29, 35 and 48 mV for y, s1 and a: the sections gain more than one at
+    f0), so their offsets differ, and servo 2 sees 1.9 mV.
+    Fix: 26 pF of pMOS gate (short fingers) across each diode, a pole at
+    0.5 MHz: the diode keeps 0.38 of the swing and the walk falls to about
+    0.1 mV (THD 1.6% at 120 us, ideal caps; a linear sense, a resistor with
+    an ideal level shift, gave 1.3%). K rose 0.8% with the caps (Q 14.26 to
+    16.14, sim ac tt); K2 went from 18.07 to 17.94/31 (Q 14.69). THD with
+    the caps (sim tone C): tt 2.0%, ff_cold 1.8%, ss_cold 3.02%, ss_hot
+    3.14%, ff_hot level not reached (3.2 uA out for 11 uA in). What is left
+    at the hot corners is not the servos': at ss_hot held 120 us, THD 3.6%
+    (H2 3.2%) with the integrators frozen and 2.7% with them running. There
+    the gain at f0 is 0.70, so 0.5 I_f out takes 4.4 uA in against the input
+    array's rest current of I_f (5.6 uA), and at ff_hot more than I_f (7.2 uA).
 
 ## The section as built
 
