@@ -7,12 +7,15 @@ stab_i_<g>.txt (iy_*: current injection) for each sweep group g, and
 computes each loop's gain T by Middlebrook's double injection
 (aitpass_post.loop_gain).
 
-Phase margins: T must be a positive gain over 1 at the sweep's first point
-and fall through unity in the sweep, else the run fails; at every crossing
+Phase margins: T must be a positive gain at the sweep's first point (negative
+feedback) and fall through unity in the sweep, else the run fails; at every crossing
 of |T| = 1 the margin is 180 degrees plus the phase of T, taken continuous
 from its first point (0 for negative feedback, -90 for an integrator).
-Prints pm_<loop>_deg and fu_<loop>_mhz (the least margin and its crossing),
-crossings_<loop> when there are several, and pm_min_deg over them all.
+Prints dc_<loop>_db (|T| at the sweep's first point), pm_<loop>_deg and
+fu_<loop>_mhz (the least margin and its crossing), crossings_<loop> when
+there are several, and pm_min_deg over them all. The servos' loops (sv1r,
+sv2r in RUN, sv1c, sv2c in CAL) are broken in the macro itself at their
+integrating node W; the others in fixtures (benches/stab.sp).
 
 The macro's own loop (section 2's output to the adder's FB) is no amplifier
 loop: it is negative at DC and regenerative at f0 with |T| = K under one, and
@@ -27,10 +30,12 @@ resonance's skirt. None of these enter pm_min_deg.
 A node copied to the fixtures at 0 V (a name the deck no longer finds), a
 fixture whose DC differs from the same node of the macro (more than 1 mV on
 a gate or a low-impedance node, about 3% of a weak-inversion current; 5 mV
-on a cascoded drain or a buffer's output), an operating point that ngspice reached by a
-transient, an error line in the log, or a loop missing from the files fails
-the run; so does any loop without a unity crossing, unless it is listed in
-NO_CROSSING with the circuit's reason (none is). On a failure the post prints
+on a cascoded drain or a buffer's output), an operating point that ngspice
+reached by a transient, an error line in the log, or a loop missing from the
+files fails the run; so does any loop without a unity crossing, unless it is
+listed in NO_CROSSING with the circuit's reason, starts as negative feedback
+and stays under unity gain everywhere (then it is said so in a line without
+a figure, and it takes no part in pm_min_deg). On a failure the post prints
 every loop's fault and no figure.
 """
 import math
