@@ -1,5 +1,5 @@
 * idd: active supply current, running, no tone
-* mean VDD current over the last 2 us of a 20 us run (RUN from about 9 us)
+* mean VDD current over the last 2 us of a 23 us run (RUN from about 17.8 us)
 .include $ROOT/cells/aitpass_analog.sp
 .include $ROOT/cells/aitpass.sp
 .include $ROOT/build/seq/aitpass_seq.sp
@@ -29,10 +29,10 @@ Xrr rr 0 0 rppd w=1u l=48u
 .control
 set num_threads=1
 save i(Vdd) v(ready) v(xdut.xana.xref.ns) i(Vrr)
-tran 5n 20u 0 5n
+tran 5n 23u 0 5n
 let idd = -i(Vdd)
-meas tran iavg avg idd from=18u to=20u
-meas tran rdy find v(ready) at=20u
+meas tran iavg avg idd from=21u to=23u
+meas tran rdy find v(ready) at=23u
 let if_t = -v(xdut.xana.xref.ns) * i(Vrr) * 1e6
 * the running reference current, at the end of the run
 let if_ua = if_t[length(if_t)-1]

@@ -137,7 +137,7 @@ XGRJ  XGRJ NB VSS VSS sg13_lv_nmos w=1u l=2u     ; I_f, the input array's rest c
 
 * K2 array to YOUT: 18 units and fractional units of the same width, l=3u
 * (0.53 of a unit), 6u (0.27), 12u (0.14), 24u (0.07), each its own instance;
-* K2 = 17.94/31 (Q 14.7 at tt on the extracted core); add or remove XK2_*
+* K2 = 17.80/31 (Q 14.9 at tt on the extracted core); add or remove XK2_*
 * and XC2_* alike
 XK2_1   KD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
 XK2_2   KD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
@@ -158,7 +158,6 @@ XK2_16   KD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
 XK2_17   KD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
 XK2_f3  KD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=3u
 XK2_f6  KD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=6u
-XK2_f12 KD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=12u
 XCK   YOUT VCP KD VDDA sg13_lv_pmos w=2u l=0.5u
 * K2 copy for the IOUT path
 XC2_1   CD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
@@ -180,7 +179,6 @@ XC2_16   CD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
 XC2_17   CD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
 XC2_f3  CD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=3u
 XC2_f6  CD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=6u
-XC2_f12 CD FBK VDDA VDDA sg13_lv_pmos w=0.15u l=12u
 XCC   D VCP CD VDDA sg13_lv_pmos w=2u l=0.5u
 
 * regulated input (pMOS flipped-voltage follower): Zin = 1/(gm(MC) (1+T))
@@ -323,14 +321,15 @@ XCFA  SAF VDDA cap_cmim w=57.7u l=57.7u
 * s1 exceeds y, servo 2 lowers W2 while a exceeds s1
 * RUN OTAs, on whenever VDDA is up, so their mirrors' gates never swing;
 * pair bulk on VDDA, so W has room under its sources
-XTR1  C1 PB VDDA VDDA sg13_lv_pmos w=0.9u l=70u     ; 46 nA at tt, near 7 kHz with 8 pF: a leak at W counts against this current
+XTR1  C1 PB VDDA VDDA sg13_lv_pmos w=0.9u l=70u     ; 46 nA at tt, RUN near 5 kHz with 16 pF: a leak at W counts against this current
 XQA1  M1 SSF C1 VDDA sg13_lv_pmos w=40u l=10u
 XQB1  W1 SYF C1 VDDA sg13_lv_pmos w=40u l=10u
 XMD1  MB1 M1 VSS VSS sg13_lv_nmos w=1u l=100u     ; W/L 0.01: VGS over 4 V_T at the tail's current; 100 um2: M1 settles 10 us after power-up (at 400 um2 it still moved 25 us on, and W with it)
 XMK1  M1 M1 MB1 VSS sg13_lv_nmos w=2u l=2u       ; self-cascode, top W/L 100 times the bottom's: both bottoms at one V_DS (plain, +7% from W = 0.2 to 0.6 V)
 XMO1  MO1 M1 VSS VSS sg13_lv_nmos w=1u l=100u
 XMP1  W1 M1 MO1 VSS sg13_lv_nmos w=2u l=2u
-XCI1  VSS W1 cap_cmim w=73u l=73u       ; 8 pF: through the range stage's gain near 0.2 it acts as 40 pF at VQA; the model's inner node on VSS
+XCI1  VSS WZ1 cap_cmim w=103u l=103u    ; 16 pF: through the range stage's gain near 0.2 it acts as 80 pF at VQA; the model's inner node on VSS
+XRI1  WZ1 W1 VSS rhigh w=0.5u l=12.9u     ; 35 kOhm: a zero near 0.28 MHz for the CAL loop (VQA's pole, the sense caps')
 XTR2  C2 PB VDDA VDDA sg13_lv_pmos w=0.9u l=70u
 XQA2  M2 SAF C2 VDDA sg13_lv_pmos w=40u l=10u
 XQB2  W2 SSF C2 VDDA sg13_lv_pmos w=40u l=10u
@@ -338,11 +337,12 @@ XMD2  MB2 M2 VSS VSS sg13_lv_nmos w=1u l=100u
 XMK2  M2 M2 MB2 VSS sg13_lv_nmos w=2u l=2u
 XMO2  MO2 M2 VSS VSS sg13_lv_nmos w=1u l=100u
 XMP2  W2 M2 MO2 VSS sg13_lv_nmos w=2u l=2u
-XCI2  VSS W2 cap_cmim w=73u l=73u
+XCI2  VSS WZ2 cap_cmim w=103u l=103u
+XRI2  WZ2 W2 VSS rhigh w=0.5u l=12.9u
 * CAL OTAs, on while CAL = 1, joined to W through pMOS switches: in RUN
 * their gates sit at VDDA with W their source (fA at ff_hot; nMOS switches
 * there leaked 1 to 9 nA); the pair's sources go to VSS
-XTC1  TC1 PB VDDA VDDA sg13_lv_pmos w=1.6u l=4u     ; CAL time constant near 1.4 us
+XTC1  TC1 PB VDDA VDDA sg13_lv_pmos w=2.4u l=4u     ; CAL near 1.1 us at tt, 1.8 us at ss_hot (stab)
 XSC1  CC1 CALB TC1 VDDA sg13_lv_pmos w=0.5u l=0.13u
 XCP1  CC1 CALB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XQAc1 MC1 SS CC1 CC1 sg13_lv_pmos w=40u l=8u ng=4
@@ -353,7 +353,7 @@ XMOc1 MOc1 MC1 VSS VSS sg13_lv_nmos w=4u l=8u
 XMPc1 NC1 MC1 MOc1 VSS sg13_lv_nmos w=16u l=1u
 XWP1  W1 CALB QC1 VDDA sg13_lv_pmos w=2u l=0.13u
 XWN1  W1 CALB NC1 VDDA sg13_lv_pmos w=10u l=0.13u ng=2   ; wide: W is 0.53 V at ss_cold, near this switch's threshold
-XTC2  TC2 PB VDDA VDDA sg13_lv_pmos w=1.6u l=4u
+XTC2  TC2 PB VDDA VDDA sg13_lv_pmos w=2.4u l=4u
 XSC2  CC2 CALB TC2 VDDA sg13_lv_pmos w=0.5u l=0.13u
 XCP2  CC2 CALB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XQAc2 MC2 SA CC2 CC2 sg13_lv_pmos w=40u l=8u ng=4

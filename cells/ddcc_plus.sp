@@ -38,10 +38,9 @@ XMN  NBT D   VSS VSS sg13_lv_nmos w=32u l=2u ng=4
 * D is (systematic offset under 0.4 mV)
 XM5 G N   VSS  VSS  sg13_lv_nmos w=40u l=2u ng=5
 XL5 G PBI VDDA VDDA sg13_lv_pmos w=48u l=1u ng=8
-* CC 0.73 pF: 60 degrees and more at every corner and load (stab);
-* the conveyor lags 0.1 rad at f0
+* CC 0.73 pF; the conveyor lags 0.1 rad at f0
 XCC CCN G   cap_cmim w=22u l=22u
-XRZ N   CCN VSS rppd w=0.5u l=60u
+XRZ N   CCN VSS rppd w=0.5u l=50u     ; at 60 um conveyor A's loop kept 49.8 degrees at ff_cold (stab)
 
 * driver and Z copy, cascoded on VCP: 30 uA within 0.6 V of V_SG
 XMX  DX G   VDDA VDDA sg13_lv_pmos w=10u l=0.5u

@@ -9,7 +9,7 @@
 `timescale 1ns / 1ps
 module aitpass_seq #(
     parameter int N = 16,  // counted wait in CLK periods (8 us at 2 MHz)
-    parameter int M = 10   // CAL in CLK periods (5 us: over four servo time constants)
+    parameter int M = 16   // CAL in CLK periods (8 us: over four CAL time constants at ss_hot, 1.8 us)
 ) (
     input  logic CLK,
     input  logic RST_N,

@@ -46,7 +46,7 @@ DDCC = {
     "dB": ("p", "CB CB CB", 10, 1, 1),
 }
 DDCC_CC = ("CCN G", 22)             # cap_cmim top bottom, side um
-DDCC_RZ = ("N CCN", 0.5, 60)        # rppd ends, w, l um (total)
+DDCC_RZ = ("N CCN", 0.5, 50)        # rppd ends, w, l um (total)
 SECTION = {
     "Mc": ("n", "DC VU VSS", 40, 1, 2),
     "Mu": ("n", "MU VU VSS", 40, 1, 2),

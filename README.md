@@ -50,7 +50,7 @@ K = 29/31 at tt.
 | `cells/pd_set.sp` | header, VQ replica and buffers |
 | `cells/aitpass_analog.sp`, `cells/aitpass.sp` | wiring |
 | `cells/ap_core.sp` | the drawn core: both sections (`scripts/draw_core.py` draws it) |
-| `rtl/aitpass_seq.sv` | wake-up sequencer (OFF, WAIT for 16 CLK, CAL for 10, RUN) |
+| `rtl/aitpass_seq.sv` | wake-up sequencer (OFF, WAIT for 16 CLK, CAL for 16, RUN) |
 
 ## Results (second cut)
 

@@ -130,6 +130,22 @@ reference), `doc/notes/servo.md` (servos, CAL, sequencer) and
     (H2 3.2%) with the integrators frozen and 2.7% with them running. There
     the gain at f0 is 0.70, so 0.5 I_f out takes 4.4 uA in against the input
     array's rest current of I_f (5.6 uA), and at ff_hot more than I_f (7.2 uA).
+32. **The servos' loops and conveyor A held under 60 degrees** once the
+    stab bench measured them right (doc/notes/stab.md: the servo fixtures
+    broken at VQA read a wrong loop, through VQ's buffer; they are now broken
+    at W). RUN crossed at 5.7 to 13.8 kHz with 49 to 67 degrees, CAL at 125
+    to 312 kHz with 36 to 57 (VQA's pole, 30 kOhm with 10 pF); failure 31's
+    sense caps put a pole at 0.5 MHz in the CAL loop too (CAL 30 degrees at
+    tt, 15 at ff_cold). Conveyor A's X loop kept 49.8 degrees at ff_cold, a
+    shelf set by the nulling resistor. Fix: integrating caps 8 to 16 pF with
+    35 kOhm (rhigh) in series, a zero near 0.28 MHz; CAL tails 1.6 to 2.4 um
+    (25 kOhm with 3.2 um left 58 degrees at ff_cold, 35 kOhm with 3.2 um 57,
+    VQA's caps halved 62: scratch stab ff_cold); RZ 60 to 50 um in ddcc_plus
+    (the core redrawn, LVS match). Least margins (sim stab C): tt 72.5, ss_cold
+    69.8, ss_hot 77.7, ff_cold 63.5, ff_hot 66.8. RZ raised Q to 16.9; K2
+    went to 17.80/31 (Q 15.6, gain at f0 +0.64 dB, sim ac tt). In CAL at
+    ss_cold the servos hardly act (DC loop gain 3 and -2.9 dB): W sits at
+    0.52 V, its CAL switches near threshold; RUN acquires there instead.
 
 ## The section as built
 
