@@ -49,13 +49,13 @@ def test_double_injection_recovers_the_loop():
 
 def test_positive_feedback_fails():
     freq, t = load("stab_twopole.txt", "t")
-    with pytest.raises(ap.ExtractError, match="not a positive gain"):
+    with pytest.raises(ap.ExtractError, match="is not negative feedback"):
         sp.margins(freq, -t)
 
 
 def test_loop_under_unity_fails():
     freq, t = load("stab_twopole.txt", "t")
-    with pytest.raises(ap.ExtractError, match="not a positive gain over 1"):
+    with pytest.raises(ap.ExtractError, match="under one"):
         sp.margins(freq, t / 2000)
 
 
@@ -110,6 +110,7 @@ def make_run(folder, log="ngspice log\n", taps=0.4):
                 fo.write(" " + fr + "".join(" " + " ".join(c[k]) for _, c in icols) + "\n")
     with open(os.path.join(folder, "stab_meta.txt"), "w") as fo:
         fo.write("if_ua = 5.1\n")
+        fo.write("cal_if_ua = 5.1\n")
         for name in ("fa", "fu1", "ff2"):
             fo.write(f"tap_{name} = {taps if name == 'fu1' else 0.4}\n")
     with open(os.path.join(folder, "run.log"), "w") as fo:
