@@ -20,8 +20,10 @@ Fails, printing no figure, when the reference current is under half its
 design value at the operating point or at the end of the run (R8), when the
 tone lies off the fitted peak by more than a tenth of the half-bandwidth,
 when the settled amplitude is not within 20% of the AC prediction or moves
-over 1% across its four periods, or when the run ended less than 5 tau after
-the release.
+over 1% across its four periods, when the run ended less than 5 tau after
+the release, or when the macro's output over its last four periods lies over
+0.5 dB from the settled amplitude and further from it than 2 us before (the
+run then cannot show that the output stays inside 1 dB).
 """
 import math
 import os
@@ -114,12 +116,19 @@ def main(folder):
         lo, hi = settled * 10 ** (-DB / 20), settled * 10 ** (DB / 20)
         out = np.where((env < lo) | (env > hi))[0]
         own = float(np.mean(env[-4:]))
+        own_db = 20 * math.log10(own / settled)
+        before = env[(ends > ends[-1] - 4e-6) & (ends <= ends[-1] - 2e-6)]
+        before_db = 20 * math.log10(float(np.mean(before)) / settled)
         print(f"wake_post: settled {settled * 1e6:.4g} uA, {ratio:.3f} of the AC prediction {pred * 1e6:.4g} uA; "
-              f"the macro's last four periods {own * 1e6:.4g} uA ({20 * math.log10(own / settled):+.2f} dB)")
+              f"the macro's last four periods {own * 1e6:.4g} uA ({own_db:+.3f} dB; {before_db:+.3f} dB 2 us before)")
+        ended_out = len(out) > 0 and out[-1] == len(env) - 1
+        if not ended_out and abs(own_db) > 0.5 and abs(own_db) > abs(before_db):
+            raise ExtractError("the output still moves away from its settled amplitude at the end of the run, "
+                               "over 0.5 dB from it: the run cannot show the wake-up over")
     except (ExtractError, OSError, KeyError) as e:
         print(f"wake_post: {e}")
         return 1
-    if len(out) and out[-1] == len(env) - 1:
+    if ended_out:
         print(f"t_wake_us = {(t[-1] - t_en) * 1e6:.4g}")
         print("wake_post: the output's last period lies outside 1 dB of the settled amplitude")
     else:
