@@ -112,7 +112,7 @@ remcirc
 source wake_tr.cir
 alter @Iin[sin] = [ 0 $&amp $&f0 ]
 save i(Vm) v(en) v(ready) v(xdut.xana.xref.ns) i(Vrr) v(xdut.xana.vqa1) v(xdut.xana.vq1) v(xdut.xana.vqa2) v(xdut.xana.vq2)
-* largest step 10 ns: 63 points a period at 1.6 MHz, the resonance 0.16% low
+* largest step 10 ns: 63 points a period at 1.6 MHz, the resonance 0.08% low
 * (wake.md)
 tran $&tstep $&tstop 0 10n
 let yo = i(Vm)
