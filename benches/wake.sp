@@ -44,9 +44,9 @@ Vrr rr 0 1
 Xrr rr 0 0 rppd w=1u l=48u
 
 * a tighter truncation-error test: with the default (trtol 7) the step taken
-* at a clock edge left a point Newton could not leave (R18); with Gear 2 it
-* still did at ss_cold (8.50 us, VDDA), trapezoidal runs through (wake.md)
-.options trtol=1 method=trap
+* at a clock edge left a point Newton could not leave (R18); at trtol 1 it
+* still does at ss_cold (8.50 us, VDDA), and trapezoidal at tt (wake.md)
+.options trtol=1
 .control
 if $?wake_tr
   echo "the transient's circuit is loaded"
@@ -112,8 +112,8 @@ remcirc
 source wake_tr.cir
 alter @Iin[sin] = [ 0 $&amp $&f0 ]
 save i(Vm) v(en) v(ready) v(xdut.xana.xref.ns) i(Vrr) v(xdut.xana.vqa1) v(xdut.xana.vq1) v(xdut.xana.vqa2) v(xdut.xana.vq2)
-* largest step 10 ns: 63 points a period at 1.6 MHz, the resonance 0.08% low
-* (wake.md)
+* largest step 10 ns: Gear 2's damping there takes K down 5e-4 at 1.6 MHz,
+* Q 0.7% (wake.md)
 tran $&tstep $&tstop 0 10n
 let yo = i(Vm)
 let en_v = v(en)
