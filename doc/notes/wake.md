@@ -16,6 +16,8 @@ Branch `wake`. Figures name their runs:
   last periods), `--out /tmp/h_wake/a_ssc`.
 - `x_v1`, `x_v2` are g_ss_cold's deck by hand with `chgtol=1e-16` added
   (Gear 2), and with `method=trap` (`/tmp/h_wake/x_v*`).
+- `ssc80` is f_ss_cold's deck by hand with the running part's transient
+  100 us long and the wake transient 80 us (`/tmp/h_wake/ssc80`).
 - `ffc80` is the deck of 2ef04d5 by hand at ff_cold with the wake
   transient 80 us long and VQA1, VQ1, VQA2, VQ2, CAL and CLAMP saved
   (`/tmp/h_wake/d/ffc`, not committed).
@@ -143,7 +145,13 @@ step.
    there (x_v2): 2.88 uA at 21.3 us, 2.25 uA at 36.8 us, 2.64 uA at
    40.6 us, the servos ringing: at 36.8 us it lies 2.3 dB under the
    running part's last envelope, so the wake-up at ss_cold is over 35 us
-   whatever the settled amplitude above 2.95 uA turns out to be.
+   whatever the settled amplitude above 2.95 uA turns out to be. Run 100
+   us long (ssc80), the running part settles at 3.12 uA (within 0.1% from
+   82 us on), 1.25 of the prediction, while servo 2 walks from -0.1 to
+   +2.0 mV and servo 1 from +0.47 to +1.17 mV under the tone: at ss_cold
+   the tone itself moves the servos and raises the loop's gain. A longer
+   reference would therefore still be refused (over 20% from the
+   prediction); that refusal is the cells', not the bench's.
 ## Figures
 
 Nominal corners, the committed bench (Gear 2). VQA - VQ is servo 1 /
@@ -180,7 +188,8 @@ the running part's 2.43 uA for good 60.6 us after EN.
 - ss_cold has no figure: Gear 2 stalls (failure 5); with trapezoidal
   integration the running part is not settled in 6 tau (failure 6), and the
   macro's output at 36.8 us lies 2.3 dB under it, so the wake-up there is
-  over 35 us.
+  over 35 us. The running part settles at 1.25 of its own AC's prediction,
+  the servos moved 0.7 and 2.1 mV by the tone (ssc80).
 - Run time: 10.4 to 11.5 minutes a corner where the run goes through, 13.3
   at ss_cold (about 3.5 of them the power-down operating point's fallback,
   failure 1); well under 15 at ss_cold is not met.
