@@ -165,7 +165,7 @@ to the post (one thread; another helper's runs shared the machine).
 | ss_cold | g_ss_cold | none: stalled at 8.50 us (failure 5) | | | +0.44/-0.11 at the op | 1.0343, 15.23, +0.16 | 3.617 | stopped at 12 |
 | ss_hot | g_ss_hot | 19.15 | 2.48 (0.992) | +0.11 dB | +1.51/+1.03, +1.57/+0.70, +6.35/+1.17 | 0.9923, 10.59, -2.73 | 5.612 | 10.6 |
 | ff_cold | g_ff_cold | 36 (the run's length, R9) | 2.42 (0.968) | -1.99 dB | -0.08/+0.24, +0.41/+0.60, +3.06/-1.26 | 1.5850, 15.06, +0.32 | 4.567 | 11.5 |
-| ff_hot | g_ff_hot | GFFHOT | | | | | | |
+| ff_hot | g_ff_hot | 17.06 | 2.087 (0.835) | +0.36 dB | +0.14/+1.11, +0.39/+0.82, +1.50/+2.44 | 1.4653, 12.60, -3.04 | 7.200 | 12.3 |
 
 With trapezoidal integration (e7349c0): ff_hot (f_ff_hot) 17.06 us, settled
 2.095 uA (0.838), last periods +0.34 dB, VQA - VQ +0.14/+1.11,
@@ -190,7 +190,7 @@ the running part's 2.43 uA for good 60.6 us after EN.
   macro's output at 36.8 us lies 2.3 dB under it, so the wake-up there is
   over 35 us. The running part settles at 1.25 of its own AC's prediction,
   the servos moved 0.7 and 2.1 mV by the tone (ssc80).
-- Run time: 10.4 to 11.5 minutes a corner where the run goes through, 13.3
+- Run time: 10.4 to 12.3 minutes a corner where the run goes through, 13.3
   at ss_cold (about 3.5 of them the power-down operating point's fallback,
   failure 1); well under 15 at ss_cold is not met.
 - The power-down operating point at ss_cold falls back to a transient op
