@@ -24,8 +24,8 @@ Branch `wake`. Figures name their runs:
 - `sp/*` are 10 us of the wake transient alone at tt by hand, with
   `rusage` (`/tmp/h_wake/sp`).
 
-Every log named here was checked for "timestep too small" (only g_ss_cold
-has it, failure 5) and "Transient op started" (only the power-down
+Every log named here was checked for "timestep too small" (g_ss_cold and
+f_tt have it, failure 5) and "Transient op started" (only the power-down
 operating point at ss_cold, failure 1).
 
 ## The bench as built
@@ -60,9 +60,8 @@ Each all-pass section's gain at f0 falls by e_r, K by 2 e_r, Q by
 0.33% at ff_cold, against a half-bandwidth of 3.3% at Q 15. At 20 ns Q
 would fall 5.8% at ff_cold, at 15 ns 2.5%. (The trapezoidal rule does not
 damp; it reads the resonance low by (wh)^2/12, 0.08% at ff_cold.) The
-envelope is read from 63 points a
-period or more: a peak read between samples is at most 1 - cos(pi/63) =
-0.12% low. The 1 dB window is +12% / -11%; both circuits carry the same
+envelope is read from 63 points a period or more: a peak read between
+samples is at most 1 - cos(pi/63) = 0.12% low. The 1 dB window is +12% / -11%; both circuits carry the same
 step.
 
 ## Failures met
