@@ -150,7 +150,12 @@ step.
    +2.0 mV and servo 1 from +0.47 to +1.17 mV under the tone: at ss_cold
    the tone itself moves the servos and raises the loop's gain. A longer
    reference would therefore still be refused (over 20% from the
-   prediction); that refusal is the cells', not the bench's.
+   prediction); that refusal is the cells', not the bench's. The macro
+   itself (ssc80, 80 us, trapezoidal) never comes within 1 dB of 3.12 uA:
+   its envelope swings between 2.30 and 2.94 uA with a period near 8 us
+   from 30 us to the end (2.75 uA at 77.4 us, -1.12 dB over the last four
+   periods), servo 1 at +7 to +11 mV and servo 2 at -4.2 to -0.1 mV; by
+   the post's rule t_wake there is the run's length, 79 us from EN.
 ## Figures
 
 Nominal corners, the committed bench (Gear 2). VQA - VQ is servo 1 /
@@ -188,7 +193,8 @@ the running part's 2.43 uA for good 60.6 us after EN.
   integration the running part is not settled in 6 tau (failure 6), and the
   macro's output at 36.8 us lies 2.3 dB under it, so the wake-up there is
   over 35 us. The running part settles at 1.25 of its own AC's prediction,
-  the servos moved 0.7 and 2.1 mV by the tone (ssc80).
+  the servos moved 0.7 and 2.1 mV by the tone, and the macro's output still
+  swings +-1.2 dB at 79 us after EN, servo 1 near +10 mV (ssc80).
 - Run time: 10.4 to 12.3 minutes a corner where the run goes through, 13.3
   at ss_cold (about 3.5 of them the power-down operating point's fallback,
   failure 1); well under 15 at ss_cold is not met.
