@@ -87,9 +87,9 @@ let q = f0/($fhiv - $flov)
 let tau = q/(3.14159265*f0)
 * the tone for 0.5 I_f at the output, I_f taken as its design value here
 let amp = 0.5*5e-6/$gpkv
-* release 2 + 16 + 10 CLK after EN (14 us); 5 tau past it and 2 us more, and
+* release 2 + 16 + 16 CLK after EN (17 us); 5 tau past it and 2 us more, and
 * over 35 us past EN, so that a wake-up that never settles fails the row (R9)
-let tstop = 1e-6 + 14.5e-6 + 5*tau + 2e-6
+let tstop = 1e-6 + 17.5e-6 + 5*tau + 2e-6
 if tstop lt 37e-6
   let tstop = 37e-6
 end
