@@ -24,7 +24,7 @@ stability, and the model and sequencer rows of the next issue).
  +-v----------+  YIN = Y0 - K3 IIN - K2 A   +------------+  S1  +------------+
  | adder      |---------------------------->| ap_section |----->| ap_section |--+ A
  | K3 2.48/31 |<----------------------------+     #1     |      |     #2     |  |
- | K2 18.07/31|<---------------------------------------------------------------+
+ | K2 17.80/31|<---------------------------------------------------------------+
  +-+----------+   FB = A
    | IOUT (class A copy of YIN, nMOS pin devices only)
  adder: also one DC-gain servo per section (VQA1, VQA2), loop opened in CAL
@@ -39,7 +39,7 @@ H(s) = -(s - w0)/(s + w0), w0 = I_f/(C n V_T): a compressor, two DDCC+
 8 V_T at every corner), lifted by followers with drain-to-gate caps, one
 11.6 pF cap_cmim and a clamp switch. Two in a loop of gain K = K1 K2 give
 Q = (1 + K)/(2 (1 - K)); K2 is set from the simulated sections' K1 so that
-K = 29/31 at tt.
+Q is near 15 (K near 29/31) at tt.
 
 | file | block |
 |---|---|

@@ -350,6 +350,34 @@ L over 1 um (also for DIBL), the adder's K2 array at larger units with a
 follower on FB (adder notes). This is the principal risk of the plan, and
 the next issue's work.
 
+## sigma(K) by block, before and after the servos (R16, R19)
+
+K is the broken loop's gain at its -180 degree point over the ac bench's 16
+fixed-seed samples at tt, with mismatch left in one group at a time
+(`mm_ok=0` on every other instance; doc/notes/mismatch.md, runs r_NAME
+there). After the servos: the cut of commit a9583da on its extracted core;
+before: the first cut on the schematic. A device at `mm_ok=0` draws no random
+number, so each group's run is 16 fresh draws: each sigma is good to about
++-18%.
+
+| mismatch in | before | after | Q after |
+|---|---|---|---|
+| all | 22% | 3.96% | 9.13 to 248 |
+| the four DDCC+ | 24% | 2.89% | 8.52 to 22.7 |
+| the sections' other devices | 4.0% | 1.57% | 10.9 to 20.1 |
+| the adder | 1.0% | 1.61% | 10.5 to 20.8 |
+| reference and power-down set | 0.2% | 0.35% | 13.0 to 15.4 |
+
+Within the DDCC+, the input pairs' tails carry 2.53% and the drivers with
+their Z copies 1.29%: both scale the conveyor's small-signal gain and leave
+every quiescent current where it was, so the servos, which hold the DC
+gains, cannot see them (a 1% wider tail moves K 0.9%). In the adder the
+K2 array against the reference array moves K 1:1 (1.36%). Each share halves
+with four times the area at the same W/L; all the levers together reach
+about 1.5%, still over the 1.2% budget: what closes it is a servo on the
+incremental gain (a pilot tone in CAL), not sizing (doc/notes/mismatch.md).
+Each section's DC ratio and VQA - VQ per sample are in that file.
+
 ## Headroom at ss_cold, 1.08 V, -40 C (R3)
 
 `python3 scripts/headroom.py RUN 40` on sim ac ss_cold (an operating point
