@@ -316,6 +316,15 @@ XRFA  SA SAF VSS rhigh w=0.5u l=368u
 XCFY  SYF VDDA cap_cmim w=57.7u l=57.7u
 XCFS  SSF VDDA cap_cmim w=57.7u l=57.7u
 XCFA  SAF VDDA cap_cmim w=57.7u l=57.7u
+* the low-pass bypassed in OFF, WAIT and CAL, so the RUN OTAs enter RUN
+* settled: unbypassed, their inputs were still 25 mV apart at the CAL to
+* RUN edge and servo 1 walked 3 mV (design notes 34)
+XBY1  SY CAL SYF VSS sg13_lv_nmos w=1u l=0.5u
+XBY2  SY CLAMP SYF VSS sg13_lv_nmos w=1u l=0.5u
+XBS1  SS CAL SSF VSS sg13_lv_nmos w=1u l=0.5u
+XBS2  SS CLAMP SSF VSS sg13_lv_nmos w=1u l=0.5u
+XBA1  SA CAL SAF VSS sg13_lv_nmos w=1u l=0.5u
+XBA2  SA CLAMP SAF VSS sg13_lv_nmos w=1u l=0.5u
 
 * servo integrators, one a section, on W1 and W2: servo 1 lowers W1 while
 * s1 exceeds y, servo 2 lowers W2 while a exceeds s1
@@ -329,7 +338,7 @@ XMK1  M1 M1 MB1 VSS sg13_lv_nmos w=2u l=2u       ; self-cascode, top W/L 100 tim
 XMO1  MO1 M1 VSS VSS sg13_lv_nmos w=1u l=100u
 XMP1  W1 M1 MO1 VSS sg13_lv_nmos w=2u l=2u
 XCI1  VSS WZ1 cap_cmim w=103u l=103u    ; 16 pF: through the range stage's gain near 0.2 it acts as 80 pF at VQA; the model's inner node on VSS
-XRI1  WZ1 W1 VSS rhigh w=0.5u l=12.9u     ; 35 kOhm: a zero near 0.28 MHz for the CAL loop (VQA's pole, the sense caps')
+XRI1  WZ1 W1 VSS rhigh w=0.5u l=16.6u     ; 45 kOhm: a zero near 0.22 MHz for the CAL loop (VQA's pole, the sense caps')
 XTR2  C2 PB VDDA VDDA sg13_lv_pmos w=0.9u l=70u
 XQA2  M2 SAF C2 VDDA sg13_lv_pmos w=40u l=10u
 XQB2  W2 SSF C2 VDDA sg13_lv_pmos w=40u l=10u
@@ -338,7 +347,7 @@ XMK2  M2 M2 MB2 VSS sg13_lv_nmos w=2u l=2u
 XMO2  MO2 M2 VSS VSS sg13_lv_nmos w=1u l=100u
 XMP2  W2 M2 MO2 VSS sg13_lv_nmos w=2u l=2u
 XCI2  VSS WZ2 cap_cmim w=103u l=103u
-XRI2  WZ2 W2 VSS rhigh w=0.5u l=12.9u
+XRI2  WZ2 W2 VSS rhigh w=0.5u l=16.6u
 * CAL OTAs, on while CAL = 1, joined to W through pMOS switches: in RUN
 * their gates sit at VDDA with W their source (fA at ff_hot; nMOS switches
 * there leaked 1 to 9 nA); the pair's sources go to VSS

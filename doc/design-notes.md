@@ -138,14 +138,44 @@ reference), `doc/notes/servo.md` (servos, CAL, sequencer) and
     sense caps put a pole at 0.5 MHz in the CAL loop too (CAL 30 degrees at
     tt, 15 at ff_cold). Conveyor A's X loop kept 49.8 degrees at ff_cold, a
     shelf set by the nulling resistor. Fix: integrating caps 8 to 16 pF with
-    35 kOhm (rhigh) in series, a zero near 0.28 MHz; CAL tails 1.6 to 2.4 um
+    45 kOhm (rhigh) in series, a zero near 0.22 MHz; CAL tails 1.6 to 2.4 um
     (25 kOhm with 3.2 um left 58 degrees at ff_cold, 35 kOhm with 3.2 um 57,
-    VQA's caps halved 62: scratch stab ff_cold); RZ 60 to 50 um in ddcc_plus
-    (the core redrawn, LVS match). Least margins (sim stab C): tt 72.5, ss_cold
-    69.8, ss_hot 77.7, ff_cold 63.5, ff_hot 66.8. RZ raised Q to 16.9; K2
+    VQA's caps halved 62, 35 kOhm with 2.4 um 63.5 until failure 34's
+    bypass, then 59.1; 45 kOhm 61.5, 55 kOhm 60.0: scratch stab ff_cold); RZ
+    60 to 50 um in ddcc_plus (the core redrawn, LVS match). Least margins
+    (sim stab C, with failure 34's fix): tt 72.8, ss_cold 70.2, ss_hot 77.9,
+    ff_cold 61.5, ff_hot 66.9. RZ raised Q to 16.9; K2
     went to 17.80/31 (Q 15.6, gain at f0 +0.64 dB, sim ac tt). In CAL at
     ss_cold the servos hardly act (DC loop gain 3 and -2.9 dB): W sits at
     0.52 V, its CAL switches near threshold; RUN acquires there instead.
+33. **The RUN servos walk after the loop closes.** In the wake bench at tt
+    (sim wake tt, this cut) VQA1 - VQ1 is +0.39 mV at the CAL to RUN edge
+    and +3.1 mV 20 us later, still moving, where the loop-closed operating
+    point holds +0.05 mV; it starts before the tone has built up (+0.5 mV by
+    19 us at 10% of the settled amplitude), so it is not failure 31's
+    rectification, which the tone bench, started from the operating point,
+    shows at about 0.1 mV. Cause not found. It leaves the output still
+    moving at the end of the run at ss_hot and ff_hot (no figure); tt
+    reads 22.07 us (18.29 on the cut before, whose CAL was 3 us shorter). The
+    wake bench's own failures (the running part's AC at ss_cold, an
+    unsettled "settled" amplitude at ff_cold) are in doc/notes/wake.md;
+    ss_cold still stalls at a clock edge (9.50 us, the header's gate,
+    R18).
+34. **The RUN OTAs entered RUN unsettled.** Failure 33's walk, traced in the
+    wake transient at tt without a tone (80 us, scratch copy): at the CAL to
+    RUN edge the unfiltered senses SS - SY stood at 0.07 mV but the RUN
+    OTA's filtered inputs SSF - SYF at 25 mV, and its mirror gate M1 at 0.19
+    V of its final 0.28: the 1 MOhm filters with 5 pF and the pairs' gates
+    were still settling from power-up, the two sides at different rates.
+    RUN then slewed W and VQA1 walked 3.1 mV by 35 us, back to 0.7 mV only
+    at 80 us. Fix: nMOS switches across the filters' resistors, on in OFF,
+    WAIT (CLAMP) and CAL, so the filtered nodes follow the senses until RUN.
+    VQA - VQ then ends the wake run within 0.1 mV of the operating point at
+    tt and wake is met at tt (23.65 us), ss_hot (23.98) and ff_hot (16.25),
+    the last two without a figure before (sim wake C). At ss_cold the stab
+    bench's second operating point failed once with this change (source
+    stepping, then a failed transient op) and passed on the next run with
+    the 45 kOhm zero: that operating point is fragile.
 
 ## The section as built
 
