@@ -5,7 +5,8 @@ Every finding of the design review of the plan (R1 to R15), of the review of
 the first cut (R16 to R18), of the review of the servo change (R19 to R24),
 and the four cases of the second review of the plan. Runs: ``sim BENCH C``
 is ``signoff sim signoff/aitpass.toml BENCH --corner C --samples 0`` on the
-cells of commit c900062 (the macro on the extracted core), ``mc`` the ac bench's 16 fixed-seed samples at tt,
+cells of commit 7233a62 (the macro on the extracted core), ``mc`` the ac bench's 16 fixed-seed samples at tt,
+``CI`` the CI run of that commit,
 ``core run`` is ``signoff run signoff/ap_core.toml``, ``test`` is pytest in
 ``tests/``. What is still open also stands in ``signoff/pending``.
 
@@ -22,13 +23,13 @@ cells of commit c900062 (the macro on the extracted core), ``mc`` the ac bench's
      - major
      - every 2 I_f device is two separate units of the I_f unit
      - sim ac tt
-     - closed: Q 14.26 at tt on the extracted core
+     - closed: Q 15.59 at tt on the extracted core (CI)
    * - R2 excess phase in the loop
      - major
      - C set from the measured f0; the ac bench prints the broken loop
      - sim ac C (loop_db, loop_deg)
-     - closed: loop -0.62 to -0.97 dB over the five corners, f0 0.992 to
-       1.585 MHz and Q 10.6 to 15.2 (sim ac C, extracted core)
+     - closed: f0 1.0011 to 1.597 MHz and Q 10.62 to 16.97 over the five
+       corners (CI, extracted core)
    * - R3 pMOS exponential devices against pMOS pairs
      - major
      - nMOS units, pMOS conveyor pairs
@@ -40,8 +41,9 @@ cells of commit c900062 (the macro on the extracted core), ``mc`` the ac bench's
      - major
      - per-section gain servos (R16); pairs and mirror sized up
      - mc
-     - open: f0 met over 16 samples (1.2401 to 1.2737 MHz), Q 9.13 to
-       247.8, 2 over 30 (mc, extracted core); K 0.878 to 0.995
+     - open: 15 samples give f0 1.2462 to 1.3001 MHz and Q 9.549 to 85.07
+       (2 over 30), sample 5 is unstable (CI, extracted core); sigma(K)
+       3.96% by block in doc/design-notes.md
    * - R5 an oscillating loop can pass the Q row
      - major
      - the extractor refuses a rising phase and a fitted pole pair in the
@@ -54,9 +56,11 @@ cells of commit c900062 (the macro on the extracted core), ``mc`` the ac bench's
      - major
      - tone corrects its level to 0.5 I_f within 2%
      - tone at every corner
-     - open: 2.962 to 4.085% over four corners, ff_hot level not reached
-       (CI run of c900062); the gain grows with level near 0.5 I_f (design
-       notes 26 and pending)
+     - open: tt 2.299, ss_cold 2.673, ff_cold 1.93% met, ss_hot 3.293%,
+       ff_hot level not reached (CI); the servos had walked with the tone
+       and the bench read before they settled (design notes 31, fixed); what
+       is left is the hot corners' low gain at f0 against the input's class-A
+       range (pending)
    * - R7 power-down needed clock edges
      - major
      - EN or RST_N low clears every flop; benches pulse RST_N
@@ -110,14 +114,15 @@ cells of commit c900062 (the macro on the extracted core), ``mc`` the ac bench's
      - critical
      - one gain servo per section in the adder, acquired in CAL
      - mc; sigma(K) by block in doc/notes/servo.md
-     - open: f0 met, q 2 of 16 over 30 (mc, extracted core); the gain at
-       f0 still moves with the conveyors' lag and the lifts
+     - open: f0 and q each miss on sample 5 (unstable), q 2 more over 30
+       (CI); the tails and Z copies of the DDCC+ carry most of sigma(K) and
+       the servos cannot see them (doc/notes/mismatch.md)
    * - R17 the exponential devices leave saturation when hot
      - critical
      - drains lifted by cascodes on VQ; reference pair in weak inversion
      - V_DS/V_T table in doc/notes/section.md; sim ac C
      - V_DS 8.6 to 10.4 V_T at every corner; with the servos the corners
-       met: f0 0.992 to 1.585 MHz, Q 10.6 to 15.2 (sim ac C, extracted)
+       met: f0 1.0011 to 1.597 MHz, Q 10.62 to 16.97 (CI, extracted)
    * - R18 the sequencer's transients stall; Backward Euler damps
      - critical
      - cause at the step level found (doc/design-notes.md, failure 10);
@@ -126,23 +131,27 @@ cells of commit c900062 (the macro on the extracted core), ``mc`` the ac bench's
      - closed at tt: the cause is the step taken at a clock edge (the
        sequencer alone stalls too) and the source node's absolute Newton
        test; trtol 1 with the sequencer and the source returned to 0.6 V
-       (design notes 10); no stall in the CI run of c900062: wake 18.29 us
-       tt, 19.14 ss_hot, 17.01 ff_hot; ff_cold settles at 0.77 of its AC
-       prediction and ss_cold's reference instance gave no AC (open, wake
-       row in pending)
+       (design notes 10); no stall in the CI run: wake 24.44 us tt, 25.98
+       ss_hot, 16.25 ff_hot; at ff_cold the output still moves at the end
+       and at ss_cold the running part is not settled (open, wake row in
+       pending); a run of the cut before stalled at ss_cold (9.50 us)
    * - R19 one servo for the loop leaves a second-order K error
      - major
      - one servo per section
      - mc
-     - open: 14 of 16 samples in 8 to 30 on the extracted core (mc)
+     - open: 13 of 16 samples in 8 to 30 on the extracted core, one
+       unstable (CI)
    * - R20 the servo had no starting point
      - major
      - correction reset to zero in OFF and WAIT
      - the servo helper's transient (doc/notes/servo.md)
-     - closed: W held at a reference in OFF and WAIT (VQA - VQ -0.37 mV at
-       tt, -1.8 mV at ss_cold in WAIT); both servos acquire in CAL at tt,
-       ss_cold, ss_hot, ff_hot (servo helper's transients,
-       doc/notes/servo.md); wake at tt met
+     - closed in part: W held at a reference in OFF and WAIT (VQA - VQ
+       -0.37 mV at tt, -1.8 mV at ss_cold in WAIT; servo helper's
+       transients, doc/notes/servo.md); the RUN OTAs' filters bypassed
+       until RUN, so RUN starts settled (design notes 34; wake at tt ends
+       within 0.1 mV of the operating point); open: at ss_cold the CAL
+       loops stay under unity gain (stab ss_cold, CI), RUN acquires there
+       (pending servo_cal_ss_cold)
    * - R21 a servo on quiescent currents fails where devices are not
        exponential
      - major
@@ -183,10 +192,11 @@ cells of commit c900062 (the macro on the extracted core), ``mc`` the ac bench's
      - core drawn and extracted; ap_core's own row on the extracted core
      - core run
      - closed: every macro bench takes the extracted core (aitpass.toml
-       gives ap_core its layout); f0_typical 1.2581 MHz on it (sim ac tt);
-       core_f180 1.041 to 1.681 MHz (core run)
+       gives ap_core its layout); f0_typical 1.2686 MHz on it (CI);
+       core_f180 1.0389 to 1.6888 MHz (CI's core run)
    * - case 4 unity passband gain held by no row
      - major
      - project row gain_f0
      - sim ac tt
-     - closed: -0.16 dB at tt (sim ac tt, K3 2.48/31 in fractional units)
+     - closed: +0.63 dB at tt (CI, K3 2.48/31 and K2 17.80/31 in fractional
+       units)

@@ -8,13 +8,15 @@ Its limits are those of the "Aitpass specification", locked in
 `signoff/aitpass.limits.toml` and `signoff/ap_core.limits.toml`.
 
 State: the second cut. Each section's DC gain is held by its own servo
-(bounded in range, acquired in the sequencer's CAL state), the exponential
+(bounded in range, acquired in the sequencer's CAL state, its sense diodes
+bypassed at f0 so that the signal does not move it), the exponential
 devices' drains are lifted over 8 V_T at every corner, and the core (both
 sections with their four DDCC+) is drawn, DRC and LVS clean, and extracted:
 every macro bench simulates the extracted core. The verdict of `signoff run
 signoff/aitpass.toml` is SIGNOFF OPEN: what fails stands in
-`signoff/pending` with its figure and reason (the q row over mismatch, THD,
-stability, and the model and sequencer rows of the next issue).
+`signoff/pending` with its figure and reason (f0 and q over mismatch, THD at
+the hot corners, wake at the cold corners, and the model and sequencer rows
+of the next issue).
 
 ## Block diagram
 
@@ -55,32 +57,32 @@ Q is near 15 (K near 29/31) at tt.
 ## Results (second cut)
 
 Figures of the run `make test` (`.ci/run`) on a clean clone of commit
-c900062 with an empty HOME, 45.7 minutes on 8 cores (the commits after it
-change docs, pending reasons and the case generator's code, whose cases
-came out byte-identical). Every macro bench simulates the core
-extracted from its layout and the other blocks (adder, reference, pd_set,
-sequencer cells) from their transistor netlists; signoff's tables label
-such runs "schematic" because those blocks have no layout. Every figure of
-the passing rows is in `doc/results.md` (written by
-`scripts/results_table.py`); thd and wake come from the same run's post
-logs; what is unmet stands in `signoff/pending` with its reason.
+7233a62 with an empty HOME, 18.8 minutes on 8 cores (the commits after it
+change the pending list and the docs only). Every macro bench simulates the
+core extracted from its layout and the other blocks (adder, reference,
+pd_set, sequencer cells) from their transistor netlists; signoff's tables
+label such runs "schematic" because those blocks have no layout. Every
+figure of the measured rows is in `doc/results.md` (written by
+`scripts/results_table.py`); thd and wake at the corners without a figure,
+and the unstable sample, come from the same run's post logs; what is unmet
+stands in `signoff/pending` with its reason.
 
 | row | limit | tt | other corners and samples | bench |
 |---|---|---|---|---|
-| f0_typical | 1.235 to 1.365 MHz, extracted core | 1.2581 MHz | - | ac |
-| f0 | 0.91 to 1.69 MHz, 16 samples | 1.2581 MHz | samples 1.2401 to 1.2737 | ac |
-| q | 8 to 30, 16 samples | 14.26 | samples 9.133 to 247.8, 2 over 30 (unmet) | ac |
-| f0_corners (project) | 0.91 to 1.69 MHz, every corner | 1.2581 | ss_cold 1.0342, ss_hot 0.9923, ff_cold 1.585, ff_hot 1.4653 | ac |
-| q_corners (project) | 8 to 30, every corner | 14.26 | ss_cold 15.23, ss_hot 10.6, ff_cold 15.05, ff_hot 12.6 | ac |
-| gain_f0 (project) | -1 to +1 dB | -0.157 dB | - | ac |
-| thd | at most 3% | 4.085% (unmet) | ss_cold 3.16, ss_hot 3.876, ff_cold 2.962; ff_hot no figure (level 11% low after three corrections) | tone |
-| wake | at most 35 us | 18.29 us | ss_hot 19.14, ff_hot 17.01; ff_cold settled at 0.77 of its AC prediction, ss_cold no figure (its reference instance's AC failed) | wake |
-| i_pd | at most 1 uA at ff_hot | - | 0.697 uA (ff_hot) | pd |
-| i_active | at most 350 uA | 349.7 uA | - | idd |
-| noise (stretch) | at least 40 dB | 29.07 dB | - | noise |
-| stability | at least 60 degrees | no figure: conveyor B's +40 mV fixture has no loop gain | ss_hot, ff_hot: the compressor lift's fixture of section 2 reads under one at DC; ss_cold, ff_cold timed out | stab |
+| f0_typical | 1.235 to 1.365 MHz, extracted core | 1.2686 MHz | - | ac |
+| f0 | 0.91 to 1.69 MHz, 16 samples | 1.2686 MHz | 15 samples 1.2462 to 1.3001; sample 5 no figure, unstable (unmet) | ac |
+| q | 8 to 30, 16 samples | 15.59 | 15 samples 9.549 to 85.07, 2 over 30; sample 5 unstable (unmet) | ac |
+| f0_corners (project) | 0.91 to 1.69 MHz, every corner | 1.2686 | ss_cold 1.0467, ss_hot 1.0011, ff_cold 1.597, ff_hot 1.4767 | ac |
+| q_corners (project) | 8 to 30, every corner | 15.59 | ss_cold 16.9, ss_hot 10.62, ff_cold 16.97, ff_hot 13.32 | ac |
+| gain_f0 (project) | -1 to +1 dB | 0.6274 dB | - | ac |
+| thd | at most 3% | 2.299% | ss_cold 2.673, ff_cold 1.93; ss_hot 3.293 (unmet); ff_hot no figure (level 11% low after three corrections) | tone |
+| wake | at most 35 us | 24.44 us | ss_hot 25.98, ff_hot 16.25; ff_cold no figure (output still moving at the end), ss_cold no figure (the running part not settled) | wake |
+| i_pd | at most 1 uA at ff_hot | - | 0.6993 uA (ff_hot) | pd |
+| i_active | at most 350 uA | 346.5 uA | - | idd |
+| noise (stretch) | at least 40 dB | 28.7 dB | - | noise |
+| stability | at least 60 degrees | 72.78 | ss_cold 70.23, ss_hot 77.91, ff_cold 61.53, ff_hot 66.92 | stab |
 | startup | at most 20 us | 7.269 us | 5.368 to 8.956 us over the corners | startup |
-| core_f180 (ap_core) | 0.91 to 1.69 MHz, extracted | 1.3273 MHz, SIGNOFF PASS | 1.0342 to 1.6814 MHz over the corners | core |
+| core_f180 (ap_core) | 0.91 to 1.69 MHz, extracted | 1.3333 MHz, SIGNOFF PASS | ss_cold 1.1214, ss_hot 1.0389, ff_cold 1.6888 (0.0012 under the limit), ff_hot 1.5596 | core |
 | model_f0, seq_* | | not built yet (issue 7) | | |
 
 ## Make targets
@@ -111,12 +113,14 @@ logs; what is unmet stands in `signoff/pending` with its reason.
 
 - `cells/` hand-written SPICE subcircuits, one block a file
 - `benches/` plain ngspice decks, one per bench, and their post scripts
-  (`aitpass_post.py` holds the extractors); `benches/blocks/` the blocks'
+  (`aitpass_post.py` holds the extractors); `benches/stab.sp` is generated
+  from the cells by `scripts/stab_bench.py`; `benches/blocks/` the blocks'
   own design benches (run by hand with `.spiceinit` beside them)
 - `rtl/`, `scripts/` the sequencer and its synthesis
 - `signoff/` the configuration, the locked limits and the pending list
 - `tests/` extractor tests; `tests/cases/` their inputs, written by
   `tests/gen_cases.py`
 - `doc/design-notes.md` design failures and their fixes; `doc/notes/` the
-  blocks' notes (sections, servos, layout and the first cut's blocks);
+  blocks' notes (sections, servos, layout, the stab and wake benches,
+  mismatch by block, and the first cut's blocks);
   `doc/design_review.rst` the review table: every finding with its run

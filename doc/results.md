@@ -5,73 +5,41 @@ do not edit. Limits are in `signoff/aitpass.limits.toml` and the
 project's rows in `signoff/aitpass.toml`; what is unmet stands in
 `signoff/pending`.
 
-Run: the CI run of commit c900062 (.ci/run on a clean clone, empty HOME, 45.7 minutes on 8 cores)
+Run: the CI run of commit 7233a62 (.ci/run on a clean clone, empty HOME, 18.8 minutes on 8 cores)
 
 ## f0_typical (MHz)
 
 | where | value | netlist |
 |---|---|---|
-| tt | 1.2581 | schematic |
-
-## f0 (MHz)
-
-| where | value | netlist |
-|---|---|---|
-| tt sample 1 | 1.2524 | schematic |
-| tt sample 2 | 1.2456 | schematic |
-| tt sample 3 | 1.2528 | schematic |
-| tt sample 4 | 1.2601 | schematic |
-| tt sample 5 | 1.2619 | schematic |
-| tt sample 6 | 1.2678 | schematic |
-| tt sample 7 | 1.25 | schematic |
-| tt sample 8 | 1.2533 | schematic |
-| tt sample 9 | 1.2629 | schematic |
-| tt sample 10 | 1.2566 | schematic |
-| tt sample 11 | 1.2585 | schematic |
-| tt sample 12 | 1.2487 | schematic |
-| tt sample 13 | 1.2401 | schematic |
-| tt sample 14 | 1.2564 | schematic |
-| tt sample 15 | 1.2737 | schematic |
-| tt sample 16 | 1.2481 | schematic |
-
-## q
-
-| where | value | netlist |
-|---|---|---|
-| tt sample 1 | 12.71 | schematic |
-| tt sample 2 | 17.37 | schematic |
-| tt sample 3 | 28.09 | schematic |
-| tt sample 4 | 13.61 | schematic |
-| tt sample 5 | 24.24 | schematic |
-| tt sample 6 | 11.41 | schematic |
-| tt sample 7 | 247.8 | schematic |
-| tt sample 8 | 52.56 | schematic |
-| tt sample 9 | 9.133 | schematic |
-| tt sample 10 | 9.56 | schematic |
-| tt sample 11 | 17.38 | schematic |
-| tt sample 12 | 9.456 | schematic |
-| tt sample 13 | 14.43 | schematic |
-| tt sample 14 | 10.36 | schematic |
-| tt sample 15 | 9.764 | schematic |
-| tt sample 16 | 14.25 | schematic |
+| tt | 1.2686 | schematic |
 
 ## i_pd (uA)
 
 | where | value | netlist |
 |---|---|---|
-| ff_hot | 0.69737345 | schematic |
+| ff_hot | 0.69925234 | schematic |
 
 ## i_active (uA)
 
 | where | value | netlist |
 |---|---|---|
-| tt | 349.6822 | schematic |
+| tt | 346.4645 | schematic |
 
 ## noise (dB)
 
 | where | value | netlist |
 |---|---|---|
-| tt | 29.07 | schematic |
+| tt | 28.7 | schematic |
+
+## stability (deg)
+
+| where | value | netlist |
+|---|---|---|
+| tt | 72.78 | schematic |
+| ss_cold | 70.23 | schematic |
+| ss_hot | 77.91 | schematic |
+| ff_cold | 61.53 | schematic |
+| ff_hot | 66.92 | schematic |
 
 ## startup (us)
 
@@ -87,25 +55,25 @@ Run: the CI run of commit c900062 (.ci/run on a clean clone, empty HOME, 45.7 mi
 
 | where | value | netlist |
 |---|---|---|
-| tt | -0.1573 | schematic |
+| tt | 0.6274 | schematic |
 
 ## f0_corners (MHz)
 
 | where | value | netlist |
 |---|---|---|
-| tt | 1.2581 | schematic |
-| ss_cold | 1.0342 | schematic |
-| ss_hot | 0.99232 | schematic |
-| ff_cold | 1.585 | schematic |
-| ff_hot | 1.4653 | schematic |
+| tt | 1.2686 | schematic |
+| ss_cold | 1.0467 | schematic |
+| ss_hot | 1.0011 | schematic |
+| ff_cold | 1.597 | schematic |
+| ff_hot | 1.4767 | schematic |
 
 ## q_corners
 
 | where | value | netlist |
 |---|---|---|
-| tt | 14.26 | schematic |
-| ss_cold | 15.23 | schematic |
-| ss_hot | 10.6 | schematic |
-| ff_cold | 15.05 | schematic |
-| ff_hot | 12.6 | schematic |
+| tt | 15.59 | schematic |
+| ss_cold | 16.9 | schematic |
+| ss_hot | 10.62 | schematic |
+| ff_cold | 16.97 | schematic |
+| ff_hot | 13.32 | schematic |
 
