@@ -434,22 +434,24 @@ hot fast corner, a lever for the corners issue.
 
 ## What is weak (and stands in signoff/pending)
 
-- K over corners: with K2 fixed at tt, the loop gain at -180 degrees is
-  0.926 (tt), 0.939 (ss_cold), 0.872 (ss_hot), 0.952 (ff_cold), 0.823
-  (ff_hot) (sim ac at each corner, before failure 5's last fix): the
-  conveyors' lag against w0 shrinks when hot, and at ff_hot the units leave
-  saturation. Q then runs from 6.1 (ff_hot) and 7.8 (ss_hot) to 25.6
-  (ff_cold) (CI run of commit be8f6dd).
-- f0 over corners: 1.066 MHz (ss_cold) to 2.24 MHz (ff_hot) (CI run): the hot corners
-  gain both from less excess phase and from deeper weak inversion of the
-  units (n_eff falls); ff_hot misses its limit of 1.69 MHz.
-- Mismatch (above).
-- Noise: snr 24.7 dB at tt (CI run; stretch row, 40 dB). A .noise summary
-  at f0 (the noise bench's deck with `noise ... 1`) puts pd_set's VQ path
-  first: the replica's PB unit, R_Q and the VQ buffers' pairs, then the
-  conveyors' pairs and mirrors. VQ enters both conveyors of a section, but
-  the state capacitor is grounded, so its noise reaches the state at f0.
-  Lever: the conveyors' VQ through an RC low-pass in the section (the
-  buffer kept for the clamp).
-- Transients with the sequencer stall in ngspice at some corners (failure
-  10): wake at tt, ss_cold and ff_cold, startup at ff_cold (CI run).
+Figures from the CI run of commit 7233a62 unless named otherwise.
+
+- Mismatch: sigma(K) 3.96% against 1.2% (above); f0 and q each lose
+  sample 5 (its loop passes one), q has two more over 30. The conveyors'
+  tail ratios and Z copies scale the gain at f0 and the servos, which
+  hold DC gains, cannot see them; sizing alone reaches about 1.5%.
+- The gain at f0 at the hot corners: -2.6 dB at ss_hot and ff_hot (Q 10.6
+  and 13.3), so 0.5 I_f out asks 0.67 to 0.8 I_f in: THD 3.293% at ss_hot,
+  and at ff_hot the input compresses before the level is reached.
+- Wake at the cold corners: ff_cold ends 0.66 dB under its settled
+  amplitude, still moving; at ss_cold the running part itself settles only
+  after about 80 us (doc/notes/wake.md). The sequencer's transient stalled
+  once more at ss_cold at a clock edge (R18) on the cut before.
+- CAL at ss_cold: the CAL switches on W sit near threshold and the CAL
+  loops stay under unity gain; RUN acquires instead.
+- core_f180 at ff_cold: 1.6888 MHz against 1.69 (ap_core's row), after RZ
+  went to 50 um.
+- Noise: snr 28.7 dB at tt (stretch row, 40 dB). A .noise summary at f0
+  (first cut) puts pd_set's VQ path first: the replica's PB unit, R_Q and
+  the VQ buffers' pairs, then the conveyors' pairs and mirrors. Lever: the
+  conveyors' VQ through an RC low-pass in the section.
