@@ -111,7 +111,7 @@ echo ".end" >> wake_tr.cir
 remcirc
 source wake_tr.cir
 alter @Iin[sin] = [ 0 $&amp $&f0 ]
-save i(Vm) v(en) v(ready) v(xdut.xana.xref.ns) i(Vrr) v(xdut.xana.vqa1) v(xdut.xana.vq1) v(xdut.xana.vqa2) v(xdut.xana.vq2)
+save i(Vm) v(en) v(ready) v(xdut.pwr_on) v(xdut.clamp) v(xdut.cal) v(xdut.xana.xref.ns) i(Vrr) v(xdut.xana.vqa1) v(xdut.xana.vq1) v(xdut.xana.vqa2) v(xdut.xana.vq2)
 * largest step 10 ns: Gear 2's damping there takes K down 5e-4 at 1.6 MHz,
 * Q 0.7% (wake.md)
 tran $&tstep $&tstop 0 10n
@@ -121,6 +121,11 @@ let rdy = v(ready)
 let dq1 = (v(xdut.xana.vqa1) - v(xdut.xana.vq1))*1e3
 let dq2 = (v(xdut.xana.vqa2) - v(xdut.xana.vq2))*1e3
 wrdata wake.txt yo en_v rdy dq1 dq2
+* the sequencer's outputs, for the datasheet's plot (scripts/plot_wake.py)
+let pwr_v = v(xdut.pwr_on)
+let clamp_v = v(xdut.clamp)
+let cal_v = v(xdut.cal)
+wrdata wake_seq.txt pwr_v clamp_v cal_v rdy
 let if_t = -v(xdut.xana.xref.ns) * i(Vrr) * 1e6
 * the running reference current, at the end of the run
 let if_ua = if_t[length(if_t)-1]
