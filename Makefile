@@ -8,6 +8,9 @@
 #   make cases                         rewrite the extractor's test cases
 #   make layout                        draw the core, build/layout/ap_core.gds
 #   make drc lvs pex                   signoff's checks on the drawn core (drc: and the own rule check)
+#   make plots                         the datasheet's plots: ac at every corner, wake at tt, into doc/
+#   make plots-png                     the same plots from the runs already in build/plots
+#   make datasheet RUN="..."           the datasheet's rows table from a run's values.csv (SIGNOFF_OUT)
 #
 # Not built yet (later issues): model seq.
 
@@ -24,9 +27,11 @@ TEMP       ?= 27
 CORNERS    := tt ss_cold ss_hot ff_cold ff_hot
 CORE       := signoff/ap_core.toml
 CORE_GDS   := build/layout/ap_core.gds
+PLOTS      := build/plots
+SIGNOFF_OUT ?= build/signoff
 
 .PHONY: all test unit signoff sim corners mc seq-netlist cases clean \
-        layout drc lvs pex model seq
+        layout drc lvs pex model seq plots plots-png plot-ac plot-wake datasheet
 
 all: seq-netlist
 
@@ -86,6 +91,39 @@ drc: layout
 
 lvs pex: layout
 	$(SIGNOFF) run $(CORE) --only $@
+
+# datasheet
+# Each plot's runs go to build/plots with the commit they ran beside them.
+# signoff sim exits 1 at the corners where the tt-only rows (f0_typical,
+# gain_f0) miss their limits, so the plot scripts, not its exit code, check
+# each run's files and figures.
+plots: plot-ac plot-wake
+
+plot-ac: seq-netlist layout
+	@mkdir -p $(PLOTS)
+	@for c in $(CORNERS); do \
+	  echo "signoff sim ac --corner $$c"; \
+	  $(SIGNOFF) sim $(CONFIG) ac --corner $$c --samples 0 --out $(PLOTS)/ac_$$c -j 2 > $(PLOTS)/ac_$$c.log; \
+	  git describe --always --dirty > $(PLOTS)/ac_$$c/commit; \
+	done
+	$(PYTHON) scripts/plot_ac.py doc/ac_corners.png $(addprefix $(PLOTS)/ac_,$(CORNERS))
+
+plot-wake: seq-netlist layout
+	@mkdir -p $(PLOTS)
+	-$(SIGNOFF) sim $(CONFIG) wake --corner tt --samples 0 --out $(PLOTS)/wake_tt -j 2 > $(PLOTS)/wake_tt.log
+	git describe --always --dirty > $(PLOTS)/wake_tt/commit
+	$(PYTHON) scripts/plot_wake.py doc/wake.png $(PLOTS)/wake_tt
+
+plots-png:
+	$(PYTHON) scripts/plot_ac.py doc/ac_corners.png $(addprefix $(PLOTS)/ac_,$(CORNERS))
+	$(PYTHON) scripts/plot_wake.py doc/wake.png $(PLOTS)/wake_tt
+
+# RUN names the run (it is printed above the table); SIGNOFF_OUT is its
+# build/signoff folder, e.g. that of a CI clone.
+datasheet:
+	@test -n "$(RUN)" || { echo 'make datasheet: name the run, RUN="the CI run of commit ..."'; exit 1; }
+	$(PYTHON) scripts/datasheet_table.py --core $(SIGNOFF_OUT)/ap_core/spec/values.csv \
+	  $(SIGNOFF_OUT)/aitpass/spec/values.csv "$(RUN)"
 
 model seq:
 	@echo "make $@: not built yet (see signoff/pending)"; exit 1

@@ -1,0 +1,227 @@
+# Aitpass datasheet
+
+Aitpass is a hard IF band-pass macro on IHP SG13G2 for the wake-up receiver
+of a low-power radio: a current-mode companding (log-domain) filter of two
+first-order all-pass sections in a loop, centred at 1.3 MHz with a Q of 15
+and unity gain at f0, untrimmed. A current into IIN comes out band-passed at
+IOUT. A sequencer on the unswitched supply powers the filter up and down
+from EN and a 2 MHz clock. The limits are those of the Aitpass
+specification, section "Binding rows"; the figures below name the run that
+made them.
+
+## Ports
+
+| port | direction | level | meaning |
+|---|---|---|---|
+| VDD | supply | 1.08 to 1.32 V | supply of the filter, through its header, and of the sequencer |
+| VSS | supply | 0 V | ground |
+| IIN | in | current; the node sits at 0.80 V at tt | signal current into a regulated low-impedance node (abs(Zin) 2.1 kOhm at f0, tt); the input array adds its own bias, so the source is AC-coupled |
+| IOUT | out | current; the node held between 0.3 V and VDD - 0.3 V | class-A copy of the band-passed current, sunk by nMOS devices only, with a quiescent part near I_f (4.82 uA at tt) |
+| CLK | in | CMOS, VDD | sequencer clock, 2 MHz; gated by EN inside, and may stop in power-down |
+| RST_N | in | CMOS, VDD | asynchronous reset of the sequencer, active low |
+| EN | in | CMOS, VDD | 1 runs, 0 powers down; its fall clears the sequencer at once, its rise is synchronised by two flops |
+| READY | out | CMOS, VDD | 1 in RUN: clamps released, loop closed, servos at their RUN speed |
+
+The subcircuit is `aitpass VDD VSS IIN IOUT CLK RST_N EN READY`
+(`cells/aitpass.sp`): the analog part `aitpass_analog` and the sequencer
+`aitpass_seq` (`rtl/aitpass_seq.sv`, synthesised to sg13g2_stdcell by `make
+seq-netlist`). IIN's and IOUT's levels at tt are from the operating point of
+the ac bench's circuit, run by hand in the `make plots` run folder of commit
+4234474; Zin is the adder's block bench (`doc/notes/servo.md`).
+
+## Supply and operating range
+
+| quantity | range |
+|---|---|
+| VDD | 1.08 to 1.32 V |
+| temperature | -40 to 105 C |
+| corners signed off | tt (1.2 V, 27 C); ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 105 C), slow MOS with rppd and cap_cmim at +10%; ff_cold (1.32 V, -40 C), ff_hot (1.32 V, 105 C), fast MOS with rppd and cap_cmim at -10% |
+| mismatch | 16 fixed-seed samples at tt for the f0 and q rows |
+| source at IIN | the benches' Norton source: 100 kOhm in parallel with 2 pF, through 1 nF |
+| load at IOUT | a 0.6 V source |
+| bias current I_f | V_T ln 9 / R of an rppd resistor: 5.10 uA at tt, 3.62 uA at ss_cold (ac bench, `make plots` runs of commit 4234474) |
+
+Active current at tt and power-down current at ff_hot are rows of the table
+below (i_active, i_pd).
+
+## Wake-up sequence
+
+The sequencer's states and outputs (`rtl/aitpass_seq.sv`):
+
+| state | PWR_ON | CLAMP | CAL | READY | lasts |
+|---|---|---|---|---|---|
+| OFF | 0 | 1 | 0 | 0 | while EN or RST_N is low |
+| WAIT | 1 | 1 | 0 | 0 | N = 16 CLK (8 us at 2 MHz) |
+| CAL | 1 | 0 | 1 | 0 | M = 16 CLK (8 us) |
+| RUN | 1 | 0 | 0 | 1 | until EN falls |
+
+- PWR_ON turns on the header that feeds the filter's rail VDDA, and the
+  bias reference.
+- CLAMP holds each section's state capacitor at its replica's quiescent
+  voltage VQ, and each servo's integrator at its reset level.
+- CAL opens the filter's loop inside the adder (the feedback array fed a DC
+  copy of its rest current, the input array's copies held at rest) and runs
+  the gain servos at their fast speed.
+- READY marks RUN: loop closed, servos at their slow speed.
+
+EN's rise passes a two-flop synchroniser (two CLK), so PWR_ON rises about
+1 us after EN, CLAMP falls and CAL rises 8 us later, and READY rises 2 + 16
++ 16 CLK, about 17 us, after EN. The filter then rings up from its DC state
+as after a clamp release. EN low or RST_N low clears every flop
+asynchronously: the macro is back in OFF without a clock, and CLK is gated
+by EN, so the flops stay still in power-down.
+
+The wake row is timed from EN's crossing of VDD/2 to the end of the last
+period of the output's envelope outside 1 dB of its settled amplitude, with
+a tone at f0 for an output of 0.5 I_f peak (wake bench).
+
+## Gain servos
+
+Q = (1 + K)/(2 (1 - K)), with K = K1 K2 the loop gain at f0, so a 1% error
+in K moves Q by about 15%. A section's gain at f0 is g and its DC gain
+2g - 1, so each section gets a servo in the adder that holds its DC gain at one:
+it compares the quiescent current at the section's output with that at its
+input (sense units on the compressors' gates, into pMOS diodes), integrates
+the difference on a 16 pF cap_cmim (node W), and shifts the Y1 input of the
+section's first conveyor (VQA) through a range stage that keeps VQA - VQ
+within +-19 mV at tt, +-14 mV at ss_cold and +-25 mV at ff_hot whatever W
+does (`cells/adder.sp`).
+
+- CAL: a second OTA joins W through pMOS switches and the loop is open, so
+  the servos acquire from their reset level at full speed without the
+  filter's signal; a time constant near 1 us against CAL's 8 us.
+- RUN: the CAL OTA is off; a slow OTA, on whenever VDDA is up, holds the
+  correction, its inputs low-passed near 30 kHz (the low-pass bypassed until
+  RUN so that it enters RUN settled), so the filter's own signal at f0 does
+  not walk it. The sense diodes carry 26 pF each, so that their log does not
+  rectify the signal.
+
+What the servos cannot hold: the conveyors' tail and Z-copy mismatch
+scales their gain at f0 and leaves the quiescent currents, so the servos do
+not see it; sigma(K) stays near 4% at tt against the 1.2% budget (project
+item sigma_k below). At ss_cold the CAL loops stay under unity gain, so the
+RUN servos acquire there instead (item servo_cal_ss_cold). The servo loops'
+phase margins are in the stability row (stab bench: each servo broken at W,
+in RUN and in CAL).
+
+## Rows
+
+Every row of `signoff/aitpass.toml` (the locked rows of the Aitpass
+specification and the project's own), and the drawn core's row of
+`signoff/ap_core.toml`, at each corner, with the span of the 16 mismatch
+samples where a row has them. Source: "extracted core" for the benches on
+the whole macro, which simulate the core (both sections and their four
+DDCC+) extracted from its layout and the other blocks (adder, reference,
+pd_set, the sequencer's kit cells) from their transistor netlists; "model"
+for the real-number model; "RTL" and "flow" for the sequencer's bench and
+its OpenROAD flow. `make datasheet RUN="..." SIGNOFF_OUT=...` rewrites the
+table from a run's `spec/values.csv`.
+
+<!-- rows: begin, written by scripts/datasheet_table.py -->
+
+Transcribed by hand from the README's results table and `doc/results.md`,
+the CI run of commit 7233a62 (`.ci/run` on a clean clone, empty HOME); the
+thd, wake, f0 and q figures without a line in that run's values.csv come
+from its post logs as `signoff/pending` quotes them. `make datasheet`
+replaces this table with the generated one.
+
+| row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | mismatch | status | source |
+|---|---|---|---|---|---|---|---|---|---|
+| f0_typical | 1.235 to 1.365 MHz | 1.2686 | - | - | - | - | - | met | extracted core |
+| f0 | 0.91 to 1.69 MHz | - | - | - | - | - | 16 samples at tt: 15 of 16: 1.2462 to 1.3001; no figure at sample 5 | unmet, from the run logs | extracted core |
+| q | 8 to 30 | - | - | - | - | - | 16 samples at tt: 15 of 16: 9.549 to 85.07; 2 outside; no figure at sample 5 | unmet, from the run logs | extracted core |
+| thd | at most 3% | 2.299 | 2.673 | 3.293 (unmet) | 1.93 | no figure | - | unmet, from the run logs | extracted core |
+| wake | at most 35 us | 24.44 | no figure | 25.98 | no figure | 16.25 | - | unmet, from the run logs | extracted core |
+| i_pd | at most 1 uA | - | - | - | - | 0.69925 | - | met | extracted core |
+| i_active | at most 350 uA | 346.46 | - | - | - | - | - | met | extracted core |
+| noise | at least 40 dB | 28.7 (unmet) | - | - | - | - | - | unmet (stretch) | extracted core |
+| stability | at least 60 deg | 72.78 | 70.23 | 77.91 | 61.53 | 66.92 | - | met | extracted core; local loops on schematic copies |
+| startup | at most 20 us | 7.269 | 7.399 | 8.956 | 5.368 | 5.982 | - | met | schematic: reference and pd_set |
+| model_f0 | at most 3% | - | - | - | - | - | - | not run | model |
+| seq_bench | at most 0 | - | - | - | - | - | - | not run | RTL |
+| seq_reset | at most 0 | - | - | - | - | - | - | not run | RTL |
+| seq_routed | at most 0 | - | - | - | - | - | - | not run | flow |
+| seq_slack_slow | at least 0 ns | - | - | - | - | - | - | not run | flow |
+| seq_slack_fast | at least 0 ns | - | - | - | - | - | - | not run | flow |
+| gain_f0 (project) | -1 to 1 dB | 0.6274 | - | - | - | - | - | met | extracted core |
+| f0_corners (project) | 0.91 to 1.69 MHz | 1.2686 | 1.0467 | 1.0011 | 1.597 | 1.4767 | - | met | extracted core |
+| q_corners (project) | 8 to 30 | 15.59 | 16.9 | 10.62 | 16.97 | 13.32 | - | met | extracted core |
+| core_f180 (ap_core) | 0.91 to 1.69 MHz | 1.3333 | 1.1214 | 1.0389 | 1.6888 | 1.5596 | - | met | extracted core alone |
+
+Rows:
+
+- f0_typical: centre frequency at 1.2 V, 27 C, typical, with the core extracted
+- f0: centre frequency at every corner and across mismatch, within 30% of 1.3 MHz
+- q: quality factor at every corner and across mismatch
+- thd: THD at f0 with an output peak of 0.5 I_f, through the source impedance
+- wake: power-down release to output within 1 dB of its settled amplitude, with the sequencer
+- i_pd: power-down current of macro and sequencer at 1.32 V, 105 C, fast
+- i_active: active supply current at 1.2 V, 27 C, typical
+- noise: in-band output noise from .noise, below an output of 0.5 I_f peak
+- stability: least phase margin of every feedback amplifier (each DDCC+ X loop and any other)
+- startup: bias reference from supply ramp and from enable to 90% of its settled current
+- model_f0: the model's f0 against the transistors' at the same corner
+- seq_bench: self-checking sequencer bench around the model: failed checks
+- seq_reset: Icarus reset test: outputs unknown after reset
+- seq_routed: the stock OpenROAD flow: routing and DRC violations
+- seq_slack_slow: worst setup and hold slack at the slow corner with a 5% derate
+- seq_slack_fast: worst setup and hold slack at the fast corner with a 5% derate
+- gain_f0: gain IOUT/IIN at f0 through the source, within 1 dB of unity
+- f0_corners: centre frequency at every corner (nominal), within 30% of 1.3 MHz
+- q_corners: quality factor at every corner (nominal)
+- core_f180: frequency at which the extracted core's two sections in cascade turn the phase by 180 degrees
+
+Runs that gave no figure, as `signoff/pending` gives them:
+
+- f0 and q at tt sample 5: the loop gain passes one, the fitted poles in the right half-plane
+- thd at ff_hot: the level 11% short after three corrections
+- wake at ss_cold: the running part's own amplitude still moves 1.02% over its last periods after 6 tau
+- wake at ff_cold: the output ends 0.66 dB under the running part's settled amplitude and still moving away
+
+<!-- rows: end -->
+
+## Unmet rows and their best figures
+
+From `signoff/pending`; "this run" is the CI run of commit 7233a62.
+
+| row | this run | earlier attempts | what is open |
+|---|---|---|---|
+| f0 | 15 of 16 samples 1.2462 to 1.3001 MHz (met); sample 5 unstable | all 16 met (CI run of c900062, fingered units and lift resistors) | sample 5's loop passes one: sigma(K) |
+| q | 9.549 to 85.07 over 15 samples, 2 over 30; sample 5 unstable; nominal 15.59 | servos: 8.7 to 28.3, all 16 met, on the schematic of one-finger units; fingered units and lift resistors: 9.13 to 247.8, 2 outside (CI run of c900062) | the loop gain at -180 degrees spans -1.07 to -0.12 dB and past 0 dB against the 0.80 dB the row allows: no K2 fits all 16; sigma(K) |
+| thd | tt 2.299%, ss_cold 2.673%, ff_cold 1.93% (met); ss_hot 3.293%; ff_hot no figure | first cut 1.5% at tt, 7.1% at ff_hot; fingered units and lift resistors 2.962 to 4.085% over the corners (CI run of c900062) | at the hot corners the gain at f0 is 0.74 (-2.6 dB), so 0.5 I_f out takes 0.67 to 0.8 I_f in; at ff_hot the output compresses |
+| wake | tt 24.44 us, ss_hot 25.98, ff_hot 16.25 (met); ss_cold and ff_cold no figure | first cut 8.36 to 24.82 us; fingered units: no figure at ss_cold and ff_cold (CI run of c900062) | ff_cold: the output ends 0.66 dB under its settled amplitude, still moving; ss_cold: the running part does not settle in 6 tau |
+| noise (stretch) | 28.7 dB at tt | - | against 40 dB; VQ's noise leads |
+| model_f0, seq_bench, seq_reset, seq_routed, seq_slack_slow, seq_slack_fast | not built in that run | - | the model and the sequencer's bench, reset test and flow |
+
+Project items open besides the rows (`signoff/pending`):
+
+- sigma_k: sigma(K) 3.96% at tt over the 16 samples against the 1.2%
+  budget; the conveyors' tails and Z copies lead (`doc/notes/mismatch.md`).
+- servo_cal_ss_cold: in CAL at ss_cold the servos' loops stay under unity
+  gain; RUN acquires there instead.
+- inversion_ss_cold: the exponential units' inversion coefficient at
+  ss_cold is 0.129 against at most 0.1 (`doc/notes/section.md`).
+
+## Plots
+
+AC response |IOUT/IIN| at the five corners, nominal (`make plots`: the ac
+bench at each corner; `scripts/plot_ac.py`). The bench's grid is 100 points
+a decade, so the drawn peak may lie up to about 0.6 dB (at Q 17) under the
+fitted peak that the rows give.
+
+![AC response at the corners](ac_corners.png)
+
+THD against output level, from the real-number model (`make model`):
+
+![THD against level, model](model_thd.png)
+
+Wake-up at tt: IOUT with its settled amplitude's 1 dB window, and EN,
+PWR_ON, CLAMP, CAL and READY (`make plots`: the wake bench at tt;
+`scripts/plot_wake.py`).
+
+![Wake-up at tt](wake.png)
+
+The drawn core, `ap_core`: both sections with their four DDCC+
+(`scripts/layout_png.py`).
+
+![ap_core layout](ap_core.png)
