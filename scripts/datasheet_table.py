@@ -99,9 +99,10 @@ def folder_name(where):
 
 def from_logs(spec_dir, bench, quantity, points):
     """{where: value or None} from the run folders' post or command logs, and
-    {where: the log's last line} for the runs without a figure. None when the
-    bench has no run folder at all."""
-    if not os.path.isdir(os.path.join(spec_dir, bench)):
+    {where: the log's last line} for the runs without a figure. None when no
+    run of the row has a folder."""
+    folders = [os.path.join(spec_dir, bench, folder_name(where)) for where in points]
+    if not any(os.path.isdir(f) for f in folders):
         return None, {}
     got, why = {}, {}
     for where in points:
