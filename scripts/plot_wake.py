@@ -67,8 +67,9 @@ def main(out, run_dir):
 
     fig, (ax, lx) = plt.subplots(2, 1, figsize=(8, 5), dpi=100, sharex=True,
                                  gridspec_kw={"height_ratios": [3, 2]})
-    y = v["yo"] * us
-    ax.plot(t * us, y, color="black", lw=0.6, label="IOUT")
+    # i(Vm) runs from IOUT into the 0.6 V load: the current the macro sinks is -i(Vm)
+    y = -v["yo"] * us
+    ax.plot(t * us, y, color="black", lw=0.6, label="current into IOUT")
     # the 1 dB window about the settled amplitude, centred on the last periods' mean
     tail = t > t[-1] - 4e-6
     mid = float(np.mean(y[tail]))
@@ -78,9 +79,9 @@ def main(out, run_dir):
                         color="tab:green", alpha=0.25, lw=0, label="settled amplitude +- 1 dB" if sign > 0 else None)
     t_w = (t_en + t_wake / us) * us
     ax.axvline(t_w, color="tab:red", lw=1)
-    ax.text(t_w + 0.3, mid + 1.6 * a, f"t_wake {t_wake:.4g} us", color="tab:red", fontsize=9)
+    ax.text(t_w + 0.3, mid + 1.6 * a, f"t_wake {t_wake:.4g} us after EN", color="tab:red", fontsize=9)
     ax.set_ylabel("IOUT (uA)")
-    ax.set_ylim(mid - 2 * a, mid + 2 * a)
+    ax.set_ylim(-0.5, mid + 2.2 * a)
     ax.legend(loc="lower left", fontsize=8)
     ax.grid(True, color="0.9")
     ax.set_title(f"Aitpass wake-up at {c} ({k['vdd']:g} V, {k['temp']:g} C), tone at f0 for 0.5 I_f out\n"
@@ -88,10 +89,13 @@ def main(out, run_dir):
 
     traces = [("EN", t, v["en_v"]), ("PWR_ON", ts, s["pwr_v"]), ("CLAMP", ts, s["clamp_v"]),
               ("CAL", ts, s["cal_v"]), ("READY", ts, s["rdy"])]
+    step = 1.6
     for n, (name, tt, w) in enumerate(reversed(traces)):
-        lx.plot(tt * us, n * 1.5 + w / vdd, lw=1)
-    lx.set_yticks([n * 1.5 + 0.5 for n in range(len(traces))], [name for name, _, _ in reversed(traces)])
-    lx.set_ylim(-0.3, 1.5 * len(traces) - 0.2)
+        lx.axhline(n * step, color="0.85", lw=0.5)
+        lx.plot(tt * us, n * step + w / vdd, color="tab:blue", lw=1)
+    lx.set_yticks([n * step + 0.5 for n in range(len(traces))], [name for name, _, _ in reversed(traces)])
+    lx.set_ylim(-0.3, step * len(traces) - 0.4)
+    lx.set_ylabel("0 / VDD", fontsize=8)
     lx.set_xlabel("time (us); CLK 2 MHz, EN at 1 us")
     lx.grid(True, axis="x", color="0.9")
     lx.set_xlim(0, t[-1] * us)

@@ -64,45 +64,53 @@ The sequencer's states and outputs (`rtl/aitpass_seq.sv`):
   the gain servos at their fast speed.
 - READY marks RUN: loop closed, servos at their slow speed.
 
-EN's rise passes a two-flop synchroniser (two CLK), so PWR_ON rises about
-1 us after EN, CLAMP falls and CAL rises 8 us later, and READY rises 2 + 16
-+ 16 CLK, about 17 us, after EN. The filter then rings up from its DC state
+EN's rise passes a two-flop synchroniser (two CLK), so PWR_ON rises within
+1 us of EN, CLAMP falls and CAL rises 8 us later, and READY rises after
+2 + 16 + 16 CLK edges: in the wake run at tt (plot below) 0.75, 8.75 and
+16.75 us after EN's crossing of VDD/2. The filter then rings up from its DC state
 as after a clamp release. EN low or RST_N low clears every flop
 asynchronously: the macro is back in OFF without a clock, and CLK is gated
 by EN, so the flops stay still in power-down.
 
 The wake row is timed from EN's crossing of VDD/2 to the end of the last
 period of the output's envelope outside 1 dB of its settled amplitude, with
-a tone at f0 for an output of 0.5 I_f peak (wake bench).
+a tone at f0 for an output of 0.5 I_f peak (wake bench). At tt that is
+24.44 us (`make plots` run of commit 4234474, as in the CI run of 7233a62):
+7.7 us after READY.
 
 ## Gain servos
 
 Q = (1 + K)/(2 (1 - K)), with K = K1 K2 the loop gain at f0, so a 1% error
 in K moves Q by about 15%. A section's gain at f0 is g and its DC gain
-2g - 1, so each section gets a servo in the adder that holds its DC gain at one:
-it compares the quiescent current at the section's output with that at its
-input (sense units on the compressors' gates, into pMOS diodes), integrates
-the difference on a 16 pF cap_cmim (node W), and shifts the Y1 input of the
-section's first conveyor (VQA) through a range stage that keeps VQA - VQ
-within +-19 mV at tt, +-14 mV at ss_cold and +-25 mV at ff_hot whatever W
-does (`cells/adder.sp`).
+2g - 1, so each section gets a servo in the adder that holds its DC gain at
+one: it compares the quiescent current at the section's output with that at
+its input (sense units on the compressors' gates, into pMOS diodes),
+integrates the difference on a 16 pF cap_cmim (node W), and shifts the Y1
+input of the section's first conveyor (VQA) through a range stage that
+keeps VQA - VQ within +-19 mV at tt, +-14 mV at ss_cold and +-25 mV at
+ff_hot whatever W does (`cells/adder.sp`).
 
 - CAL: a second OTA joins W through pMOS switches and the loop is open, so
   the servos acquire from their reset level at full speed without the
-  filter's signal; a time constant near 1 us against CAL's 8 us.
+  filter's signal. Each CAL loop crosses unity at 0.16 MHz at tt (phase
+  margin 74 and 76 degrees), a time constant near 1 us against CAL's 8 us.
 - RUN: the CAL OTA is off; a slow OTA, on whenever VDDA is up, holds the
-  correction, its inputs low-passed near 30 kHz (the low-pass bypassed until
-  RUN so that it enters RUN settled), so the filter's own signal at f0 does
-  not walk it. The sense diodes carry 26 pF each, so that their log does not
-  rectify the signal.
+  correction. Each RUN loop crosses unity at 4.7 to 4.8 kHz at tt (margin 73 and
+  74 degrees), so the filter's own signal at f0 does not move it: its
+  inputs are low-passed near 30 kHz (the low-pass bypassed until RUN, so
+  that it enters RUN settled), and the sense diodes carry 26 pF each, so
+  that their log does not rectify the signal.
+
+Loop speeds from the stab bench at tt (`signoff sim signoff/aitpass.toml
+stab --corner tt --samples 0` on the cells of commit 4234474, loops sv1c,
+sv2c, sv1r, sv2r broken at W).
 
 What the servos cannot hold: the conveyors' tail and Z-copy mismatch
 scales their gain at f0 and leaves the quiescent currents, so the servos do
 not see it; sigma(K) stays near 4% at tt against the 1.2% budget (project
 item sigma_k below). At ss_cold the CAL loops stay under unity gain, so the
 RUN servos acquire there instead (item servo_cal_ss_cold). The servo loops'
-phase margins are in the stability row (stab bench: each servo broken at W,
-in RUN and in CAL).
+phase margins at every corner enter the stability row.
 
 ## Rows
 
@@ -114,8 +122,11 @@ the whole macro, which simulate the core (both sections and their four
 DDCC+) extracted from its layout and the other blocks (adder, reference,
 pd_set, the sequencer's kit cells) from their transistor netlists; "model"
 for the real-number model; "RTL" and "flow" for the sequencer's bench and
-its OpenROAD flow. `make datasheet RUN="..." SIGNOFF_OUT=...` rewrites the
-table from a run's `spec/values.csv`.
+its OpenROAD flow. The startup bench simulates the reference and pd_set
+alone; the stab bench breaks the blocks' local loops in schematic copies of
+their devices fed the macro's node voltages (`doc/notes/stab.md`).
+`make datasheet RUN="..." SIGNOFF_OUT=...` rewrites the table from a run's
+`spec/values.csv`.
 
 <!-- rows: begin, written by scripts/datasheet_table.py -->
 
@@ -215,9 +226,10 @@ THD against output level, from the real-number model (`make model`):
 
 ![THD against level, model](model_thd.png)
 
-Wake-up at tt: IOUT with its settled amplitude's 1 dB window, and EN,
-PWR_ON, CLAMP, CAL and READY (`make plots`: the wake bench at tt;
-`scripts/plot_wake.py`).
+Wake-up at tt: the current into IOUT with its settled amplitude's 1 dB
+window, and EN, PWR_ON, CLAMP, CAL and READY (`make plots`: the wake bench
+at tt; `scripts/plot_wake.py`). The tone runs from t = 0; in WAIT the
+clamped sections pass a little of it.
 
 ![Wake-up at tt](wake.png)
 
