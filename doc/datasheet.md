@@ -228,8 +228,9 @@ THD against output level, from the real-number model (`make model`):
 
 Wake-up at tt: the current into IOUT with its settled amplitude's 1 dB
 window, and EN, PWR_ON, CLAMP, CAL and READY (`make plots`: the wake bench
-at tt; `scripts/plot_wake.py`). The tone runs from t = 0; in WAIT the
-clamped sections pass a little of it.
+at tt; `scripts/plot_wake.py`). The tone runs from t = 0; in WAIT a
+little of it reaches IOUT through the adder while the sections are clamped,
+and in CAL the input array's copies are held at rest.
 
 ![Wake-up at tt](wake.png)
 
