@@ -64,13 +64,13 @@ The sequencer's states and outputs (`rtl/aitpass_seq.sv`):
   the gain servos at their fast speed.
 - READY marks RUN: loop closed, servos at their slow speed.
 
-EN's rise passes a two-flop synchroniser (two CLK), so PWR_ON rises within
-1 us of EN, CLAMP falls and CAL rises 8 us later, and READY rises after
-2 + 16 + 16 CLK edges: in the wake run at tt (plot below) 0.75, 8.75 and
-16.75 us after EN's crossing of VDD/2. The filter then rings up from its DC state
-as after a clamp release. EN low or RST_N low clears every flop
-asynchronously: the macro is back in OFF without a clock, and CLK is gated
-by EN, so the flops stay still in power-down.
+EN's rise passes a two-flop synchroniser (two CLK), so PWR_ON rises within 1
+us of EN, CLAMP falls and CAL rises 8 us later, and READY rises after 2 + 16
++ 16 CLK edges: in the wake run at tt (plot below) 0.75, 8.75 and 16.75 us
+after EN's crossing of VDD/2. The filter then rings up from its DC state as
+after a clamp release. EN low or RST_N low clears every flop asynchronously:
+the macro is back in OFF without a clock, and CLK is gated by EN, so the
+flops stay still in power-down.
 
 The wake row is timed from EN's crossing of VDD/2 to the end of the last
 period of the output's envelope outside 1 dB of its settled amplitude, with
