@@ -43,7 +43,7 @@ Is1 VDDA S1B dc 5u
 XS1 S1B S1B 0 0 sg13_lv_nmos w=40u l=1u
 X1 IINX FB YOUT IOUT QA1 QA2 VDDB 0 NB PB CALP CLP S1B S1B VQB VQB adder
 
-* ---- stability probe: adder_core with the input array's gates on their own port XG
+* stability probe: adder_core with the input array's gates on their own port XG
 * copy 1: series voltage injection; copy 2: shunt current injection (same AC run)
 VDDP VDDP 0 {VDDV}
 IbnP VDDP NBP dc 5u
@@ -78,7 +78,7 @@ Ipr2 0 XG2 dc 0 ac 1
 
 .control
 set num_threads=1
-* ---- idle currents and DC from a transient
+* idle currents and DC from a transient
 tran 10n 4u
 meas tran idd_ua avg i(vblk) from=3u to=4u
 meas tran ydc avg i(vys) from=3u to=4u
@@ -87,7 +87,7 @@ let idd_ua = idd_ua*1e6
 let y_dc_ua = ydc*1e6
 let iout_q_ua = -ioq*1e6
 print idd_ua y_dc_ua iout_q_ua
-* ---- FB -> YOUT
+* FB -> YOUT
 op
 alter @Ia[acmag]=1
 ac dec 20 1e5 1e9
@@ -102,7 +102,7 @@ let fbmag = hfbm/hfbm[0]
 meas ac f3db_fb when fbmag=0.7071
 let f3db_fb_mhz = f3db_fb/1e6
 print f3db_fb_mhz
-* ---- IIN -> YOUT, Zin, IOUT gain
+* IIN -> YOUT, Zin, IOUT gain
 alter @Ia[acmag]=0
 alter @Iin[acmag]=1
 ac dec 20 1e5 1e9
@@ -114,7 +114,7 @@ let zin_kohm = zin_ohm/1000
 let giom = mag(i(vio)/i(vys))
 meas ac iout_gain find giom at=1.3e6
 print k3 zin_kohm iout_gain
-* ---- stack margins from the operating point: vds - vdsat of every stack device (V)
+* stack margins from the operating point: vds - vdsat of every stack device (V)
 op
 let mg_xr_1 = abs(@n.x1.xcore.xr_1.nsg13_lv_pmos[vds]) - abs(@n.x1.xcore.xr_1.nsg13_lv_pmos[vdss])
 let mg_xcr = abs(@n.x1.xcore.xcr.nsg13_lv_pmos[vds]) - abs(@n.x1.xcore.xcr.nsg13_lv_pmos[vdss])
@@ -148,7 +148,7 @@ let v_fb = v(fb)
 let v_yout = v(yout)
 let v_iin = v(iinx)
 print v_fb v_yout v_iin
-* ---- regulated input: Middlebrook double injection at the gates of the input array.
+* regulated input: Middlebrook double injection at the gates of the input array.
 * The probe needs a cut inside the cell: a copy with the array gates on their own port XG
 * is made from the cell text and run as a second circuit (same bench, same corner).
 ac dec 40 1e4 1e9
@@ -162,7 +162,7 @@ meas ac fu_hz when tlm=1 fall=1
 meas ac pm_deg find tlp when tlm=1 fall=1
 let fu_mhz = fu_hz/1e6
 print fu_mhz pm_deg
-* ---- power-down leak at IOUT: VDDA and the biases collapsed, IOUT at 0.3 V and VDD - 0.3 V
+* power-down leak at IOUT: VDDA and the biases collapsed, IOUT at 0.3 V and VDD - 0.3 V
 alter vdda dc=0
 alter vcl dc=0
 alter vq dc=0
