@@ -5,7 +5,9 @@
 //   RUN : PWR_ON 1, CLAMP 0, CAL 0, READY 1
 // EN low or RST_N low clears every flop asynchronously (R7). EN's rise is
 // synchronised by two flops. CLK is gated by EN ahead of every flop, so the
-// flops stay still in power-down even if the bench clock runs.
+// flops stay still in power-down even if the bench clock runs; the gate is
+// the kit's latch-based sg13g2_lgcp_1, whose latch holds EN while CLK is
+// high, so EN moving with CLK high cuts no pulse short (CLK & EN did).
 `timescale 1ns / 1ps
 module aitpass_seq #(
     parameter int N = 16,  // counted wait in CLK periods (8 us at 2 MHz)
@@ -28,7 +30,12 @@ module aitpass_seq #(
   logic [W-1:0] count;
 
   assign clr_n = RST_N & EN;
-  assign gclk  = CLK & EN;
+
+  sg13g2_lgcp_1 u_cg (
+      .CLK (CLK),
+      .GATE(EN),
+      .GCLK(gclk)
+  );
 
   // two-flop synchroniser of EN (D is a constant 1; EN acts via the clear)
   always_ff @(posedge gclk or negedge clr_n) begin
