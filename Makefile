@@ -5,11 +5,12 @@
 #   make corners                       the same benches at every corner
 #   make mc                            the ac bench over 16 fixed-seed mismatch samples
 #   make seq-netlist                   synthesise the sequencer to kit cells
+#   make seq                           the sequencer's bench, reset test and OpenROAD flow
 #   make cases                         rewrite the extractor's test cases
 #   make layout                        draw the core, build/layout/ap_core.gds
 #   make drc lvs pex                   signoff's checks on the drawn core (drc: and the own rule check)
 #
-# Not built yet (later issues): model seq.
+# Not built yet (later issues): model.
 
 SHELL      := /bin/bash
 PYTHON     ?= python3
@@ -39,6 +40,13 @@ build/seq/aitpass_seq.sp: build/seq/aitpass_seq.json scripts/seq_netlist.py
 	$(PYTHON) scripts/seq_netlist.py $< $(STDCELL)/spice/sg13g2_stdcell.spice $@
 
 seq-netlist: build/seq/aitpass_seq.sp
+
+# the self-checking bench around the model, the reset test (RTL and gate
+# netlist) and the stock ORFS flow with OpenSTA at the slow and fast corners
+seq: seq-netlist
+	bash scripts/seq_bench.sh
+	bash scripts/seq_reset.sh
+	bash scripts/seq_flow.sh
 
 # --- tests and sign-off --------------------------------------------------------
 cases:
@@ -87,7 +95,7 @@ drc: layout
 lvs pex: layout
 	$(SIGNOFF) run $(CORE) --only $@
 
-model seq:
+model:
 	@echo "make $@: not built yet (see signoff/pending)"; exit 1
 
 clean:
