@@ -1,9 +1,5 @@
-// seq_reset: every output of aitpass_seq is 0 or 1 once it is cleared
-// Two copies start with every flop and latch unknown: r is cleared by RST_N
-// low (EN high, CLK running), e by EN low alone (RST_N high). The outputs of
-// both are sampled every 50 ns from 1 ns after the clear to the end; the
-// figure counts the unknown output bits seen, "unknown_outputs = N". Runs on
-// the RTL or a gate netlist (scripts/seq_reset.sh).
+// seq_reset: every output is 0 or 1 from 1 ns after the clear;
+// prints "unknown_outputs = N" (unknown bits over the 50 ns samples)
 `timescale 1ns / 1ps
 module reset_tb;
   localparam realtime TCLK = 500;
@@ -11,6 +7,7 @@ module reset_tb;
   logic clk, rst_n_r, en_r, rst_n_e, en_e;
   wire [3:0] out_r, out_e;
 
+  // r cleared by RST_N (EN high, CLK running), e by EN alone
   aitpass_seq r (
       .CLK(clk), .RST_N(rst_n_r), .EN(en_r),
       .PWR_ON(out_r[3]), .CLAMP(out_r[2]), .CAL(out_r[1]), .READY(out_r[0])

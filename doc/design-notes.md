@@ -325,6 +325,34 @@ tt, this cut; the figure is the square root of T(100 kHz)/K2).
     `const` plot or variables); `>` in an expression is an output redirect
     (the pd bench uses `gt`); `m=` copies share one mismatch draw.
 
+### Sequencer (doc/notes/seq.md)
+
+14. **The gated clock cut pulses short.** The gate was `CLK & EN` with EN
+    asynchronous. When EN rose while CLK was high, the flops got a rising
+    edge mid-period, and EN's synchroniser counted it. When EN fell while
+    CLK was high, the high pulse was cut short. The seq bench on that RTL
+    found PWR_ON one CLK edge after EN (expected 2) after the EN pulses in
+    WAIT and in CAL, and 6 gated-clock edges apart from CLK's. Fix: the
+    kit's latch-based gate sg13g2_lgcp_1, whose latch holds EN while CLK is
+    high. The clear by EN or RST_N is unchanged. Cost: a CLK running in
+    power-down now toggles the gate's inner clock inverters. In `sim pd
+    ff_hot` on this change, the windows with CLK running read 0.8237 and
+    0.8263 uA, against 0.7188 and 0.7213 uA with CLK held, so i_pd is
+    0.8263 uA. The CI run of 7233a62 gave 0.6993 uA with the AND. In `sim
+    wake tt` the wake time stays at 24.44 us.
+15. Icarus 13 traps in the benches:
+    - A clear held low from t = 0 by declared values gives no negedge, and
+      the RTL's flops stay unknown: the bench's RST_N and EN start unknown
+      and fall at 1 ns.
+    - `$isunknown` returned 1 on known values: use `(^v) === 1'bx`.
+    - A `case` on strings failed in vvp, and `inside` is not supported: use
+      plain comparisons.
+    - `sequence` is a keyword.
+16. OpenROAD 26Q2 crashed (signal 11) in `sta::max_fanout_violation_count`
+    after read_spef on the routed sequencer. The flow script counts the
+    VIOLATED lines of `report_check_types -max_slew -max_capacitance
+    -max_fanout -violators` instead.
+
 ### Blocks (helpers' first cuts; each in its notes file in doc/notes/)
 
 - DDCC+ first cut: fold sinks carried 9.3 uA, not 7.5 (long device's
