@@ -338,8 +338,8 @@ tt, this cut; the figure is the square root of T(100 kHz)/K2).
     power-down now toggles the gate's inner clock inverters. In `sim pd
     ff_hot` on this change, the windows with CLK running read 0.8237 and
     0.8263 uA, against 0.7188 and 0.7213 uA with CLK held, so i_pd is
-    0.8263 uA. The CI run of 7233a62 gave 0.6993 uA with the AND. In `sim
-    wake tt` the wake time stays at 24.44 us.
+    0.8263 uA. The CI run of 7233a62 gave 0.6993 uA with the AND. On the same change `sim
+    wake tt` still gives 24.44 us and `sim idd tt` still gives 346.5 uA.
 15. Icarus 13 traps in the benches:
     - A clear held low from t = 0 by declared values gives no negedge, and
       the RTL's flops stay unknown: the bench's RST_N and EN start unknown
