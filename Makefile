@@ -5,6 +5,7 @@
 #   make corners                       the same benches at every corner
 #   make mc                            the ac bench over 16 fixed-seed mismatch samples
 #   make seq-netlist                   synthesise the sequencer to kit cells
+#   make seq                           the sequencer's bench, reset test and OpenROAD flow
 #   make cases                         rewrite the extractor's test cases
 #   make layout                        draw the core, build/layout/ap_core.gds
 #   make drc lvs pex                   signoff's checks on the drawn core (drc: and the own rule check)
@@ -12,7 +13,7 @@
 #   make plots-png                     the same plots from the runs already in build/plots
 #   make datasheet RUN="..."           the datasheet's rows table from a run's values.csv (SIGNOFF_OUT)
 #
-# Not built yet (later issues): model seq.
+# Not built yet (later issues): model.
 
 SHELL      := /bin/bash
 PYTHON     ?= python3
@@ -44,6 +45,13 @@ build/seq/aitpass_seq.sp: build/seq/aitpass_seq.json scripts/seq_netlist.py
 	$(PYTHON) scripts/seq_netlist.py $< $(STDCELL)/spice/sg13g2_stdcell.spice $@
 
 seq-netlist: build/seq/aitpass_seq.sp
+
+# the self-checking bench around the model, the reset test (RTL and gate
+# netlist) and the stock ORFS flow with OpenSTA at the slow and fast corners
+seq: seq-netlist
+	bash scripts/seq_bench.sh
+	bash scripts/seq_reset.sh
+	bash scripts/seq_flow.sh
 
 # --- tests and sign-off --------------------------------------------------------
 cases:
@@ -125,7 +133,7 @@ datasheet:
 	$(PYTHON) scripts/datasheet_table.py --core $(SIGNOFF_OUT)/ap_core/spec/values.csv \
 	  $(SIGNOFF_OUT)/aitpass/spec/values.csv "$(RUN)"
 
-model seq:
+model:
 	@echo "make $@: not built yet (see signoff/pending)"; exit 1
 
 clean:
