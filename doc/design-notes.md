@@ -327,7 +327,7 @@ tt, this cut; the figure is the square root of T(100 kHz)/K2).
 
 ### Sequencer (doc/notes/seq.md)
 
-14. **The gated clock cut pulses short.** The gate was `CLK & EN` with EN
+35. **The gated clock cut pulses short.** The gate was `CLK & EN` with EN
     asynchronous. When EN rose while CLK was high, the flops got a rising
     edge mid-period, and EN's synchroniser counted it. When EN fell while
     CLK was high, the high pulse was cut short. The seq bench on that RTL
@@ -340,7 +340,7 @@ tt, this cut; the figure is the square root of T(100 kHz)/K2).
     0.8263 uA, against 0.7188 and 0.7213 uA with CLK held, so i_pd is
     0.8263 uA. The CI run of 7233a62 gave 0.6993 uA with the AND. On the same change `sim
     wake tt` still gives 24.44 us and `sim idd tt` still gives 346.5 uA.
-15. Icarus 13 traps in the benches:
+36. Icarus 13 traps in the benches:
     - A clear held low from t = 0 by declared values gives no negedge, and
       the RTL's flops stay unknown: the bench's RST_N and EN start unknown
       and fall at 1 ns.
@@ -348,7 +348,7 @@ tt, this cut; the figure is the square root of T(100 kHz)/K2).
     - A `case` on strings failed in vvp, and `inside` is not supported: use
       plain comparisons.
     - `sequence` is a keyword.
-16. OpenROAD 26Q2 crashed (signal 11) in `sta::max_fanout_violation_count`
+37. OpenROAD 26Q2 crashed (signal 11) in `sta::max_fanout_violation_count`
     after read_spef on the routed sequencer. The flow script counts the
     VIOLATED lines of `report_check_types -max_slew -max_capacitance
     -max_fanout -violators` instead.

@@ -18,7 +18,7 @@ EN low or RST_N low clears all nine flops at once, with no clock edge
 edges after that, 17 us after EN at 2 MHz. CLK reaches the flops through the
 kit's latch-based clock gate sg13g2_lgcp_1 with GATE = EN. Its latch is
 transparent while CLK is low, so EN that moves while CLK is high changes
-the gated clock only from the next CLK edge (design notes 14).
+the gated clock only from the next CLK edge (design notes 35).
 
 Synthesis: `make seq-netlist` (Yosys, `scripts/synth_seq.tcl`, typical
 Liberty) gives 34 cells, 707.6 um2: 9 sg13g2_dfrbpq_1, 1 sg13g2_lgcp_1 and
@@ -54,7 +54,7 @@ each start-up.
 
 The first clear is an edge. RST_N and EN start unknown and fall at 1 ns.
 With values set by declaration the clear is low from t = 0 with no negedge,
-and the RTL's flops stay unknown in Icarus (design notes 15).
+and the RTL's flops stay unknown in Icarus (design notes 36).
 
 ## Reset test: seq_reset (row seq_reset)
 
