@@ -1,0 +1,195 @@
+// Real-number model of the Aitpass band-pass macro, currents in A.
+//
+//   YIN = -K3(s) IIN - K2(s) A        adder
+//   S1  = H1(YIN),  A = d(H2(S1))     sections, d memoryless
+//   IOUT = kout YIN
+//   T(s) = IOUT/IIN = -kout K3(s) / (1 + K2(s) H1(s) H2(s))
+//
+// Section i: H(s) = 2 g w/(s + w) - 1 (gain g at w, DC gain 2g - 1), its g
+// and w fixed by the measured gain and phase at f_ref. Adder: K(s) =
+// K0/(1 + s/p), K0 and p fixed by the measured gain and phase at f_ref
+// (the excess phase of R13). d(a) = a + I_f (c2 u^2 + c3 u^3 + c4 u^4 +
+// c5 u^5), u = a/I_f: the two sections' distortion, on their output.
+//
+// Parameters: "name = value" lines (and # comments) in +params=FILE.
+// Bilinear integration on the fixed step DT; the loop has no delay in it:
+// YIN is solved each step by Newton on the step's equations.
+`timescale 1ns / 1ps
+module aitpass_model #(
+    parameter real DT = 1.0  // ns
+) (
+    input  logic pwr_on,  // sequencer PWR_ON: reference and core powered
+    input  logic clamp,   // sequencer CLAMP: state caps held at rest
+    input  logic cal,     // sequencer CAL: loop open, servos acquiring
+    input  real  iin,     // signal input current, A
+    output real  iout     // signal output current, A
+);
+  localparam real PI = 3.14159265358979;
+  localparam int NPAR = 15;
+  string NAMES[NPAR] = '{"if_a", "f_ref", "g1", "ph1_deg", "g2", "ph2_deg", "k2", "k2_deg",
+                         "k3", "k3_deg", "kout", "c2", "c3", "c4", "c5"};
+
+  // parameters as measured
+  real if_a, f_ref, g1_ref, ph1_deg, g2_ref, ph2_deg;
+  real k2_ref, k2_deg, k3_ref, k3_deg, kout, c2, c3, c4, c5;
+
+  // the equations' constants
+  real g1, w1, g2, w2, k2_0, p2, k3_0, p3;
+
+  // states: section low-passes x1, x2 (H = 2g x - u), adder lags z2, z3,
+  // and the previous step's inputs
+  real x1, x2, z2, z3, y, u1p, u2p, ap, ip;
+
+  task automatic read_params;
+    string fn, line, name, rest;
+    int fd, n, k;
+    real v;
+    real val[NPAR];
+    bit seen[NPAR];
+    foreach (seen[i]) seen[i] = 0;
+    if (!$value$plusargs("params=%s", fn)) $fatal(1, "aitpass_model: no +params=FILE");
+    fd = $fopen(fn, "r");
+    if (fd == 0) $fatal(1, "aitpass_model: cannot open %s", fn);
+    while (!$feof(fd)) begin
+      line = "";
+      void'($fgets(line, fd));
+      n = $sscanf(line, "%s", name);
+      if (n < 1 || name.substr(0, 0) == "#") continue;
+      n = $sscanf(line, "%s = %f %s", name, v, rest);
+      if (n != 2) $fatal(1, "aitpass_model: %s: unparsed line: %s", fn, line);
+      k = -1;
+      for (int i = 0; i < NPAR; i++) if (name == NAMES[i]) k = i;
+      if (k < 0) $fatal(1, "aitpass_model: %s: unknown name %s", fn, name);
+      val[k]  = v;
+      seen[k] = 1;
+    end
+    $fclose(fd);
+    for (int i = 0; i < NPAR; i++)
+      if (!seen[i]) $fatal(1, "aitpass_model: %s: no %s", fn, NAMES[i]);
+    if_a = val[0];    f_ref = val[1];
+    g1_ref = val[2];  ph1_deg = val[3];
+    g2_ref = val[4];  ph2_deg = val[5];
+    k2_ref = val[6];  k2_deg = val[7];
+    k3_ref = val[8];  k3_deg = val[9];
+    kout = val[10];
+    c2 = val[11];  c3 = val[12];  c4 = val[13];  c5 = val[14];
+    if (!(if_a > 0) || !(f_ref > 0)) $fatal(1, "aitpass_model: if_a and f_ref must be positive");
+  endtask
+
+  // section from its gain and phase at w: H + 1 = 2 g w/(jw + w)
+  task automatic section(input real gm, input real ph_deg, input real w, output real g, output real ws);
+    real pr, pi;
+    pr = 1 + gm * $cos(ph_deg * PI / 180);
+    pi = gm * $sin(ph_deg * PI / 180);
+    if (!(pr > 0) || !(pi < 0))
+      $fatal(1, "aitpass_model: a section's gain %g at %g deg is not 2gw/(s+w) - 1", gm, ph_deg);
+    ws = -w * pr / pi;
+    g  = (pr * pr + pi * pi) / (2 * pr);
+  endtask
+
+  // adder path from its gain and phase at w: K0/(1 + jw/p); a lead is no pole
+  task automatic lag(input real km, input real ph_deg, input real w, output real k0, output real p);
+    real t;
+    if (!(ph_deg > -89) || ph_deg > 0)
+      $fatal(1, "aitpass_model: an adder phase of %g deg is not one lag", ph_deg);
+    t  = $tan(-ph_deg * PI / 180);
+    p  = (t > 0) ? w / t : 0;
+    k0 = km * $sqrt(1 + t * t);
+  endtask
+
+  function real d(input real a);
+    real u;
+    u = a / if_a;
+    return a + if_a * u * u * (c2 + u * (c3 + u * (c4 + u * c5)));
+  endfunction
+
+  function real dd(input real a);
+    real u;
+    u = a / if_a;
+    return 1 + u * (2 * c2 + u * (3 * c3 + u * (4 * c4 + u * 5 * c5)));
+  endfunction
+
+  // bilinear step of w/(s + w): x = b u + r, r from the last step
+  function real bl_b(input real w);
+    real h;
+    h = w * DT * 1e-9 / 2;
+    return h / (1 + h);
+  endfunction
+  function real bl_r(input real w, input real up, input real xp);
+    real h;
+    h = w * DT * 1e-9 / 2;
+    return (h * up + (1 - h) * xp) / (1 + h);
+  endfunction
+
+  task rest;
+    x1 = 0; x2 = 0; z2 = 0; z3 = 0; y = 0; u1p = 0; u2p = 0; ap = 0; ip = 0;
+  endtask
+
+  task step;
+    real b1, r1, m1, b2, r2, m2, bk2, rk2, bk3, rk3, s1, al, a, f, fd;
+    if (!pwr_on) begin
+      rest;
+      iout = 0;
+      return;
+    end
+    // sections: S = m u + 2 g r; clamped, x stays 0 and S = -u
+    b1 = clamp ? 0 : bl_b(w1);
+    r1 = clamp ? 0 : bl_r(w1, u1p, x1);
+    b2 = clamp ? 0 : bl_b(w2);
+    r2 = clamp ? 0 : bl_r(w2, u2p, x2);
+    m1 = 2 * g1 * b1 - 1;
+    m2 = 2 * g2 * b2 - 1;
+    // adder lags: z = bk u + rk (no pole: z = u)
+    bk2 = (p2 > 0) ? bl_b(p2) : 1;
+    rk2 = (p2 > 0) ? bl_r(p2, ap, z2) : 0;
+    bk3 = (p3 > 0) ? bl_b(p3) : 1;
+    rk3 = (p3 > 0) ? bl_r(p3, ip, z3) : 0;
+    if (cal) begin
+      // loop open: K2 and K3 held at rest, no signal into the sections
+      y = 0;
+      z2 = 0;
+      z3 = 0;
+      ap = 0;
+      ip = 0;
+    end else begin
+      // YIN = -K3 z3 - K2 z2, solved with the sections and d in the same step
+      for (int k = 0; k < 8; k++) begin
+        s1 = m1 * y + 2 * g1 * r1;
+        al = m2 * s1 + 2 * g2 * r2;
+        f  = y + k3_0 * (bk3 * iin + rk3) + k2_0 * (bk2 * d(al) + rk2);
+        fd = 1 + k2_0 * bk2 * dd(al) * m2 * m1;
+        y  = y - f / fd;
+        if (f * f < 1e-36 * if_a * if_a) break;
+      end
+      s1 = m1 * y + 2 * g1 * r1;
+      al = m2 * s1 + 2 * g2 * r2;
+      a  = d(al);
+      z2 = bk2 * a + rk2;
+      z3 = bk3 * iin + rk3;
+      ap = a;
+      ip = iin;
+    end
+    s1  = m1 * y + 2 * g1 * r1;
+    x1  = b1 * y + r1;
+    x2  = b2 * s1 + r2;
+    u1p = y;
+    u2p = s1;
+    iout = kout * y;
+  endtask
+
+  initial begin
+    real w;
+    read_params;
+    w = 2 * PI * f_ref;
+    section(g1_ref, ph1_deg, w, g1, w1);
+    section(g2_ref, ph2_deg, w, g2, w2);
+    lag(k2_ref, k2_deg, w, k2_0, p2);
+    lag(k3_ref, k3_deg, w, k3_0, p3);
+    rest;
+    iout = 0;
+    forever begin
+      #(DT);
+      step;
+    end
+  end
+endmodule
