@@ -1,15 +1,16 @@
 // Real-number model of the Aitpass band-pass macro, currents in A.
 //
 //   YIN = -K3(s) IIN - K2(s) A        adder
-//   S1  = H1(YIN),  A = d(H2(S1))     sections, d memoryless
+//   S1  = H1(d(YIN)),  A = H2(S1)     sections, d memoryless
 //   IOUT = kout YIN
 //   T(s) = IOUT/IIN = -kout K3(s) / (1 + K2(s) H1(s) H2(s))
 //
-// Section i: H(s) = 2 g w/(s + w) - 1 (gain g at w, DC gain 2g - 1), its g
-// and w fixed by the measured gain and phase at f_ref. Adder: K(s) =
-// K0/(1 + s/p), K0 and p fixed by the measured gain and phase at f_ref
-// (the excess phase of R13). d(a) = a + I_f (c2 u^2 + c3 u^3 + c4 u^4 +
-// c5 u^5), u = a/I_f: the two sections' distortion, on their output.
+// Section i: H(s) = (h0 w - hinf s)/(s + w), ideally -(s - w)/(s + w); its
+// w and hinf follow from the measured gain and phase at f_ref and its gain
+// h0 below f0. Adder: K(s) = K0/(1 + s/p), K0 and p from the measured gain
+// and phase at f_ref (the excess phase of R13). d(y) = y + I_f (c2 u^2 +
+// c3 u^3 + c4 u^4 + c5 u^5), u = y/I_f: the two sections' distortion,
+// referred to their input.
 //
 // Parameters: "name = value" lines (and # comments) in +params=FILE.
 // Bilinear integration on the fixed step DT; the loop has no delay in it:
@@ -25,16 +26,16 @@ module aitpass_model #(
     output real  iout     // signal output current, A
 );
   localparam real PI = 3.14159265358979;
-  localparam int NPAR = 15;
-  string NAMES[NPAR] = '{"if_a", "f_ref", "g1", "ph1_deg", "g2", "ph2_deg", "k2", "k2_deg",
-                         "k3", "k3_deg", "kout", "c2", "c3", "c4", "c5"};
+  localparam int NPAR = 17;
+  string NAMES[NPAR] = '{"if_a", "f_ref", "g1", "ph1_deg", "g1_dc", "g2", "ph2_deg", "g2_dc",
+                         "k2", "k2_deg", "k3", "k3_deg", "kout", "c2", "c3", "c4", "c5"};
 
   // parameters as measured
-  real if_a, f_ref, g1_ref, ph1_deg, g2_ref, ph2_deg;
+  real if_a, f_ref, g1_ref, ph1_deg, h01, g2_ref, ph2_deg, h02;
   real k2_ref, k2_deg, k3_ref, k3_deg, kout, c2, c3, c4, c5;
 
   // the equations' constants
-  real g1, w1, g2, w2, k2_0, p2, k3_0, p3;
+  real hi1, w1, hi2, w2, k2_0, p2, k3_0, p3;
 
   // states: section low-passes x1, x2 (H = 2g x - u), adder lags z2, z3,
   // and the previous step's inputs
@@ -67,24 +68,26 @@ module aitpass_model #(
     for (int i = 0; i < NPAR; i++)
       if (!seen[i]) $fatal(1, "aitpass_model: %s: no %s", fn, NAMES[i]);
     if_a = val[0];    f_ref = val[1];
-    g1_ref = val[2];  ph1_deg = val[3];
-    g2_ref = val[4];  ph2_deg = val[5];
-    k2_ref = val[6];  k2_deg = val[7];
-    k3_ref = val[8];  k3_deg = val[9];
-    kout = val[10];
-    c2 = val[11];  c3 = val[12];  c4 = val[13];  c5 = val[14];
+    g1_ref = val[2];  ph1_deg = val[3];  h01 = val[4];
+    g2_ref = val[5];  ph2_deg = val[6];  h02 = val[7];
+    k2_ref = val[8];  k2_deg = val[9];
+    k3_ref = val[10]; k3_deg = val[11];
+    kout = val[12];
+    c2 = val[13];  c3 = val[14];  c4 = val[15];  c5 = val[16];
     if (!(if_a > 0) || !(f_ref > 0)) $fatal(1, "aitpass_model: if_a and f_ref must be positive");
   endtask
 
-  // section from its gain and phase at w: H + 1 = 2 g w/(jw + w)
-  task automatic section(input real gm, input real ph_deg, input real w, output real g, output real ws);
-    real pr, pi;
-    pr = 1 + gm * $cos(ph_deg * PI / 180);
-    pi = gm * $sin(ph_deg * PI / 180);
-    if (!(pr > 0) || !(pi < 0))
-      $fatal(1, "aitpass_model: a section's gain %g at %g deg is not 2gw/(s+w) - 1", gm, ph_deg);
-    ws = -w * pr / pi;
-    g  = (pr * pr + pi * pi) / (2 * pr);
+  // section from H = gm e^(j ph) at w and h0: H (jw + ws) = h0 ws - hinf jw
+  task automatic section(input real gm, input real ph_deg, input real h0, input real w,
+                         output real hinf, output real ws);
+    real hr, hi;
+    hr = gm * $cos(ph_deg * PI / 180);
+    hi = gm * $sin(ph_deg * PI / 180);
+    if (!(h0 > hr) || !(hi < 0))
+      $fatal(1, "aitpass_model: a section's gain %g at %g deg with h0 %g is no first-order section",
+             gm, ph_deg, h0);
+    ws   = w * hi / (hr - h0);
+    hinf = -(hr + hi * ws / w);
   endtask
 
   // adder path from its gain and phase at w: K0/(1 + jw/p); a lead is no pole
@@ -97,15 +100,15 @@ module aitpass_model #(
     k0 = km * $sqrt(1 + t * t);
   endtask
 
-  function real d(input real a);
+  function real d(input real y);
     real u;
-    u = a / if_a;
-    return a + if_a * u * u * (c2 + u * (c3 + u * (c4 + u * c5)));
+    u = y / if_a;
+    return y + if_a * u * u * (c2 + u * (c3 + u * (c4 + u * c5)));
   endfunction
 
-  function real dd(input real a);
+  function real dd(input real y);
     real u;
-    u = a / if_a;
+    u = y / if_a;
     return 1 + u * (2 * c2 + u * (3 * c3 + u * (4 * c4 + u * 5 * c5)));
   endfunction
 
@@ -126,19 +129,20 @@ module aitpass_model #(
   endtask
 
   task step;
-    real b1, r1, m1, b2, r2, m2, bk2, rk2, bk3, rk3, s1, al, a, f, fd;
+    real b1, r1, m1, b2, r2, m2, bk2, rk2, bk3, rk3, yd, s1, a, f, fd;
     if (!pwr_on) begin
       rest;
       iout = 0;
       return;
     end
-    // sections: S = m u + 2 g r; clamped, x stays 0 and S = -u
+    // sections: x = b u + r, S = h0 x - hinf (u - x) = m u + (h0 + hinf) r;
+    // clamped, x stays 0 and S = -hinf u
     b1 = clamp ? 0 : bl_b(w1);
     r1 = clamp ? 0 : bl_r(w1, u1p, x1);
     b2 = clamp ? 0 : bl_b(w2);
     r2 = clamp ? 0 : bl_r(w2, u2p, x2);
-    m1 = 2 * g1 * b1 - 1;
-    m2 = 2 * g2 * b2 - 1;
+    m1 = (h01 + hi1) * b1 - hi1;
+    m2 = (h02 + hi2) * b2 - hi2;
     // adder lags: z = bk u + rk (no pole: z = u)
     bk2 = (p2 > 0) ? bl_b(p2) : 1;
     rk2 = (p2 > 0) ? bl_r(p2, ap, z2) : 0;
@@ -146,7 +150,7 @@ module aitpass_model #(
     rk3 = (p3 > 0) ? bl_r(p3, ip, z3) : 0;
     if (cal) begin
       // loop open: K2 and K3 held at rest, no signal into the sections
-      y = 0;
+      y  = 0;
       z2 = 0;
       z3 = 0;
       ap = 0;
@@ -154,25 +158,25 @@ module aitpass_model #(
     end else begin
       // YIN = -K3 z3 - K2 z2, solved with the sections and d in the same step
       for (int k = 0; k < 8; k++) begin
-        s1 = m1 * y + 2 * g1 * r1;
-        al = m2 * s1 + 2 * g2 * r2;
-        f  = y + k3_0 * (bk3 * iin + rk3) + k2_0 * (bk2 * d(al) + rk2);
-        fd = 1 + k2_0 * bk2 * dd(al) * m2 * m1;
+        s1 = m1 * d(y) + (h01 + hi1) * r1;
+        a  = m2 * s1 + (h02 + hi2) * r2;
+        f  = y + k3_0 * (bk3 * iin + rk3) + k2_0 * (bk2 * a + rk2);
+        fd = 1 + k2_0 * bk2 * m2 * m1 * dd(y);
         y  = y - f / fd;
         if (f * f < 1e-36 * if_a * if_a) break;
       end
-      s1 = m1 * y + 2 * g1 * r1;
-      al = m2 * s1 + 2 * g2 * r2;
-      a  = d(al);
+      s1 = m1 * d(y) + (h01 + hi1) * r1;
+      a  = m2 * s1 + (h02 + hi2) * r2;
       z2 = bk2 * a + rk2;
       z3 = bk3 * iin + rk3;
       ap = a;
       ip = iin;
     end
-    s1  = m1 * y + 2 * g1 * r1;
-    x1  = b1 * y + r1;
+    yd  = d(y);
+    s1  = m1 * yd + (h01 + hi1) * r1;
+    x1  = b1 * yd + r1;
     x2  = b2 * s1 + r2;
-    u1p = y;
+    u1p = yd;
     u2p = s1;
     iout = kout * y;
   endtask
@@ -181,8 +185,8 @@ module aitpass_model #(
     real w;
     read_params;
     w = 2 * PI * f_ref;
-    section(g1_ref, ph1_deg, w, g1, w1);
-    section(g2_ref, ph2_deg, w, g2, w2);
+    section(g1_ref, ph1_deg, h01, w, hi1, w1);
+    section(g2_ref, ph2_deg, h02, w, hi2, w2);
     lag(k2_ref, k2_deg, w, k2_0, p2);
     lag(k3_ref, k3_deg, w, k3_0, p3);
     rest;
