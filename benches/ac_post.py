@@ -8,7 +8,9 @@ folder ($SIGNOFF_DIR, else the current folder) and prints
     f0_mhz, q, gain_db, loop_db, loop_deg
 
 Exits non-zero, printing no figure, when the reference current is under half
-its design value (R8) or the extractor refuses the response (R5).
+its design value (R8) or the extractor refuses the response (R5); a response
+refused as unstable whose fitted pair lies in the right half-plane prints
+only its q, negative, so that the q row fails on a figure (R14).
 """
 import cmath
 import math
@@ -16,7 +18,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from aitpass_post import ExtractError, check_reference, at, bandpass, loop_gain, read_wrdata  # noqa: E402
+from aitpass_post import ExtractError, check_reference, at, bandpass, loop_gain, pole_q, read_wrdata  # noqa: E402
 
 
 def main(folder):
@@ -25,7 +27,17 @@ def main(folder):
             if_ua = float(f.read().split("=")[-1])
         check_reference(if_ua)
         freq, cl = read_wrdata(os.path.join(folder, "cl.txt"))
-        f0, q, gain_db = bandpass(freq, cl["h"])
+        try:
+            f0, q, gain_db = bandpass(freq, cl["h"])
+        except ExtractError as e:
+            if "unstable" not in str(e):
+                raise
+            q = pole_q(freq, cl["h"])
+            if q >= 0:
+                raise
+            print(f"ac_post: {e}; no f0, the fitted pair's q only")
+            print(f"q = {q:.4g}")
+            return 0
         fv, lv = read_wrdata(os.path.join(folder, "lv.txt"))
         fi, li = read_wrdata(os.path.join(folder, "li.txt"))
         if len(fv) != len(fi) or len(fv) != len(freq):

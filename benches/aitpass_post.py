@@ -158,6 +158,21 @@ def bandpass(freq, h):
     return f0, q, 20 * math.log10(fm[j])
 
 
+def pole_q(freq, h):
+    """Q of the pole pair fitted around the peak of h, signed: negative for a
+    pair in the right half-plane. For a response that bandpass refuses as
+    unstable, so that the q row fails on a figure (R14)."""
+    freq = np.asarray(freq, float)
+    h = np.asarray(h, complex)
+    k = int(np.argmax(np.abs(h)))
+    if k < 3 or k > len(h) - 4:
+        raise ExtractError("peak at the edge of the sweep")
+    _, (d0, d1), _ = resonance_fit(freq, h, k)
+    if d0 <= 0 or d1 == 0:
+        raise ExtractError("the fitted poles are no resonant pair")
+    return math.sqrt(d0) / d1
+
+
 def loop_gain(va, vb, iy, iinj=1.0):
     """Loop gain by Middlebrook's double injection at one break point.
 
