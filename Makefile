@@ -8,8 +8,9 @@
 #   make cases                         rewrite the extractor's test cases
 #   make layout                        draw the core, build/layout/ap_core.gds
 #   make drc lvs pex                   signoff's checks on the drawn core (drc: and the own rule check)
+#   make model CORNER=tt               the model's THD and dynamic-range sweeps (doc/model.md)
 #
-# Not built yet (later issues): model seq.
+# Not built yet (later issues): seq.
 
 SHELL      := /bin/bash
 PYTHON     ?= python3
@@ -24,6 +25,8 @@ TEMP       ?= 27
 CORNERS    := tt ss_cold ss_hot ff_cold ff_hot
 CORE       := signoff/ap_core.toml
 CORE_GDS   := build/layout/ap_core.gds
+MODEL_DIR  := build/model/$(CORNER)
+PLOT_PY    ?= build/venv/bin/python
 
 .PHONY: all test unit signoff sim corners mc seq-netlist cases clean \
         layout drc lvs pex model seq
@@ -87,7 +90,19 @@ drc: layout
 lvs pex: layout
 	$(SIGNOFF) run $(CORE) --only $@
 
-model seq:
+# the model: its parameters from the model bench and the in-band noise from
+# the noise bench, both at CORNER; then THD against level and the dynamic
+# range on the model; the plot needs matplotlib (PLOT_PY, the venv's)
+model: layout
+	@mkdir -p $(MODEL_DIR)
+	set -o pipefail; $(SIGNOFF) sim $(CONFIG) model --corner $(CORNER) --samples 0 --out $(MODEL_DIR)/sim -j 1 \
+	  | tee $(MODEL_DIR)/model.log | grep -E "^model "
+	set -o pipefail; $(SIGNOFF) sim $(CONFIG) noise --corner $(CORNER) --samples 0 --out $(MODEL_DIR)/noise -j 1 \
+	  | tee $(MODEL_DIR)/noise.log | grep -E "^noise "
+	$(PYTHON) scripts/model_sweeps.py $(MODEL_DIR)/sim/spec/model/$(CORNER)/model.params $(MODEL_DIR)/noise.log $(MODEL_DIR)
+	$(PLOT_PY) scripts/model_plot.py $(MODEL_DIR)/thd.csv doc/model_thd_$(CORNER).png "($(CORNER))"
+
+seq:
 	@echo "make $@: not built yet (see signoff/pending)"; exit 1
 
 clean:

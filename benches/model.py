@@ -80,25 +80,50 @@ def crossing(f, loop, near):
     return 10 ** (lf[0] + (0 - ph[i]) * (lf[1] - lf[0]) / (ph[i + 1] - ph[i]))
 
 
-def low_gain(f, h, fref):
-    """h0 of H = (h0 w - hinf s)/(s + w), fitted over 0.6 to 1.6 fref."""
-    m = (f >= 0.6 * fref) & (f <= 1.6 * fref)
-    s = 2j * np.pi * f[m] / fref
-    hh = h[m]
-    # hh (s + w) = b0 - hinf s: unknowns b0, hinf, w
-    a = np.stack([np.ones_like(s), -s, -hh], axis=1)
-    b = hh * s
-    c, *_ = np.linalg.lstsq(np.concatenate([a.real, a.imag]), np.concatenate([b.real, b.imag]), rcond=None)
-    b0, _, w = c
-    if not w > 0:
-        raise ExtractError("a section's fit has no pole in the left half-plane")
-    return b0 / w
+def section_form(p, x):
+    """H = (h0 w - hinf x)/((x + w)(1 + x/we)), x = s/w_ref, w and we in w_ref."""
+    h0, hinf, w, we = p
+    return (h0 * w - hinf * x) / ((x + w) * (1 + x / we))
 
 
-def distortion(folder, f, g12, f_tone, if_a, levels):
-    """c2..c5 of d(y) = y + I_f sum c_k (y/I_f)^k from the two tones: each
+def fit_section(f, h, fref):
+    """h0, hinf, w/w_ref and we/w_ref of section_form with the section's gain
+    and phase and their slopes (in ln f, from a quadratic over +-10%) at
+    fref: four equations, solved by Newton."""
+    m = (f > 0.9 * fref) & (f < 1.1 * fref)
+    if np.count_nonzero(m) < 5:
+        raise ExtractError("too few points near f_ref for a section's slopes")
+    x = np.log(f[m] / fref)
+    cr, ci = np.polyfit(x, h[m].real, 2), np.polyfit(x, h[m].imag, 2)
+    target = np.array([cr[2], ci[2], cr[1], ci[1]])
+
+    def res(p):
+        v = section_form(p, 1j)
+        dv = (section_form(p, 1j * (1 + 1e-6)) - section_form(p, 1j * (1 - 1e-6))) / 2e-6
+        return np.array([v.real, v.imag, dv.real, dv.imag]) - target
+
+    p = np.array([1.05, 1.5, 1.5, 6.0])
+    for _ in range(60):
+        r = res(p)
+        jac = np.zeros((4, 4))
+        for k in range(4):
+            q = p.copy()
+            q[k] *= 1 + 1e-7
+            jac[:, k] = (res(q) - r) / (p[k] * 1e-7)
+        p = p - np.linalg.solve(jac, r)
+    if np.max(np.abs(res(p))) > 1e-6 or not (p[2] > 0 and p[3] > 0):
+        raise ExtractError(f"a section's fit did not converge ({p})")
+    return p
+
+
+def distortion(folder, f, g12, f_tone, if_a):
+    """c2..c5 of d(y) = y + I_f sum c_k (y/I_f)^k from the two tones, each
     harmonic of a referred to YIN through the chain's own AC at its
-    frequency, its part in phase with the fundamental's k-th power."""
+    frequency: c3 and c5 give the fundamental's gain change at both levels
+    (the loop multiplies it by about 15), c2 and c4 the second harmonic, its
+    size, signed by its part in phase with the fundamental's square. The
+    third harmonic is the chain's memory more than its curve (in phase with
+    the fundamental's cube by -0.1% of 9.8% at tt, 0.85 I_f): d leaves it."""
     rows = []
     for name in ("tone_lo.txt", "tone_hi.txt"):
         t, r = read_wrdata(os.path.join(folder, name))
@@ -107,17 +132,17 @@ def distortion(folder, f, g12, f_tone, if_a, levels):
             raise ExtractError(f"{name}: shorter than three periods")
         g = np.linspace(t[-1] - 3 * per, t[-1], 3 * 512, endpoint=False)
         hy, ha = [], []
-        for k in range(1, 6):
+        for k in range(1, 4):
             e = np.exp(-2j * np.pi * k * f_tone * g)
             hy.append(2 * np.mean(np.interp(g, t, r["y"]) * e))
             ha.append(2 * np.mean(np.interp(g, t, r["a"]) * e) / at(f, g12, k * f_tone))
         u = abs(hy[0]) / if_a
-        ph1 = np.angle(hy[0])
-        inph = [np.real(ha[k - 1] * np.exp(-1j * k * ph1)) / if_a for k in range(1, 6)]
-        rows.append((u, inph, abs(ha[0]) / abs(hy[0]) - 1, [abs(x) / abs(ha[0]) for x in ha]))
-    (u1, p1, _, _), (u2, p2, _, _) = rows
-    c2, c4 = np.linalg.solve([[u1 ** 2 / 2, u1 ** 4 / 2], [u2 ** 2 / 2, u2 ** 4 / 2]], [p1[1], p2[1]])
-    c3, c5 = np.linalg.solve([[u1 ** 3 / 4, 5 * u1 ** 5 / 16], [u2 ** 3 / 4, 5 * u2 ** 5 / 16]], [p1[2], p2[2]])
+        gain = abs(ha[0]) / abs(hy[0]) - 1
+        h2 = abs(ha[1]) / if_a * np.sign(np.real(ha[1] * np.exp(-2j * np.angle(hy[0]))))
+        rows.append((u, gain, h2, abs(ha[1]) / abs(ha[0]), abs(ha[2]) / abs(ha[0])))
+    (u1, g1, q1, _, _), (u2, g2, q2, _, _) = rows
+    c3, c5 = np.linalg.solve([[3 * u1 ** 2 / 4, 10 * u1 ** 4 / 16], [3 * u2 ** 2 / 4, 10 * u2 ** 4 / 16]], [g1, g2])
+    c2, c4 = np.linalg.solve([[u1 ** 2 / 2, u1 ** 4 / 2], [u2 ** 2 / 2, u2 ** 4 / 2]], [q1, q2])
     return (c2, c3, c4, c5), rows
 
 
@@ -136,18 +161,20 @@ def main():
             f0_ac, q_ac, ac_note = None, None, str(e)
         fref = crossing(f, loop, f0_ac or meta["f_tone"])
         p = {"if_a": if_a, "f_ref": fref}
+        meas = {}
         for i, hh in ((1, h1), (2, h2)):
             v = at(f, hh, fref)
-            p[f"g{i}"] = abs(v)
-            p[f"ph{i}_deg"] = math.degrees(np.angle(v))
-            p[f"g{i}_dc"] = low_gain(f, hh, fref)
+            meas[f"g{i}"] = abs(v)
+            meas[f"ph{i}_deg"] = math.degrees(np.angle(v))
+            h0, hinf, w, we = fit_section(f, hh, fref)
+            p.update({f"s{i}_h0": h0, f"s{i}_hinf": hinf, f"s{i}_fw": w * fref, f"s{i}_fe": we * fref})
         for name, kk in (("k2", k2), ("k3", k3)):
             v = at(f, kk, fref)
             p[name] = abs(v)
             p[f"{name}_deg"] = math.degrees(np.angle(v))
         ko = at(f, h / y, fref)
         p["kout"] = abs(ko) * (1 if ko.real > 0 else -1)
-        cs, rows = distortion(folder, f, a / y, meta["f_tone"], if_a, (meta["lo"], meta["hi"]))
+        cs, rows = distortion(folder, f, a / y, meta["f_tone"], if_a)
         p.update(zip(("c2", "c3", "c4", "c5"), cs))
         params = os.path.join(folder, "model.params")
         write_params(params, p, f"written by benches/model.py at {os.environ.get('SIGNOFF_CORNER', '?')}")
@@ -158,13 +185,16 @@ def main():
     print(f"if_ua = {if_a * 1e6:.4g}")
     print(f"fref_mhz = {fref / 1e6:.5g}")
     print(f"loop_db = {20 * math.log10(abs(at(f, loop, fref))):.4g}")
-    for k in ("g1", "ph1_deg", "g1_dc", "g2", "ph2_deg", "g2_dc", "k2", "k2_deg", "k3", "k3_deg", "kout",
-              "c2", "c3", "c4", "c5"):
+    for k, v in meas.items():
+        print(f"{k} = {v:.5g}")
+    for k in ("s1_h0", "s1_hinf", "s1_fw", "s1_fe", "s2_h0", "s2_hinf", "s2_fw", "s2_fe", "k2", "k2_deg",
+              "k3", "k3_deg", "kout", "c2", "c3", "c4", "c5"):
         print(f"{k} = {p[k]:.5g}")
-    for name, (u, _, comp, hd) in zip(("lo", "hi"), rows):
-        print(f"hd2_{name}_pct = {100 * hd[1]:.4g}")
-        print(f"hd3_{name}_pct = {100 * hd[2]:.4g}")
-        print(f"gain_change_{name}_pct = {100 * comp:.4g}")
+    for name, (u, gain, _, hd2, hd3) in zip(("lo", "hi"), rows):
+        print(f"level_{name} = {u:.4g}")
+        print(f"gain_change_{name}_pct = {100 * gain:.4g}")
+        print(f"hd2_{name}_pct = {100 * hd2:.4g}")
+        print(f"hd3_{name}_pct = {100 * hd3:.4g}")
     print(f"f0_mhz = {f0_m / 1e6:.5g}")
     print(f"q = {q_m:.4g}")
     if f0_ac is None:

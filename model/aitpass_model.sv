@@ -1,20 +1,21 @@
 // Real-number model of the Aitpass band-pass macro, currents in A.
 //
-//   YIN = -K3(s) IIN - K2(s) A        adder
-//   S1  = H1(d(YIN)),  A = H2(S1)     sections, d memoryless
+//   YIN  = -K3(s) IIN - K2(s) A        adder
+//   S1   = H1(d(YIN)),  A = H2(S1)     sections, d memoryless
 //   IOUT = kout YIN
 //   T(s) = IOUT/IIN = -kout K3(s) / (1 + K2(s) H1(s) H2(s))
 //
-// Section i: H(s) = (h0 w - hinf s)/(s + w), ideally -(s - w)/(s + w); its
-// w and hinf follow from the measured gain and phase at f_ref and its gain
-// h0 below f0. Adder: K(s) = K0/(1 + s/p), K0 and p from the measured gain
-// and phase at f_ref (the excess phase of R13). d(y) = y + I_f (c2 u^2 +
-// c3 u^3 + c4 u^4 + c5 u^5), u = y/I_f: the two sections' distortion,
-// referred to their input.
+// Section i: H(s) = (h0 w - hinf s)/(s + w) * we/(s + we), ideally
+// -(s - w)/(s + w); h0, hinf, w and the excess pole we are fitted by the
+// model bench to the section's gain and phase and their slopes at f_ref.
+// Adder: K(s) = K0/(1 + s/p), K0 and p from the measured gain and phase at
+// f_ref (the excess phase of R13). d(y) = y + I_f (c2 u^2 + c3 u^3 + c4 u^4
+// + c5 u^5), u = y/I_f: the two sections' distortion, referred to their
+// input.
 //
-// Parameters: "name = value" lines (and # comments) in +params=FILE.
-// Bilinear integration on the fixed step DT; the loop has no delay in it:
-// YIN is solved each step by Newton on the step's equations.
+// Parameters: "name = value" lines (and # comments) in +params=FILE; a
+// frequency of 0 is no pole. Bilinear integration on the fixed step DT; the
+// loop has no delay in it: YIN is solved each step by Newton.
 `timescale 1ns / 1ps
 module aitpass_model #(
     parameter real DT = 1.0  // ns
@@ -26,26 +27,22 @@ module aitpass_model #(
     output real  iout     // signal output current, A
 );
   localparam real PI = 3.14159265358979;
-  localparam int NPAR = 17;
-  string NAMES[NPAR] = '{"if_a", "f_ref", "g1", "ph1_deg", "g1_dc", "g2", "ph2_deg", "g2_dc",
-                         "k2", "k2_deg", "k3", "k3_deg", "kout", "c2", "c3", "c4", "c5"};
+  localparam int NPAR = 19;
+  string NAMES[NPAR] = '{"if_a", "f_ref", "s1_h0", "s1_hinf", "s1_fw", "s1_fe", "s2_h0", "s2_hinf", "s2_fw",
+                         "s2_fe", "k2", "k2_deg", "k3", "k3_deg", "kout", "c2", "c3", "c4", "c5"};
+  real val[NPAR];
 
-  // parameters as measured
-  real if_a, f_ref, g1_ref, ph1_deg, h01, g2_ref, ph2_deg, h02;
-  real k2_ref, k2_deg, k3_ref, k3_deg, kout, c2, c3, c4, c5;
+  // the equations' constants (w in rad/s)
+  real if_a, h01, hi1, w1, we1, h02, hi2, w2, we2, k2_0, p2, k3_0, p3, kout, c2, c3, c4, c5;
 
-  // the equations' constants
-  real hi1, w1, hi2, w2, k2_0, p2, k3_0, p3;
-
-  // states: section low-passes x1, x2 (H = 2g x - u), adder lags z2, z3,
-  // and the previous step's inputs
-  real x1, x2, z2, z3, y, u1p, u2p, ap, ip;
+  // states: section low-passes x (H = h0 x - hinf (u - x)) and excess
+  // poles e, adder lags z, and the previous step's inputs
+  real x1, e1, x2, e2, z2, z3, y, u1p, v1p, u2p, v2p, ap, ip;
 
   task automatic read_params;
     string fn, line, name, rest;
     int fd, n, k;
     real v;
-    real val[NPAR];
     bit seen[NPAR];
     foreach (seen[i]) seen[i] = 0;
     if (!$value$plusargs("params=%s", fn)) $fatal(1, "aitpass_model: no +params=FILE");
@@ -67,30 +64,13 @@ module aitpass_model #(
     $fclose(fd);
     for (int i = 0; i < NPAR; i++)
       if (!seen[i]) $fatal(1, "aitpass_model: %s: no %s", fn, NAMES[i]);
-    if_a = val[0];    f_ref = val[1];
-    g1_ref = val[2];  ph1_deg = val[3];  h01 = val[4];
-    g2_ref = val[5];  ph2_deg = val[6];  h02 = val[7];
-    k2_ref = val[8];  k2_deg = val[9];
-    k3_ref = val[10]; k3_deg = val[11];
-    kout = val[12];
-    c2 = val[13];  c3 = val[14];  c4 = val[15];  c5 = val[16];
-    if (!(if_a > 0) || !(f_ref > 0)) $fatal(1, "aitpass_model: if_a and f_ref must be positive");
+    if (!(val[0] > 0) || !(val[1] > 0)) $fatal(1, "aitpass_model: if_a and f_ref must be positive");
+    for (int i = 4; i <= 9; i++)
+      if (i != 6 && i != 7 && val[i] < 0) $fatal(1, "aitpass_model: %s is negative", NAMES[i]);
+    if (!(val[4] > 0) || !(val[8] > 0)) $fatal(1, "aitpass_model: a section has no pole");
   endtask
 
-  // section from H = gm e^(j ph) at w and h0: H (jw + ws) = h0 ws - hinf jw
-  task automatic section(input real gm, input real ph_deg, input real h0, input real w,
-                         output real hinf, output real ws);
-    real hr, hi;
-    hr = gm * $cos(ph_deg * PI / 180);
-    hi = gm * $sin(ph_deg * PI / 180);
-    if (!(h0 > hr) || !(hi < 0))
-      $fatal(1, "aitpass_model: a section's gain %g at %g deg with h0 %g is no first-order section",
-             gm, ph_deg, h0);
-    ws   = w * hi / (hr - h0);
-    hinf = -(hr + hi * ws / w);
-  endtask
-
-  // adder path from its gain and phase at w: K0/(1 + jw/p); a lead is no pole
+  // adder path from its gain and phase at w: K0/(1 + jw/p); a lead is no lag
   task automatic lag(input real km, input real ph_deg, input real w, output real k0, output real p);
     real t;
     if (!(ph_deg > -89) || ph_deg > 0)
@@ -112,42 +92,56 @@ module aitpass_model #(
     return 1 + u * (2 * c2 + u * (3 * c3 + u * (4 * c4 + u * 5 * c5)));
   endfunction
 
-  // bilinear step of w/(s + w): x = b u + r, r from the last step
+  // bilinear step of w/(s + w): x = b u + r, r from the last step; w = 0 is
+  // no pole (x = u)
   function real bl_b(input real w);
     real h;
+    if (w == 0) return 1;
     h = w * DT * 1e-9 / 2;
     return h / (1 + h);
   endfunction
   function real bl_r(input real w, input real up, input real xp);
     real h;
+    if (w == 0) return 0;
     h = w * DT * 1e-9 / 2;
     return (h * up + (1 - h) * xp) / (1 + h);
   endfunction
 
   task rest;
-    x1 = 0; x2 = 0; z2 = 0; z3 = 0; y = 0; u1p = 0; u2p = 0; ap = 0; ip = 0;
+    x1 = 0; e1 = 0; x2 = 0; e2 = 0; z2 = 0; z3 = 0; y = 0;
+    u1p = 0; v1p = 0; u2p = 0; v2p = 0; ap = 0; ip = 0;
+  endtask
+
+  // one section as an affine map of its input this step: out = m u + c;
+  // clamped, x stays 0 and v = -hinf u
+  task sect(input real h0, input real hi, input real w, input real we, input real up, input real xp,
+            input real vp, input real ep, output real m, output real c, output real bx, output real rx,
+            output real mv, output real cv);
+    real be, re;
+    bx = clamp ? 0 : bl_b(w);
+    rx = clamp ? 0 : bl_r(w, up, xp);
+    mv = (h0 + hi) * bx - hi;
+    cv = (h0 + hi) * rx;
+    be = bl_b(we);
+    re = bl_r(we, vp, ep);
+    m  = be * mv;
+    c  = be * cv + re;
   endtask
 
   task step;
-    real b1, r1, m1, b2, r2, m2, bk2, rk2, bk3, rk3, yd, s1, a, f, fd;
+    real m1, c1, bx1, rx1, mv1, cv1, m2, c2s, bx2, rx2, mv2, cv2;
+    real bk2, rk2, bk3, rk3, yd, v1, s1, v2, a, f, fd;
     if (!pwr_on) begin
       rest;
       iout = 0;
       return;
     end
-    // sections: x = b u + r, S = h0 x - hinf (u - x) = m u + (h0 + hinf) r;
-    // clamped, x stays 0 and S = -hinf u
-    b1 = clamp ? 0 : bl_b(w1);
-    r1 = clamp ? 0 : bl_r(w1, u1p, x1);
-    b2 = clamp ? 0 : bl_b(w2);
-    r2 = clamp ? 0 : bl_r(w2, u2p, x2);
-    m1 = (h01 + hi1) * b1 - hi1;
-    m2 = (h02 + hi2) * b2 - hi2;
-    // adder lags: z = bk u + rk (no pole: z = u)
-    bk2 = (p2 > 0) ? bl_b(p2) : 1;
-    rk2 = (p2 > 0) ? bl_r(p2, ap, z2) : 0;
-    bk3 = (p3 > 0) ? bl_b(p3) : 1;
-    rk3 = (p3 > 0) ? bl_r(p3, ip, z3) : 0;
+    sect(h01, hi1, w1, we1, u1p, x1, v1p, e1, m1, c1, bx1, rx1, mv1, cv1);
+    sect(h02, hi2, w2, we2, u2p, x2, v2p, e2, m2, c2s, bx2, rx2, mv2, cv2);
+    bk2 = bl_b(p2);
+    rk2 = bl_r(p2, ap, z2);
+    bk3 = bl_b(p3);
+    rk3 = bl_r(p3, ip, z3);
     if (cal) begin
       // loop open: K2 and K3 held at rest, no signal into the sections
       y  = 0;
@@ -158,37 +152,53 @@ module aitpass_model #(
     end else begin
       // YIN = -K3 z3 - K2 z2, solved with the sections and d in the same step
       for (int k = 0; k < 8; k++) begin
-        s1 = m1 * d(y) + (h01 + hi1) * r1;
-        a  = m2 * s1 + (h02 + hi2) * r2;
+        a  = m2 * (m1 * d(y) + c1) + c2s;
         f  = y + k3_0 * (bk3 * iin + rk3) + k2_0 * (bk2 * a + rk2);
         fd = 1 + k2_0 * bk2 * m2 * m1 * dd(y);
         y  = y - f / fd;
         if (f * f < 1e-36 * if_a * if_a) break;
       end
-      s1 = m1 * d(y) + (h01 + hi1) * r1;
-      a  = m2 * s1 + (h02 + hi2) * r2;
+      a  = m2 * (m1 * d(y) + c1) + c2s;
       z2 = bk2 * a + rk2;
       z3 = bk3 * iin + rk3;
       ap = a;
       ip = iin;
     end
     yd  = d(y);
-    s1  = m1 * yd + (h01 + hi1) * r1;
-    x1  = b1 * yd + r1;
-    x2  = b2 * s1 + r2;
+    x1  = bx1 * yd + rx1;
+    v1  = mv1 * yd + cv1;
+    s1  = m1 * yd + c1;
+    e1  = s1;
+    x2  = bx2 * s1 + rx2;
+    v2  = mv2 * s1 + cv2;
+    e2  = m2 * s1 + c2s;
     u1p = yd;
+    v1p = v1;
     u2p = s1;
+    v2p = v2;
     iout = kout * y;
   endtask
 
   initial begin
     real w;
     read_params;
-    w = 2 * PI * f_ref;
-    section(g1_ref, ph1_deg, h01, w, hi1, w1);
-    section(g2_ref, ph2_deg, h02, w, hi2, w2);
-    lag(k2_ref, k2_deg, w, k2_0, p2);
-    lag(k3_ref, k3_deg, w, k3_0, p3);
+    if_a = val[0];
+    w    = 2 * PI * val[1];
+    h01  = val[2];
+    hi1  = val[3];
+    w1   = 2 * PI * val[4];
+    we1  = 2 * PI * val[5];
+    h02  = val[6];
+    hi2  = val[7];
+    w2   = 2 * PI * val[8];
+    we2  = 2 * PI * val[9];
+    lag(val[10], val[11], w, k2_0, p2);
+    lag(val[12], val[13], w, k3_0, p3);
+    kout = val[14];
+    c2   = val[15];
+    c3   = val[16];
+    c4   = val[17];
+    c5   = val[18];
     rest;
     iout = 0;
     forever begin

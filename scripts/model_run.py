@@ -7,7 +7,7 @@ import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SOURCES = [os.path.join(ROOT, "model", "aitpass_model.sv"), os.path.join(ROOT, "model", "tb_model.sv")]
-NAMES = ["if_a", "f_ref", "g1", "ph1_deg", "g1_dc", "g2", "ph2_deg", "g2_dc",
+NAMES = ["if_a", "f_ref", "s1_h0", "s1_hinf", "s1_fw", "s1_fe", "s2_h0", "s2_hinf", "s2_fw", "s2_fe",
          "k2", "k2_deg", "k3", "k3_deg", "kout", "c2", "c3", "c4", "c5"]
 
 
@@ -48,8 +48,10 @@ def run(vvp, params, out, amp, freq, tstop_ns, tsave_ns=0.0, ts_ns=1.0):
     if r.returncode != 0 or "FATAL" in r.stdout or not os.path.isfile(out):
         raise ModelError(f"the model failed: {(r.stdout + r.stderr).strip()}")
     d = np.loadtxt(out, ndmin=2)
-    if d.shape[0] < 10 or d.shape[1] != 2 or not np.all(np.isfinite(d)):
+    if d.shape[0] < 10 or d.shape[1] != 2:
         raise ModelError(f"{out}: no usable record")
+    if not np.all(np.isfinite(d)):
+        raise ModelError(f"{out}: the output diverged (not finite)")
     return d[:, 0], d[:, 1]
 
 
