@@ -88,14 +88,14 @@ def section_form(p, x):
 
 def fit_section(f, h, fref):
     """h0, hinf, w/w_ref and we/w_ref of section_form with the section's gain
-    and phase and their slopes (in ln f, from a quadratic over +-10%) at
+    and phase and their slopes (in ln f, from a cubic over +-10%) at
     fref: four equations, solved by Newton."""
     m = (f > 0.9 * fref) & (f < 1.1 * fref)
     if np.count_nonzero(m) < 5:
         raise ExtractError("too few points near f_ref for a section's slopes")
     x = np.log(f[m] / fref)
-    cr, ci = np.polyfit(x, h[m].real, 2), np.polyfit(x, h[m].imag, 2)
-    target = np.array([cr[2], ci[2], cr[1], ci[1]])
+    cr, ci = np.polyfit(x, h[m].real, 3), np.polyfit(x, h[m].imag, 3)
+    target = np.array([cr[3], ci[3], cr[2], ci[2]])
 
     def res(p):
         v = section_form(p, 1j)

@@ -137,3 +137,13 @@ def test_dead_reference_fails_the_run():
     ap.check_reference(4.9)
     with pytest.raises(ap.ExtractError, match="under half"):
         ap.check_reference(0.0)
+
+
+def test_unstable_pair_gives_a_negative_pole_q():
+    # the Q = 30 case mirrored into the right half-plane: bandpass refuses it,
+    # pole_q gives -30, so the q row fails on a figure (R14)
+    freq, v = ap.read_wrdata(case("bandpass_grid_unstable.txt"))
+    h = list(v.values())[0]
+    assert ap.pole_q(freq, h) == pytest.approx(-30, rel=1e-3)
+    freq, v = ap.read_wrdata(case("bandpass_grid.txt"))
+    assert ap.pole_q(freq, list(v.values())[0]) > 0

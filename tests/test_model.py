@@ -1,8 +1,10 @@
 """Short tests of the real-number model in Icarus: a known second-order
-response through the model's own simulation, and parameter files that must
-fail (missing, garbled, a name missing)."""
+response through the model's own simulation, parameter files that must fail
+(missing, garbled, a name missing), the sequencer's states, and the model
+bench's section fit."""
 import math
 import os
+import subprocess
 import sys
 
 import numpy as np
@@ -10,6 +12,7 @@ import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "scripts"))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
 import model_run as mr  # noqa: E402
 
 
@@ -44,3 +47,28 @@ def test_second_order_gain_at_f0(vvp, tmp_path):
 def test_bad_parameter_file_fails(vvp, tmp_path, params, says):
     with pytest.raises(mr.ModelError, match=says):
         mr.run(vvp, case(params), str(tmp_path / "out.txt"), 1e-9, 0, 100)
+
+
+def test_states(tmp_path):
+    # OFF: 0; WAIT: the loop closed on clamped sections, -K3/(1 + K2) of the
+    # input; CAL: loop open, 0; RUN: the band-pass, gain 1 at f0
+    vvp = str(tmp_path / "modes.vvp")
+    r = subprocess.run(["iverilog", "-g2012", "-o", vvp, mr.SOURCES[0], case("tb_modes.sv")],
+                       capture_output=True, text=True)
+    assert r.returncode == 0, r.stderr
+    r = subprocess.run(["vvp", "-n", vvp, "+params=" + os.path.join(ROOT, "model", "nominal.params")],
+                       capture_output=True, text=True)
+    pk = {ln.split()[0]: float(ln.split()[1]) for ln in r.stdout.splitlines() if len(ln.split()) == 2}
+    assert pk["off"] == 0
+    assert pk["wait"] == pytest.approx(1e-7 * 0.0645161 / (1 + 0.935484), rel=1e-2)
+    assert pk["cal"] == 0
+    assert pk["run"] == pytest.approx(1e-7, rel=0.05)
+
+
+def test_section_fit_recovers_its_form():
+    import model as mb
+    # on the model bench's grid (100 a decade), f_ref between its points
+    f = 10 ** np.arange(5.6, 6.9, 0.01)
+    p = (1.04, 1.9, 1.7, 5.9)
+    h = mb.section_form(p, 1j * f / 1.2607e6)
+    assert mb.fit_section(f, h, 1.2607e6) == pytest.approx(p, rel=2e-3)
