@@ -158,19 +158,25 @@ def bandpass(freq, h):
     return f0, q, 20 * math.log10(fm[j])
 
 
-def pole_q(freq, h):
-    """Q of the pole pair fitted around the peak of h, signed: negative for a
-    pair in the right half-plane. For a response that bandpass refuses as
-    unstable, so that the q row fails on a figure (R14)."""
+def loop_q(freq, t, near):
+    """Q = (1 + K)/(2 (1 - K)) from the loop gain t at its -180 degree point
+    nearest the frequency `near`, K = |t| there; negative once K passes one.
+    For a response that bandpass refuses, so that an unstable loop fails the
+    q row on a figure (R14). Returns (f, K, Q)."""
     freq = np.asarray(freq, float)
-    h = np.asarray(h, complex)
-    k = int(np.argmax(np.abs(h)))
-    if k < 3 or k > len(h) - 4:
-        raise ExtractError("peak at the edge of the sweep")
-    _, (d0, d1), _ = resonance_fit(freq, h, k)
-    if d0 <= 0 or d1 == 0:
-        raise ExtractError("the fitted poles are no resonant pair")
-    return math.sqrt(d0) / d1
+    ph = np.unwrap(np.angle(np.asarray(t, complex)))
+    x = (ph - math.pi) / (2 * math.pi)
+    idx = [i for i in range(len(freq) - 1) if math.floor(x[i]) != math.floor(x[i + 1])]
+    if not idx:
+        raise ExtractError("the loop gain never reaches -180 degrees in the sweep")
+    i = min(idx, key=lambda j: abs(math.log(freq[j] / near)))
+    c = math.floor(max(x[i], x[i + 1]))
+    r = (c - x[i]) / (x[i + 1] - x[i])
+    lf = math.log10(freq[i]) + r * (math.log10(freq[i + 1]) - math.log10(freq[i]))
+    k = abs(t[i]) + r * (abs(t[i + 1]) - abs(t[i]))
+    if k == 1:
+        raise ExtractError("the loop gain is one at -180 degrees")
+    return 10 ** lf, k, (1 + k) / (2 * (1 - k))
 
 
 def loop_gain(va, vb, iy, iinj=1.0):

@@ -139,11 +139,14 @@ def test_dead_reference_fails_the_run():
         ap.check_reference(0.0)
 
 
-def test_unstable_pair_gives_a_negative_pole_q():
-    # the Q = 30 case mirrored into the right half-plane: bandpass refuses it,
-    # pole_q gives -30, so the q row fails on a figure (R14)
-    freq, v = ap.read_wrdata(case("bandpass_grid_unstable.txt"))
-    h = list(v.values())[0]
-    assert ap.pole_q(freq, h) == pytest.approx(-30, rel=1e-3)
-    freq, v = ap.read_wrdata(case("bandpass_grid.txt"))
-    assert ap.pole_q(freq, list(v.values())[0]) > 0
+def test_loop_q_signs():
+    # an ideal loop K (s - w)^2/(s + w)^2 reaches -180 degrees at w with gain K
+    # (t, positive at DC for negative feedback, is -K there): below one Q is
+    # the design's, over one it is negative, so the q row fails on a figure
+    f = np.logspace(5, 7, 201)
+    x = 1j * f / 1.3e6
+    for k, q in ((29 / 31, 15.0), (1.63, 2.63 / (2 * -0.63))):
+        fk, kk, qq = ap.loop_q(f, k * ((x - 1) / (x + 1)) ** 2, 1.2e6)
+        assert fk == pytest.approx(1.3e6, rel=1e-3)
+        assert kk == pytest.approx(k, rel=1e-3)
+        assert qq == pytest.approx(q, rel=1e-2)
