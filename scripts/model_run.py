@@ -40,11 +40,12 @@ def compile_model(folder):
     return vvp
 
 
-def run(vvp, params, out, amp, freq, tstop_ns, tsave_ns=0.0, ts_ns=1.0):
-    """Drives the model (tb_model.sv) and returns (t, iout)."""
+def run(vvp, params, out, amp, freq, tstop_ns, tsave_ns=0.0, ts_ns=1.0, stop=0.0):
+    """Drives the model (tb_model.sv) and returns (t, iout); the run ends
+    early once |iout| passes stop (A), when stop is positive."""
     r = subprocess.run(["vvp", "-n", vvp, f"+params={params}", f"+out={out}", f"+amp={amp:.9g}",
                         f"+freq={freq:.9g}", f"+tstop={tstop_ns:.9g}", f"+tsave={tsave_ns:.9g}",
-                        f"+ts={ts_ns:.9g}"], capture_output=True, text=True)
+                        f"+ts={ts_ns:.9g}", f"+stop={stop:.9g}"], capture_output=True, text=True)
     if r.returncode != 0 or "FATAL" in r.stdout or not os.path.isfile(out):
         raise ModelError(f"the model failed: {(r.stdout + r.stderr).strip()}")
     d = np.loadtxt(out, ndmin=2)
@@ -79,7 +80,7 @@ def impulse_poles(params, folder):
     has grown to 0.05 I_f."""
     if_a = read_params(params)["if_a"]
     vvp = compile_model(folder)
-    t, y = run(vvp, params, os.path.join(folder, "impulse.txt"), 1e-6 * if_a, 0, 30000, 2000, 20)
+    t, y = run(vvp, params, os.path.join(folder, "impulse.txt"), 1e-6 * if_a, 0, 30000, 2000, 20, 0.05 * if_a)
     big = np.nonzero(np.abs(y) > 0.05 * if_a)[0]
     n = big[0] if len(big) else len(y)
     if n < 60:
