@@ -59,7 +59,7 @@ def tone(vvp, params, folder, if_a, f0, q, level):
         err = h[0] / target - 1
         if abs(err) < 0.02:
             thd = 100 * math.sqrt(np.sum(h[1:] ** 2)) / h[0]
-            return amp, h[0], thd, 100 * h[1] / h[0], 100 * h[2] / h[0], f"{k + 1} runs"
+            return amp, h[0], thd, 100 * h[1] / h[0], 100 * h[2] / h[0], f"runs: {k + 1}"
         amp *= target / h[0]
     return amp, h[0], None, None, None, f"level {100 * err:+.2g}% off after three corrections"
 
