@@ -348,6 +348,35 @@ tt, this cut; the figure is the square root of T(100 kHz)/K2).
 - pd_set: buffer at 50 degrees unloaded: 1 pF on its output; VQ offset
   +2.9 mV at ff_hot: mirror W/L 3.
 
+### Model (third issue; doc/model.md)
+
+- The model's first sections, H = (h0 w - hinf s)/(s + w) matched to gain
+  and phase at f_ref, put f0 within 0.05% of the macro's AC at every corner
+  but Q 10 to 13% low (13.78 against 15.59 at tt, 9.48 against 10.62 at
+  ss_hot; sim model at each corner on a6eac1c):
+  the sections' phase falls faster than that form near f0 (their own excess
+  phase), and Q follows the loop's phase slope. An excess pole per section,
+  fitted to the gain and phase and their slopes at f_ref, gives Q 15.81
+  at tt and within 1.8% at every corner (sim model on 63385eb).
+- A distortion term fitted to the harmonics' parts in phase with the
+  fundamental compressed the fundamental by 4.7% at 0.5 I_f, where the
+  chain's gain changes by -0.65% (and +5.7% at 0.85 I_f; a hand run of
+  the model bench at tt on a6eac1c): the loop
+  multiplies that by about 15. The third harmonic is nearly all memory
+  (in phase with the fundamental's cube by -0.1% of its 9.8% at 0.85 I_f).
+  The odd terms now carry the fundamental's gain change, the even terms the
+  second harmonic; the model leaves the third, and reads THD at 0.5 I_f
+  2% high to 44% low against the tone bench (doc/model.md).
+- A tone of 1.5 I_f into YIN is beyond the sections: YIN's DC is 0.94 I_f
+  at tt. The upper tone is 0.85 I_f.
+- The ac post printed no figure for the K2 fault (its closed loop is no
+  resonance: fit off by 8%), so the q row failed by a crash. A refused
+  response whose loop gain passes one at -180 degrees now prints
+  q = (1 + K)/(2 (1 - K)), negative.
+- The model's impulse response under the K2 fault grew until its distortion
+  polynomial overflowed and the record held NaN: the run now ends once the
+  output passes 0.05 I_f, and the poles are fitted before that.
+
 ## In-loop devices (R4, R15)
 
 Per section at tt (operating point of sim ac tt; capacitances from the
