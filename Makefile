@@ -1,20 +1,3 @@
-# Aitpass: build, simulate and sign off the band-pass macro.
-#
-#   make test                          the README's test command (CI runs it)
-#   make sim CORNER=tt VDD=1.2 TEMP=27 f0, Q, THD and wake-up time at one corner
-#   make corners                       the same benches at every corner
-#   make mc                            the ac bench over 16 fixed-seed mismatch samples
-#   make seq-netlist                   synthesise the sequencer to kit cells
-#   make seq                           the sequencer's bench, reset test and OpenROAD flow
-#   make cases                         rewrite the extractor's test cases
-#   make layout                        draw the core, build/layout/ap_core.gds
-#   make drc lvs pex                   signoff's checks on the drawn core (drc: and the own rule check)
-#   make plots                         the datasheet's plots: ac at every corner, wake at tt, into doc/
-#   make plots-png                     the same plots from the runs already in build/plots
-#   make datasheet RUN="..."           the datasheet's rows table from a run's values.csv (SIGNOFF_OUT)
-#
-# Not built yet (later issues): model.
-
 SHELL      := /bin/bash
 PYTHON     ?= python3
 YOSYS      ?= yosys
@@ -30,13 +13,15 @@ CORE       := signoff/ap_core.toml
 CORE_GDS   := build/layout/ap_core.gds
 PLOTS      := build/plots
 SIGNOFF_OUT ?= build/signoff
+MODEL_DIR  := build/model/$(CORNER)
+PLOT_PY    ?= build/venv/bin/python
 
 .PHONY: all test unit signoff sim corners mc seq-netlist cases clean \
         layout drc lvs pex model seq plots plots-png plot-ac plot-wake datasheet
 
 all: seq-netlist
 
-# --- logic -------------------------------------------------------------------
+# logic
 build/seq/aitpass_seq.json: rtl/aitpass_seq.sv scripts/synth_seq.tcl
 	@mkdir -p build/seq
 	TMPDIR=/tmp PDK_ROOT=$(PDK_ROOT) $(YOSYS) -q -l build/seq/yosys.log -c scripts/synth_seq.tcl
@@ -53,7 +38,7 @@ seq: seq-netlist
 	bash scripts/seq_reset.sh
 	bash scripts/seq_flow.sh
 
-# --- tests and sign-off --------------------------------------------------------
+# tests and sign-off
 cases:
 	$(PYTHON) tests/gen_cases.py
 
@@ -72,7 +57,7 @@ signoff: seq-netlist layout
 
 test: unit signoff
 
-# --- design work -----------------------------------------------------------------
+# design work
 # One bench at one corner, nominal only (no mismatch samples).
 sim: seq-netlist
 	@for b in ac tone wake; do \
@@ -133,8 +118,17 @@ datasheet:
 	$(PYTHON) scripts/datasheet_table.py --core $(SIGNOFF_OUT)/ap_core/spec/values.csv \
 	  $(SIGNOFF_OUT)/aitpass/spec/values.csv "$(RUN)"
 
-model:
-	@echo "make $@: not built yet (see signoff/pending)"; exit 1
+# the model: its parameters from the model bench and the in-band noise from
+# the noise bench, both at CORNER; then THD against level and the dynamic
+# range on the model; the plot needs matplotlib (PLOT_PY, the venv's)
+model: layout
+	@mkdir -p $(MODEL_DIR)
+	set -o pipefail; $(SIGNOFF) sim $(CONFIG) model --corner $(CORNER) --samples 0 --out $(MODEL_DIR)/sim -j 1 \
+	  | tee $(MODEL_DIR)/model.log | grep -E "^model "
+	set -o pipefail; $(SIGNOFF) sim $(CONFIG) noise --corner $(CORNER) --samples 0 --out $(MODEL_DIR)/noise -j 1 \
+	  | tee $(MODEL_DIR)/noise.log | grep -E "^noise "
+	$(PYTHON) scripts/model_sweeps.py $(MODEL_DIR)/sim/spec/model/$(CORNER)/model.params $(MODEL_DIR)/noise.log $(MODEL_DIR)
+	$(PLOT_PY) scripts/model_plot.py $(MODEL_DIR)/thd.csv doc/model_thd_$(CORNER).png "($(CORNER))"
 
 clean:
 	rm -rf build

@@ -158,6 +158,27 @@ def bandpass(freq, h):
     return f0, q, 20 * math.log10(fm[j])
 
 
+def loop_q(freq, t, near):
+    """Q = (1 + K)/(2 (1 - K)) from the loop gain t at its -180 degree point
+    nearest the frequency `near`, K = |t| there; negative once K passes one.
+    For a response that bandpass refuses, so that an unstable loop fails the
+    q row on a figure (R14). Returns (f, K, Q)."""
+    freq = np.asarray(freq, float)
+    ph = np.unwrap(np.angle(np.asarray(t, complex)))
+    x = (ph - math.pi) / (2 * math.pi)
+    idx = [i for i in range(len(freq) - 1) if math.floor(x[i]) != math.floor(x[i + 1])]
+    if not idx:
+        raise ExtractError("the loop gain never reaches -180 degrees in the sweep")
+    i = min(idx, key=lambda j: abs(math.log(freq[j] / near)))
+    c = math.floor(max(x[i], x[i + 1]))
+    r = (c - x[i]) / (x[i + 1] - x[i])
+    lf = math.log10(freq[i]) + r * (math.log10(freq[i + 1]) - math.log10(freq[i]))
+    k = abs(t[i]) + r * (abs(t[i + 1]) - abs(t[i]))
+    if k == 1:
+        raise ExtractError("the loop gain is one at -180 degrees")
+    return 10 ** lf, k, (1 + k) / (2 * (1 - k))
+
+
 def loop_gain(va, vb, iy, iinj=1.0):
     """Loop gain by Middlebrook's double injection at one break point.
 

@@ -137,3 +137,16 @@ def test_dead_reference_fails_the_run():
     ap.check_reference(4.9)
     with pytest.raises(ap.ExtractError, match="under half"):
         ap.check_reference(0.0)
+
+
+def test_loop_q_signs():
+    # an ideal loop K (s - w)^2/(s + w)^2 reaches -180 degrees at w with gain K
+    # (t, positive at DC for negative feedback, is -K there): below one Q is
+    # the design's, over one it is negative, so the q row fails on a figure
+    f = np.logspace(5, 7, 201)
+    x = 1j * f / 1.3e6
+    for k, q in ((29 / 31, 15.0), (1.63, 2.63 / (2 * -0.63))):
+        fk, kk, qq = ap.loop_q(f, k * ((x - 1) / (x + 1)) ** 2, 1.2e6)
+        assert fk == pytest.approx(1.3e6, rel=1e-3)
+        assert kk == pytest.approx(k, rel=1e-3)
+        assert qq == pytest.approx(q, rel=1e-2)
