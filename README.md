@@ -97,7 +97,10 @@ stands in `signoff/pending` with its reason.
 | `make cases` | rewrite the extractor's test cases (`tests/gen_cases.py`) |
 | `make layout` | draws the core, `build/layout/ap_core.gds` (`scripts/draw_core.py`) |
 | `make drc lvs pex` | signoff's checks on the drawn core; drc adds the project's own rule check (`scripts/rule_check.py`) |
-| `make model seq` | not built yet (they fail, saying so) |
+| `make model CORNER=tt` | the model's parameters at one corner, then THD against level and the dynamic range on the model (`doc/model.md`) |
+| `make seq` | the sequencer's self-checking bench, the Icarus reset test and the OpenROAD flow |
+| `make plots`, `make plots-png` | the datasheet's plots (ac at every corner, wake at tt), from new runs or from those in `build/plots` |
+| `make datasheet RUN="..." SIGNOFF_OUT=...` | the datasheet's rows table from a run's figures |
 
 ## Tools the project needs
 
@@ -106,8 +109,11 @@ stands in `signoff/pending` with its reason.
   `SIGNOFF OPEN` means that everything that failed stands in
   `signoff/pending`.
 - ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Yosys with
-  read_slang, Python 3 with numpy and pytest (`.ci/run` installs the Python
-  packages in a venv under `build/`).
+  read_slang, Icarus Verilog 13 (the model, the sequencer's bench and reset
+  test), OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME` (the
+  sequencer's flow), Python 3 with numpy and pytest (`.ci/run` installs the
+  Python packages in a venv under `build/`); matplotlib for `make plots` and
+  `make model`'s plot.
 
 ## Layout of the repository
 

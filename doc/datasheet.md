@@ -224,7 +224,7 @@ fitted peak that the rows give.
 
 THD against output level, from the real-number model (`make model`):
 
-![THD against level, model](model_thd.png)
+![THD against level, model](model_thd_tt.png)
 
 Wake-up at tt: the current into IOUT with its settled amplitude's 1 dB
 window, and EN, PWR_ON, CLAMP, CAL and READY (`make plots`: the wake bench
