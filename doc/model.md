@@ -47,8 +47,9 @@ transistors), in RUN with the servos settled at the operating point:
   v(S1). Run B injects 1 A at S1. From the two: K2 and K3
   (y = -K3 i_in - K2 a), the S1 node's impedance, H1 (a Norton source into
   S1) and H2, at every frequency.
-- Two tones into YIN with the loop opened for AC (1 H and 1 uF, a short and
-  an open in the AC runs), 0.5 and 0.85 I_f peak at the closed loop's peak:
+- Two tones into YIN with the loop opened for AC (Lb 1 H in series, Cb
+  1 uF to ground; 1 pH and 1e-21 F in the AC runs), 0.5 and 0.85 I_f peak
+  at the closed loop's peak:
   the harmonics of a, referred to YIN through the chain's own AC at each
   harmonic. c3 and c5 give the fundamental's gain change at both levels,
   c2 and c4 the second harmonic (its size, signed by its part in phase with
@@ -63,9 +64,9 @@ the parameters. One run takes 86 to 116 s of one core (the runs below):
 ngspice most of it (model load 14 s, operating point 13 s, two AC sweeps of
 131 points, two transients of five periods), Icarus 2 s.
 
-The brief asked for the sections' distortion at 0.5 and 1.5 I_f. YIN's DC is
-0.94 I_f at tt (the adder's y at the operating point), so a tone over it
-cuts section 1's compressor off; the upper tone is 0.85 I_f.
+The upper tone is 0.85 I_f, not the issue's 1.5 I_f: YIN's DC is 0.94 I_f
+at tt (the adder's y at the operating point), and a deeper tone cuts
+section 1's compressor off.
 
 ## Figures by corner
 
