@@ -65,8 +65,9 @@ cells of commit 7233a62 (the macro on the extracted core), ``mc`` the ac bench's
      - major
      - EN or RST_N low clears every flop; benches pulse RST_N
      - pd at ff_hot
-     - 0.694 uA at ff_hot (CI run of af709a6); the sequencer's own bench is
-       issue 7
+     - closed: 0.8263 uA at ff_hot with the latch-based clock gate (CI run
+       of 1fd08fb); the sequencer bench's cases EN falling as CLK stops and
+       RST_N mid-run pass (seq, 46 checks, 0 failures, same run)
    * - R8 a dead reference passes; a short power-down never restarts
      - major
      - static start-up; every bench checks I_f; startup covers ramp, long
@@ -98,13 +99,18 @@ cells of commit 7233a62 (the macro on the extracted core), ``mc`` the ac bench's
    * - R13 the model would miss the excess phase
      - major
      - the model takes each block's gain and phase at f0
-     - model_f0 (issue 7)
-     - not built yet
+     - model_f0 at every corner (model bench)
+     - closed: 0.011 to 0.055% over the five corners (CI run of 1fd08fb);
+       the sections carry an excess-phase pole fitted to their gain,
+       phase and slopes at f0 (doc/model.md)
    * - R14 the planted mirror slip might fail nothing
      - minor
      - the slip is the K2 array at 31 units
-     - q row under that fault (issue 7)
-     - not built yet
+     - faults k2_array_q (q row) and k2_array_model_q (model_q row)
+     - model_q caught: the model's Q -2.46 to -2.83 at every corner (CI run
+       of 1fd08fb); the q row's check cannot judge while the q row fails
+       without the fault (pending); under the fault its 16 samples give q
+       -1.96 to -2.39
    * - R15 matching areas break bandwidth and current
      - major
      - compressor node capped; servos take the offsets
@@ -134,7 +140,11 @@ cells of commit 7233a62 (the macro on the extracted core), ``mc`` the ac bench's
        (design notes 10); no stall in the CI run: wake 24.44 us tt, 25.98
        ss_hot, 16.25 ff_hot; at ff_cold the output still moves at the end
        and at ss_cold the running part is not settled (open, wake row in
-       pending); a run of the cut before stalled at ss_cold (9.50 us)
+       pending); a run of the cut before stalled at ss_cold (9.50 us); in
+       the CI run of 1fd08fb (latch-based clock gate) wake at ss_cold had not
+       finished after its 30 minutes, with no stall reported, and a scratch
+       deck of the sequencer alone, outputs unloaded, stalled at 19.25 us
+       (node clamp): open
    * - R19 one servo for the loop leaves a second-order K error
      - major
      - one servo per section

@@ -7,16 +7,20 @@ radio on IHP SG13G2: a current-mode companding (log-domain) filter centred at
 Its limits are those of the "Aitpass specification", locked in
 `signoff/aitpass.limits.toml` and `signoff/ap_core.limits.toml`.
 
-State: the second cut. Each section's DC gain is held by its own servo
-(bounded in range, acquired in the sequencer's CAL state, its sense diodes
-bypassed at f0 so that the signal does not move it), the exponential
-devices' drains are lifted over 8 V_T at every corner, and the core (both
-sections with their four DDCC+) is drawn, DRC and LVS clean, and extracted:
-every macro bench simulates the extracted core. The verdict of `signoff run
-signoff/aitpass.toml` is SIGNOFF OPEN: what fails stands in
-`signoff/pending` with its figure and reason (f0 and q over mismatch, THD at
-the hot corners, wake at the cold corners, and the model and sequencer rows
-of the next issue).
+State: the second cut, with its model, the sequencer's benches and flow,
+and a datasheet (`doc/datasheet.md`). Each section's DC gain is held by its
+own servo (bounded in range, acquired in the sequencer's CAL state, its
+sense diodes bypassed at f0 so that the signal does not move it), the
+exponential devices' drains are lifted over 8 V_T at every corner, and the
+core (both sections with their four DDCC+) is drawn, DRC and LVS clean, and
+extracted: every macro bench simulates the extracted core. A real-number
+SystemVerilog model (`model/`) takes its parameters from the blocks at each
+corner and meets the transistors' f0 within 0.06%; the sequencer's clock
+is gated by the kit's latch-based gate, and its bench, reset test and
+OpenROAD flow pass. The verdict of `signoff run signoff/aitpass.toml` is
+SIGNOFF OPEN: what fails stands in `signoff/pending` with its figure and
+reason (f0 and q over mismatch, THD at the hot corners, wake at the cold
+corners, the K2 fault's q check, and CI's time).
 
 ## Block diagram
 
@@ -53,37 +57,48 @@ Q is near 15 (K near 29/31) at tt.
 | `cells/aitpass_analog.sp`, `cells/aitpass.sp` | wiring |
 | `cells/ap_core.sp` | the drawn core: both sections (`scripts/draw_core.py` draws it) |
 | `rtl/aitpass_seq.sv` | wake-up sequencer (OFF, WAIT for 16 CLK, CAL for 16, RUN) |
+| `model/aitpass_model.sv` | the real-number model: T(s) from the sections and the adder, with a memoryless distortion term (`doc/model.md`) |
+| `flow/seq/`, `scripts/seq_flow.sh` | the sequencer through the kit's stock OpenROAD flow, timed at slow and fast with a 5% derate |
 
 ## Results (second cut)
 
 Figures of the run `make test` (`.ci/run`) on a clean clone of commit
-7233a62 with an empty HOME, 18.8 minutes on 8 cores (the commits after it
-change the pending list and the docs only). Every macro bench simulates the
-core extracted from its layout and the other blocks (adder, reference,
-pd_set, sequencer cells) from their transistor netlists; signoff's tables
-label such runs "schematic" because those blocks have no layout. Every
-figure of the measured rows is in `doc/results.md` (written by
-`scripts/results_table.py`); thd and wake at the corners without a figure,
-and the unstable sample, come from the same run's post logs; what is unmet
-stands in `signoff/pending` with its reason.
+1fd08fb with an empty HOME, 46.0 minutes on 8 cores (the commits after it
+change the pending list and the docs only). This machine runs ngspice
+about 1.9 times as long as the one of the CI run of 7233a62 (18.8 minutes,
+the same analog cells: the ac bench at tt takes 57 s here against about
+30 s there), and the wake bench at ss_cold ran out of its 30 minutes. Every
+macro bench simulates the core extracted from its layout and the other
+blocks (adder, reference, pd_set, sequencer cells) from their transistor
+netlists; signoff's tables label such runs "schematic" because those
+blocks have no layout. Every figure of the measured rows is in
+`doc/results.md` (written by `scripts/results_table.py`) and in the
+datasheet's table (`scripts/datasheet_table.py`); thd and wake at the
+corners without a figure, and the unstable sample's f0, come from the same
+run's post logs; what is unmet stands in `signoff/pending` with its reason.
 
 | row | limit | tt | other corners and samples | bench |
 |---|---|---|---|---|
 | f0_typical | 1.235 to 1.365 MHz, extracted core | 1.2686 MHz | - | ac |
 | f0 | 0.91 to 1.69 MHz, 16 samples | 1.2686 MHz | 15 samples 1.2462 to 1.3001; sample 5 no figure, unstable (unmet) | ac |
-| q | 8 to 30, 16 samples | 15.59 | 15 samples 9.549 to 85.07, 2 over 30; sample 5 unstable (unmet) | ac |
+| q | 8 to 30, 16 samples | 15.59 | 15 samples 9.549 to 85.07, 2 over 30; sample 5 -222.8, an unstable pair (unmet) | ac |
 | f0_corners (project) | 0.91 to 1.69 MHz, every corner | 1.2686 | ss_cold 1.0467, ss_hot 1.0011, ff_cold 1.597, ff_hot 1.4767 | ac |
 | q_corners (project) | 8 to 30, every corner | 15.59 | ss_cold 16.9, ss_hot 10.62, ff_cold 16.97, ff_hot 13.32 | ac |
 | gain_f0 (project) | -1 to +1 dB | 0.6274 dB | - | ac |
 | thd | at most 3% | 2.299% | ss_cold 2.673, ff_cold 1.93; ss_hot 3.293 (unmet); ff_hot no figure (level 11% low after three corrections) | tone |
-| wake | at most 35 us | 24.44 us | ss_hot 25.98, ff_hot 16.25; ff_cold no figure (output still moving at the end), ss_cold no figure (the running part not settled) | wake |
-| i_pd | at most 1 uA at ff_hot | - | 0.6993 uA (ff_hot) | pd |
+| wake | at most 35 us | 24.44 us | ss_hot 25.98, ff_hot 16.25; ff_cold no figure (output still moving at the end), ss_cold not finished in 30 minutes (unmet) | wake |
+| i_pd | at most 1 uA at ff_hot | - | 0.8263 uA (ff_hot; 0.6993 with the AND gate of 7233a62) | pd |
 | i_active | at most 350 uA | 346.5 uA | - | idd |
 | noise (stretch) | at least 40 dB | 28.7 dB | - | noise |
 | stability | at least 60 degrees | 72.78 | ss_cold 70.23, ss_hot 77.91, ff_cold 61.53, ff_hot 66.92 | stab |
 | startup | at most 20 us | 7.269 us | 5.368 to 8.956 us over the corners | startup |
 | core_f180 (ap_core) | 0.91 to 1.69 MHz, extracted | 1.3333 MHz, SIGNOFF PASS | ss_cold 1.1214, ss_hot 1.0389, ff_cold 1.6888 (0.0012 under the limit), ff_hot 1.5596 | core |
-| model_f0, seq_* | | not built yet (issue 7) | | |
+| model_f0 | at most 3% | 0.03537% | ss_cold 0.01087, ss_hot 0.03979, ff_cold 0.05473, ff_hot 0.04567 | model |
+| model_q (project) | 8 to 30, every corner | 15.81 | ss_cold 16.98, ss_hot 10.73, ff_cold 17.27, ff_hot 13.41 | model |
+| seq_bench | 0 failures | 0 (46 checks) | - | seq |
+| seq_reset | 0 unknown outputs | 0 | - | seq_reset |
+| seq_routed | 0 violations | 0 | - | seq_flow |
+| seq_slack_slow, seq_slack_fast | at least 0 ns, 5% derate | 0.3771 ns, 0.0997 ns | - | seq_flow |
 
 ## Make targets
 
@@ -122,11 +137,18 @@ stands in `signoff/pending` with its reason.
   (`aitpass_post.py` holds the extractors); `benches/stab.sp` is generated
   from the cells by `scripts/stab_bench.py`; `benches/blocks/` the blocks'
   own design benches (run by hand with `.spiceinit` beside them)
-- `rtl/`, `scripts/` the sequencer and its synthesis
+- `rtl/`, `scripts/` the sequencer and its synthesis; `benches/seq/` its
+  self-checking bench and reset test; `flow/seq/` its OpenROAD flow
+- `model/` the real-number model and its nominal parameters;
+  `benches/model.py` the model bench
 - `signoff/` the configuration, the locked limits and the pending list
-- `tests/` extractor tests; `tests/cases/` their inputs, written by
-  `tests/gen_cases.py`
-- `doc/design-notes.md` design failures and their fixes; `doc/notes/` the
+- `tests/` tests of the extractors, the stab bench's generator and post,
+  the rule check, the model and the datasheet's table; `tests/cases/`
+  their inputs (the extractors' written by `tests/gen_cases.py`, the rule
+  check's by `tests/gen_rule_cases.py`); `tests/faults/` the planted faults
+- `doc/datasheet.md` the datasheet; `doc/results.md` every figure of the
+  CI run; `doc/model.md` the model and its sweeps;
+  `doc/design-notes.md` design failures and their fixes; `doc/notes/` the
   blocks' notes (sections, servos, layout, the stab and wake benches,
   mismatch by block, and the first cut's blocks);
   `doc/design_review.rst` the review table: every finding with its run

@@ -491,7 +491,8 @@ hot fast corner, a lever for the corners issue.
 
 ## What is weak (and stands in signoff/pending)
 
-Figures from the CI run of commit 7233a62 unless named otherwise.
+Figures from the CI run of commit 7233a62 unless named otherwise; the CI
+run of 1fd08fb gave the same analog figures.
 
 - Mismatch: sigma(K) 3.96% against 1.2% (above); f0 and q each lose
   sample 5 (its loop passes one), q has two more over 30. The conveyors'
@@ -506,6 +507,15 @@ Figures from the CI run of commit 7233a62 unless named otherwise.
   once more at ss_cold at a clock edge (R18) on the cut before.
 - CAL at ss_cold: the CAL switches on W sit near threshold and the CAL
   loops stay under unity gain; RUN acquires instead.
+- CI time: 46.0 minutes for the CI run of 1fd08fb on this machine, which
+  runs ngspice about 1.9 times as long as that of 7233a62 (ac at tt 57 s
+  against about 30 s, same cells). wake takes 23 to 27 minutes a corner
+  and at ss_cold ran past its 30; tone at ff_hot and idd take 15. In a
+  scratch deck of the sequencer alone (tt, 40 us, CLK at 2 MHz, outputs
+  unloaded) the kit cells take 6 minutes with the AND gate of 7233a62, and
+  with the latch-based gate they stall at 19.25 us ('timestep too small',
+  node clamp); the clock's edges add about 300 time points a microsecond to
+  the 100 that the tone needs, and each point carries the whole macro.
 - core_f180 at ff_cold: 1.6888 MHz against 1.69 (ap_core's row), after RZ
   went to 50 um.
 - Noise: snr 28.7 dB at tt (stretch row, 40 dB). A .noise summary at f0

@@ -5,7 +5,7 @@ do not edit. Limits are in `signoff/aitpass.limits.toml` and the
 project's rows in `signoff/aitpass.toml`; what is unmet stands in
 `signoff/pending`.
 
-Run: the CI run of commit 7233a62 (.ci/run on a clean clone, empty HOME, 18.8 minutes on 8 cores)
+Run: the CI run of 1fd08fb (.ci/run on a clean clone, empty HOME, 2026-12-25)
 
 ## f0_typical (MHz)
 
@@ -13,17 +13,38 @@ Run: the CI run of commit 7233a62 (.ci/run on a clean clone, empty HOME, 18.8 mi
 |---|---|---|
 | tt | 1.2686 | schematic |
 
+## q
+
+| where | value | netlist |
+|---|---|---|
+| tt sample 1 | 17.36 | schematic |
+| tt sample 2 | 9.594 | schematic |
+| tt sample 3 | 42.01 | schematic |
+| tt sample 4 | 16.13 | schematic |
+| tt sample 5 | -222.8 | schematic |
+| tt sample 6 | 25.46 | schematic |
+| tt sample 7 | 85.07 | schematic |
+| tt sample 8 | 12.58 | schematic |
+| tt sample 9 | 22.04 | schematic |
+| tt sample 10 | 9.549 | schematic |
+| tt sample 11 | 16.3 | schematic |
+| tt sample 12 | 14.28 | schematic |
+| tt sample 13 | 19.06 | schematic |
+| tt sample 14 | 10.51 | schematic |
+| tt sample 15 | 10.82 | schematic |
+| tt sample 16 | 20.89 | schematic |
+
 ## i_pd (uA)
 
 | where | value | netlist |
 |---|---|---|
-| ff_hot | 0.69925234 | schematic |
+| ff_hot | 0.82629684 | schematic |
 
 ## i_active (uA)
 
 | where | value | netlist |
 |---|---|---|
-| tt | 346.4645 | schematic |
+| tt | 346.5017 | schematic |
 
 ## noise (dB)
 
@@ -51,6 +72,46 @@ Run: the CI run of commit 7233a62 (.ci/run on a clean clone, empty HOME, 18.8 mi
 | ff_cold | 5.368 | schematic |
 | ff_hot | 5.982 | schematic |
 
+## model_f0 (%)
+
+| where | value | netlist |
+|---|---|---|
+| tt | 0.03537 | schematic |
+| ss_cold | 0.01087 | schematic |
+| ss_hot | 0.03979 | schematic |
+| ff_cold | 0.05473 | schematic |
+| ff_hot | 0.04567 | schematic |
+
+## seq_bench
+
+| where | value | netlist |
+|---|---|---|
+| tt | 0.0 | configured |
+
+## seq_reset
+
+| where | value | netlist |
+|---|---|---|
+| tt | 0.0 | configured |
+
+## seq_routed
+
+| where | value | netlist |
+|---|---|---|
+| tt | 0.0 | configured |
+
+## seq_slack_slow (ns)
+
+| where | value | netlist |
+|---|---|---|
+| tt | 0.37714527013336774 | configured |
+
+## seq_slack_fast (ns)
+
+| where | value | netlist |
+|---|---|---|
+| tt | 0.09972994934385263 | configured |
+
 ## gain_f0 (dB)
 
 | where | value | netlist |
@@ -76,4 +137,14 @@ Run: the CI run of commit 7233a62 (.ci/run on a clean clone, empty HOME, 18.8 mi
 | ss_hot | 10.62 | schematic |
 | ff_cold | 16.97 | schematic |
 | ff_hot | 13.32 | schematic |
+
+## model_q
+
+| where | value | netlist |
+|---|---|---|
+| tt | 15.81 | schematic |
+| ss_cold | 16.98 | schematic |
+| ss_hot | 10.73 | schematic |
+| ff_cold | 17.27 | schematic |
+| ff_hot | 13.41 | schematic |
 
