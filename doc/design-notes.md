@@ -512,3 +512,22 @@ Figures from the CI run of commit 7233a62 unless named otherwise.
   (first cut) puts pd_set's VQ path first: the replica's PB unit, R_Q and
   the VQ buffers' pairs, then the conveyors' pairs and mirrors. Lever: the
   conveyors' VQ through an RC low-pass in the section.
+
+### Attempts on open items
+
+- noise_stretch 1: 20 pF on pd_set's VR, a pole near 0.13 MHz ahead of the
+  VQ buffers (the replica led the ranking): 28.7 to 30.56 dB at Q 14.37
+  (sim noise tt, branch att_noise at 6838b3f plus the cap). Best lever;
+  not committed, the row stays open (doc/notes/noise.md).
+- noise_stretch 2: 30 pF on each VQ buffer's output, with 1: 33.58 dB but
+  Q 8.26, VQ's impedance being in the loop; with K2 18.80/31, 31.10 dB at Q
+  13.57, 0.3 dB over 1 at equal Q. Not kept.
+- noise_stretch 3: 10 pF on the adder's WR, with 1: 30.72 dB at Q 14.43
+  (+0.17 dB at equal Q; kept with 1, not committed); XGC1, XGC2 at 20 pF
+  as well lowered Q to 12.78 for 0.1 dB more. Not kept.
+- noise_stretch 4: RC (500 kOhm, 5 pF) on both conveyors' VQ and VQA inputs
+  in the section, with 1, schematic core in scratch: +0.7 dB at equal Q,
+  Q 28.4 to 10.0; a redrawn core and a retrim. Not kept. The core holds 77%
+  of the noise after 1 and 3, nine tenths of it in the conveyors; 40 dB
+  asks their stage 1 at ten times its current (over 400 uA): out of reach
+  at 350 uA.
