@@ -518,10 +518,11 @@ run of 1fd08fb gave the same analog figures.
   the 100 that the tone needs, and each point carries the whole macro.
 - core_f180 at ff_cold: 1.6888 MHz against 1.69 (ap_core's row), after RZ
   went to 50 um.
-- Noise: snr 28.7 dB at tt (stretch row, 40 dB). A .noise summary at f0
-  (first cut) puts pd_set's VQ path first: the replica's PB unit, R_Q and
-  the VQ buffers' pairs, then the conveyors' pairs and mirrors. Lever: the
-  conveyors' VQ through an RC low-pass in the section.
+- Noise: snr 28.7 dB at tt (stretch row, 40 dB). By device
+  (scripts/noise_contrib.py, doc/notes/noise.md) the four conveyors give
+  nearly half, pd_set's VQ path a third; with VR and WR filtered (best
+  30.72 dB) the conveyors lead, and 40 dB would ask their first stages at
+  ten times their current (attempts below).
 
 ### Attempts on open items
 
