@@ -25,6 +25,8 @@ TRIODE = {
     "xpd.xhdr": "header (switch, on)",
     "xs1.xmsw": "clamp switch (off, VDS 0)",
     "xs2.xmsw": "clamp switch (off, VDS 0)",
+    "xcore.xs1.xmsw": "clamp switch (off, VDS 0)",
+    "xcore.xs2.xmsw": "clamp switch (off, VDS 0)",
     "xpd.xhip": "header driver (logic)",
     "xpd.xhin": "header driver (logic)",
 }
@@ -33,15 +35,18 @@ TRIODE = {
 SERVO = 0.009
 
 # the exponential units: the sections' own and the servos' sense copies
-UNITS = r"xs[12]\.(xmc|xmu|xmx|xme[12]|xmf[12])|xadd\.xcore\.(xsy|xss)"
+UNITS = r"(xcore\.)?xs[12]\.(xmc|xmu|xmx|xme[12]|xmf[12])|xadd\.xcore\.(xsy|xss)"
 
 
 def margins(folder, deck, shift):
     """Margins of one operating point, with VQA = VQ + shift in both sections."""
+    # the drawn core (xcore ... VQ1 VQ2 VQA1 VQA2 ...) or the two sections
+    deck, n = re.subn(r"(?im)^(xcore\s+(?:\S+\s+){11})(\S+)(\s+)(\S+)", r"\g<1>vqa_hr1\g<3>vqa_hr2", deck, count=1)
     for s in ("1", "2"):
-        deck, n = re.subn(rf"(?im)^(xs{s}\s+(?:\S+\s+){{6}})(\S+)(\s+)(\S+)", rf"\g<1>\g<2>\g<3>vqa_hr{s}", deck, count=1)
         if n != 1:
-            sys.exit(f"headroom: section {s}'s instance not found in run.sp")
+            deck, m = re.subn(rf"(?im)^(xs{s}\s+(?:\S+\s+){{6}})(\S+)(\s+)(\S+)", rf"\g<1>\g<2>\g<3>vqa_hr{s}", deck, count=1)
+            if m != 1:
+                sys.exit(f"headroom: neither ap_core's nor section {s}'s instance found in run.sp")
         deck = deck.replace(".control", f"Vqa_hr{s} vqa_hr{s} vq{s} {shift}\n.control", 1)
     i, j = deck.index(".control"), deck.index(".endc")
     ctl = ".control\nset num_threads=1\nop\nset width=400\nshow all : vds vdss ids\n"
