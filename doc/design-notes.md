@@ -512,3 +512,19 @@ Figures from the CI run of commit 7233a62 unless named otherwise.
   (first cut) puts pd_set's VQ path first: the replica's PB unit, R_Q and
   the VQ buffers' pairs, then the conveyors' pairs and mirrors. Lever: the
   conveyors' VQ through an RC low-pass in the section.
+
+### Attempts on open items
+
+- inversion_ss_cold 1: units, lift sinks and the adder's sense units
+  l=0.7u (IC 0.094, gates +8 mV at ss_cold, -4 mV at ff_hot), K2 17.53/31
+  for K +1.7%: ff_hot's least cascode margin -21 mV (base -7), f0 +1.8%; the
+  ss_cold operating point fails (ac, schematic scratch runs inv a1, a1b,
+  doc/notes/section.md). Not kept.
+- inversion_ss_cold 2: units w=50u l=0.8u ng=5, the area as now (IC
+  0.083): ff_hot gates -13 mV, least cascode margin -43 mV; ss_cold
+  operating point fails (inv a2). Not kept.
+- inversion_ss_cold 3: 2 with the followers l=4u for lift at ff_hot:
+  cascodes +53 mV there, but at ss_cold YIN rises 39 mV, S1 89 mV, the
+  adder's K2 cascode leaves 29 mV of V_DS and K falls 4.3% (inv a3). Not
+  kept: a longer follower lifts the drains at ss_cold about as much as
+  at ff_hot (R22).

@@ -115,13 +115,48 @@ in its limits at all five corners.
 | follower to gate through rhigh 200u | take the sink off the gate above 100 kHz | kept (above) | r1_C, r1s_C |
 | units w=56u (IC at ss_cold 0.089 against 0.129; lift sinks and the adder's sense units w=56u too) | task 2 | ff_hot: VU 15 mV, IN 0.31 V, cascodes at V_DS 10 to 18 mV, servo 2's DC gain 1.146, loop +0.27 dB: costs the hot corners, not taken | v_w56_C |
 | C 89.5 um, 88.4 um | f0 at tt | 1.2783, 1.3006 MHz | c895_tt, c884_tt |
+| units (and lift sinks, the adder's sense units) l=0.7u, K2 17.53/31 | IC by W/L without lowering the gates: the kit's nMOS V_T rises at short L | IC 0.094; ff_hot gates -4 mV, least cascode (xs2.xke) -21 mV against -7; loop at -180 deg tt -0.279 dB, ss_hot -0.579, ff_cold -0.206, ff_hot -0.251 (base -0.308, -0.643, -0.217, -0.371); f0 +1.8%, ff_cold 1.6786 MHz; ss_cold op fails: no figure. Not kept | inv a1, a1b |
+| units w=50u l=0.8u ng=5 (area as now), K2 17.53/31 | IC with the units' mismatch area kept | IC 0.083; ff_hot gates -13 mV, least cascode -43 mV; loop tt -0.262, ff_hot -0.250 dB; ss_cold op fails. Not kept | inv a2 |
+| the same, followers l=4u | more lift at ff_hot (R22) | ff_hot least cascode +53 mV, loop -0.311 dB; ss_cold: YIN 0.840 -> 0.879 V, S1 0.790 -> 0.879 V, the adder's K2 cascode xck 29 mV of V_DS (-181 mV margin), K2 current 0.16 uA against 0.29, loop -0.718 dB (base -0.335): K -4.3%. Not kept | inv a3 |
 
 Inversion coefficient (ic.sp in /tmp/h_section2/ic: gm/I of one unit at
 V_DS 0.2 V, ss, -40 C, at I_f = 3.62 uA, n from 5 nA): w=40u 0.129, 56u
-0.089, 64u 0.077. Unmet: 0.129 at rest. Any W/L that meets it lowers the
-gates at ff_hot under the cascodes' room; a fix needs more lift at ff_hot
-(a follower whose V_GS does not fall with the triode sink's current), not a
-smaller unit.
+0.089, 64u 0.077. `scripts/inversion.py` does the same: w=40u l=1u ng=4
+(as drawn) 0.132. Unmet: 0.132 at rest.
+
+Runs "inv": `signoff sim` of the ac bench with `--samples 0`, on the
+schematic (a scratch copy of signoff/aitpass.toml without ap_core's
+`layout` key), from branch att_inv at 6838b3f with the change named; base
+on the same schematic: tt 1.3091 MHz, loop -0.308 dB; ss_cold 1.074, -0.335;
+ss_hot 1.0311, -0.643; ff_cold 1.6525, -0.217; ff_hot 1.532, -0.371. The
+schematic's Q (tt 33) is not the drawn core's (14.9), so only the loop's
+change counts. Gates and cascode margins: scripts/headroom.py at ff_hot;
+at ss_cold headroom.py's three operating points fail (base too), so the
+ss_cold figures are the ac bench's own operating point (`show`).
+
+scripts/inversion.py (ss, -40 C, 3.617 uA; ff, 105 C, 7.2 uA):
+
+| unit | IC, ss_cold | V_GS ss_cold | V_GS ff_hot |
+|---|---|---|---|
+| w=40u l=1u ng=4 | 0.132 | 277.0 mV | 91.9 mV |
+| w=40u l=0.7u ng=4 | 0.094 | 284.6 | 88.3 |
+| w=40u l=0.6u ng=4 | 0.082 | 289.2 | 88.2 |
+| w=50u l=0.8u ng=5 | 0.083 | 275.4 | 79.0 |
+| w=60u l=1u ng=6 | 0.084 | 266.1 | 73.1 |
+
+Short units meet IC with the gates where they are (the kit's V_T rises as
+L falls), at 30% less area (V_T mismatch +20%) and DIBL 5.3% per 50 mV
+against 4.6% (ff_hot, V_DS 0.25 V). What stops them is the ss_cold
+operating point: with the base cells it converges only by source stepping;
+with l=0.7u or l=0.8u units it fails in signoff's runs (one hand rerun of the same deck
+found it by the transient op, then failed the next analysis). More lift
+at ff_hot moves the cascodes' drains up at ss_cold by about as much,
+where YIN and S1 already sit 0.23 and 0.28 V under VDDA and the adder's
+output cascodes run in triode (base): a longer follower lifts both
+corners alike, and the stack's room is spent at both ends. In the same
+ss_cold operating point (base) the units' V_DS is 0.120 to 0.135 V, 6.0 to
+6.7 V_T (xs1.xmc at 7.0 uA, the VF2 and X units at 3.6 uA): under R17's
+8 V_T, which the c884 figures above (8.2) no longer show.
 
 ## Headroom (scripts/headroom.py, VQA at VQ and VQ +- 9 mV)
 
