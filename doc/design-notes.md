@@ -518,7 +518,8 @@ Figures from the CI run of commit 7233a62 unless named otherwise.
 - inversion_ss_cold 1: units, lift sinks and the adder's sense units
   l=0.7u (IC 0.094, gates +8 mV at ss_cold, -4 mV at ff_hot), K2 17.53/31
   for K +1.7%: ff_hot's least cascode margin -21 mV (base -7), f0 +1.8%; the
-  ss_cold operating point fails (ac, schematic scratch runs inv a1, a1b,
+  ss_cold operating point fails, and by hand with nodesets it is a dead
+  state, no resonance (ac, schematic scratch runs inv a1, a1b,
   doc/notes/section.md). Not kept.
 - inversion_ss_cold 2: units w=50u l=0.8u ng=5, the area as now (IC
   0.083): ff_hot gates -13 mV, least cascode margin -43 mV; ss_cold

@@ -148,8 +148,11 @@ Short units meet IC with the gates where they are (the kit's V_T rises as
 L falls), at 30% less area (V_T mismatch +20%) and DIBL 5.3% per 50 mV
 against 4.6% (ff_hot, V_DS 0.25 V). What stops them is the ss_cold
 operating point: with the base cells it converges only by source stepping;
-with l=0.7u or l=0.8u units it fails in signoff's runs (one hand rerun of the same deck
-found it by the transient op, then failed the next analysis). More lift
+with l=0.7u or l=0.8u units it fails in signoff's runs. A hand rerun of
+a1b's ss_cold deck with nodesets from a transient op reached all three ac
+analyses, but in a dead state: the closed loop peaks at 0.106 at 0.933 MHz
+(base 1.968 at 1.0715 MHz), and ac_post finds no resonance. A likely cause,
+not shown: the gates' +8 mV at ss_cold raise every lifted drain. More lift
 at ff_hot moves the cascodes' drains up at ss_cold by about as much,
 where YIN and S1 already sit 0.23 and 0.28 V under VDDA and the adder's
 output cascodes run in triode (base): a longer follower lifts both
@@ -157,6 +160,13 @@ corners alike, and the stack's room is spent at both ends. In the same
 ss_cold operating point (base) the units' V_DS is 0.120 to 0.135 V, 6.0 to
 6.7 V_T (xs1.xmc at 7.0 uA, the VF2 and X units at 3.6 uA): under R17's
 8 V_T, which the c884 figures above (8.2) no longer show.
+
+So with this stack at 1.08 V the item is out of reach: IC falls only with
+W/L up (gates down at ff_hot, where the lifts' sinks and the expanders'
+cascodes are already at their edge) or with L down (gates up at ss_cold,
+where the op is lost), and the follower's lift moves alike at both ends.
+Best figure: IC 0.094 (l=0.7u), with no ss_cold operating point; as kept,
+0.132.
 
 ## Headroom (scripts/headroom.py, VQA at VQ and VQ +- 9 mV)
 
