@@ -35,7 +35,7 @@ cells of commit 7233a62 (the macro on the extracted core), ``mc`` the ac bench's
      - nMOS units, pMOS conveyor pairs
      - scripts/headroom.py on sim ac ss_cold
      - open at ss_cold: I_f sink bottoms -58 mV and VQ buffer tails -10 mV
-       by the model's V_DSsat; the units' inversion coefficient 0.129
+       by the model's V_DSsat; the units' inversion coefficient 0.132 as drawn
        (doc/notes/section.md)
    * - R4 areas four times the mismatch budget
      - major
@@ -127,7 +127,11 @@ cells of commit 7233a62 (the macro on the extracted core), ``mc`` the ac bench's
      - critical
      - drains lifted by cascodes on VQ; reference pair in weak inversion
      - V_DS/V_T table in doc/notes/section.md; sim ac C
-     - V_DS 8.6 to 10.4 V_T at every corner; with the servos the corners
+     - V_DS 8.6 to 10.4 V_T at every corner on the cut of the table in
+       doc/notes/section.md; 6.0 to 6.7 V_T at ss_cold in the ac bench's
+       operating point on this cut (schematic core, inversion attempts'
+       runs, doc/notes/section.md): open at ss_cold (pending
+       vds_ss_cold); with the servos the corners
        met: f0 1.0011 to 1.597 MHz, Q 10.62 to 16.97 (CI, extracted)
    * - R18 the sequencer's transients stall; Backward Euler damps
      - critical
@@ -167,7 +171,7 @@ cells of commit 7233a62 (the macro on the extracted core), ``mc`` the ac bench's
      - major
      - V_DS over 8 V_T at every corner
      - sim ac ff_hot
-     - closed: V_DS met; the lifts' triode sinks cost 23% of K at ff_hot,
+     - closed at four corners, open at ss_cold (6.0 to 6.7 V_T, R17); the lifts' triode sinks cost 23% of K at ff_hot,
        fixed by the lift resistors (design notes 28): ff_hot Q 12.6
    * - R22 a smaller W/L breaks the cold stack
      - major

@@ -11,7 +11,8 @@ State: the second cut, with its model, the sequencer's benches and flow,
 and a datasheet (`doc/datasheet.md`). Each section's DC gain is held by its
 own servo (bounded in range, acquired in the sequencer's CAL state, its
 sense diodes bypassed at f0 so that the signal does not move it), the
-exponential devices' drains are lifted over 8 V_T at every corner, and the
+exponential devices' drains are lifted (over 8 V_T at four corners; 6.0 to
+6.7 V_T at ss_cold in the inversion attempts' runs, pending), and the
 core (both sections with their four DDCC+) is drawn, DRC and LVS clean, and
 extracted: every macro bench simulates the extracted core. A real-number
 SystemVerilog model (`model/`) takes its parameters from the blocks at each
@@ -42,7 +43,7 @@ corners, the K2 fault's q check, and CI's time).
 Each `ap_section` is a first-order companding all-pass,
 H(s) = -(s - w0)/(s + w0), w0 = I_f/(C n V_T): a compressor, two DDCC+
 (`ddcc_plus`), nMOS exponential units in weak inversion under cascodes on VQ (V_DS over
-8 V_T at every corner), lifted by followers with drain-to-gate caps, one
+8 V_T at four corners, 6.0 to 6.7 V_T at ss_cold), lifted by followers with drain-to-gate caps, one
 11.6 pF cap_cmim and a clamp switch. Two in a loop of gain K = K1 K2 give
 Q = (1 + K)/(2 (1 - K)); K2 is set from the simulated sections' K1 so that
 Q is near 15 (K near 29/31) at tt.

@@ -214,7 +214,8 @@ Project items open besides the rows (`signoff/pending`):
 - servo_cal_ss_cold: in CAL at ss_cold the servos' loops stay under unity
   gain; RUN acquires there instead.
 - inversion_ss_cold: the exponential units' inversion coefficient at
-  ss_cold is 0.129 against at most 0.1 (`doc/notes/section.md`).
+  ss_cold is 0.132 as drawn against at most 0.1 (`doc/notes/section.md`),
+  and their V_DS at ss_cold 6.0 to 6.7 V_T against 8 (item vds_ss_cold).
 - ci_time: the CI run takes 46 minutes on this machine against the 30 that
   the Aitpass specification aims at.
 
