@@ -352,9 +352,9 @@ XRI2  WZ2 W2 VSS rhigh w=0.5u l=16.6u
 * on the OTA's side, so the OTA sets their drive: the pair's through a pMOS
 * (gate CALB), the mirror's through an nMOS (gate CAL). In RUN the pair's
 * sources go to VSS and the pMOS switch's gate to VDDA with W its source;
-* the mirror's side is held at WR, so the nMOS switch sits at -0.5 V of VGS
-* and near zero VDS (fA at ff_hot; with that side floating at VSS it leaked
-* 1 to 9 nA)
+* the mirror's side is pulled to VDDA, so the nMOS switch sits at -0.5 V or
+* less of VGS with W its source (fA at ff_hot; with that side floating at
+* VSS it leaked 1 to 9 nA)
 XTC1  TC1 PB VDDA VDDA sg13_lv_pmos w=2.4u l=4u     ; CAL near 1.1 us at tt, 1.8 us at ss_hot (stab)
 XSC1  CC1 CALB TC1 VDDA sg13_lv_pmos w=0.5u l=0.13u
 XCP1  CC1 CALB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
@@ -366,7 +366,7 @@ XMOc1 MOc1 MC1 VSS VSS sg13_lv_nmos w=4u l=8u
 XMPc1 NC1 MC1 MOc1 VSS sg13_lv_nmos w=16u l=1u
 XWP1  W1 CALB QC1 VDDA sg13_lv_pmos w=2u l=0.13u
 XWN1  W1 CAL NC1 VSS sg13_lv_nmos w=2u l=0.13u      ; a pMOS here, source on W (0.52 V at ss_cold), starved the mirror: CAL loop under unity gain
-XWH1  NC1 CALB WR VSS sg13_lv_nmos w=0.3u l=1u
+XWH1  NC1 CAL VDDA VDDA sg13_lv_pmos w=0.3u l=1u     ; to VDDA, not WR: the off mirror's leak moved WR 5 mV at ff_hot, Q 13.3 to 12.8
 XTC2  TC2 PB VDDA VDDA sg13_lv_pmos w=2.4u l=4u
 XSC2  CC2 CALB TC2 VDDA sg13_lv_pmos w=0.5u l=0.13u
 XCP2  CC2 CALB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
@@ -378,7 +378,7 @@ XMOc2 MOc2 MC2 VSS VSS sg13_lv_nmos w=4u l=8u
 XMPc2 NC2 MC2 MOc2 VSS sg13_lv_nmos w=16u l=1u
 XWP2  W2 CALB QC2 VDDA sg13_lv_pmos w=2u l=0.13u
 XWN2  W2 CAL NC2 VSS sg13_lv_nmos w=2u l=0.13u
-XWH2  NC2 CALB WR VSS sg13_lv_nmos w=0.3u l=1u
+XWH2  NC2 CAL VDDA VDDA sg13_lv_pmos w=0.3u l=1u
 * reset: W held at WR in OFF and WAIT
 XZ1   W1 CLAMP WR VSS sg13_lv_nmos w=0.3u l=1u
 XZ2   W2 CLAMP WR VSS sg13_lv_nmos w=0.3u l=1u
