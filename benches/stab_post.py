@@ -52,14 +52,10 @@ CONVEYORS = [f"{c}{s}{v}" for s in (1, 2) for c in "ab" for v in "rlh"]
 PM_LOOPS = CONVEYORS + ["cl1", "cl2", "fl1", "fl2", "ad", "bu", "bc", "sv1c", "sv2c", "sv1r", "sv2r"]
 GM_LOOPS = ["loop"]
 # loops allowed to stay under unity gain at every frequency, each with the
-# circuit's reason (a dead fixture is no reason; these two are measured in
-# the macro itself, with no fixture): at ss_cold the CAL OTAs' pMOS switches
-# on W (gate at VSS, W near 0.52 V, about their threshold) pass little
-# current, and the CAL servos' DC loop gain falls to about one (sv1c 3 dB,
-# sv2c -2.9 dB); a loop under unity gain cannot ring, so it counts as an
-# unbounded margin, and the weak servo is a fault of the CAL state, not of
-# stability
-NO_CROSSING = {"sv1c": "CAL switches on W near threshold", "sv2c": "CAL switches on W near threshold"}
+# circuit's reason (a dead fixture is no reason): none. The CAL servos were,
+# at ss_cold, until their mirrors reached W through nMOS switches (design
+# notes 38); a CAL loop under one now fails the run
+NO_CROSSING = {}
 # (check name suffix, tolerance in volts) for the fixtures' DC against the
 # macro's: gates and low-impedance nodes, then cascoded drains and the VQ
 # buffers' outputs (the macro's VQ carries the range stages' current through
