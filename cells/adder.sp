@@ -364,7 +364,7 @@ XMDc1 MBc1 MC1 VSS VSS sg13_lv_nmos w=4u l=8u
 XMKc1 MC1 MC1 MBc1 VSS sg13_lv_nmos w=16u l=1u      ; top W/L 32 times the bottom's: at 4 times the bottoms sat at 60 mV, in triode, 7% apart
 XMOc1 MOc1 MC1 VSS VSS sg13_lv_nmos w=4u l=8u
 XMPc1 NC1 MC1 MOc1 VSS sg13_lv_nmos w=16u l=1u
-XWP1  W1 CALB QC1 VDDA sg13_lv_pmos w=10u l=0.13u ng=2   ; in RUN it passes 75 pA into W at ff_hot, on which the RUN servo's point there rests (at 2u: Q 12.9 at ff_hot)
+XWP1  W1 CALB QC1 VDDA sg13_lv_pmos w=12u l=0.13u ng=2   ; the 12 um of off pMOS W had before (2u here, 10u on the mirror's side): its leak into W sets the RUN servo's point at the hot corners (with 2u: Q 12.9 at ff_hot, 13.3 before)
 XWN1  W1 CAL NC1 VSS sg13_lv_nmos w=2u l=0.13u      ; a pMOS here, source on W (0.52 V at ss_cold), starved the mirror: CAL loop under unity gain
 XWH1  NC1 CAL VDDA VDDA sg13_lv_pmos w=0.3u l=1u     ; to VDDA, not WR: the off mirror's leak moved WR 5 mV at ff_hot, Q 13.3 to 12.8
 XTC2  TC2 PB VDDA VDDA sg13_lv_pmos w=2.4u l=4u
@@ -376,7 +376,7 @@ XMDc2 MBc2 MC2 VSS VSS sg13_lv_nmos w=4u l=8u
 XMKc2 MC2 MC2 MBc2 VSS sg13_lv_nmos w=16u l=1u
 XMOc2 MOc2 MC2 VSS VSS sg13_lv_nmos w=4u l=8u
 XMPc2 NC2 MC2 MOc2 VSS sg13_lv_nmos w=16u l=1u
-XWP2  W2 CALB QC2 VDDA sg13_lv_pmos w=10u l=0.13u ng=2
+XWP2  W2 CALB QC2 VDDA sg13_lv_pmos w=12u l=0.13u ng=2
 XWN2  W2 CAL NC2 VSS sg13_lv_nmos w=2u l=0.13u
 XWH2  NC2 CAL VDDA VDDA sg13_lv_pmos w=0.3u l=1u
 * reset: W held at WR in OFF and WAIT
