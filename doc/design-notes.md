@@ -176,6 +176,24 @@ reference), `doc/notes/servo.md` (servos, CAL, sequencer) and
     bench's second operating point failed once with this change (source
     stepping, then a failed transient op) and passed on the next run with
     the 45 kOhm zero: that operating point is fragile.
+38. **In CAL at ss_cold the servos hardly acted** (CI run of 1fd08fb, stab
+    ss_cold: sv1c -8.7 dB, sv2c -9.3 dB at DC, no crossing; RUN acquired
+    instead). Cause: the CAL mirror reached W through a pMOS switch with its
+    gate at VSS and W its source; W sits at 0.52 V there (WR), about that
+    switch's threshold with its bulk at VDDA, so W and not the OTA set its
+    drive, and the mirror's output fell out of saturation to pull its
+    current through (0.41 V across the switch, stab notes, finding 3).
+    Widening it (servo notes, failure 13) cannot make up the missing VSG.
+    Fix: that
+    switch an nMOS (gate CAL, its source on the mirror's side), the
+    mirror's side held at VDDA in RUN so the switch sits at -0.5 V or less
+    of VGS with W its source; the pair's pMOS switch 12u, ng=2, the width
+    of off pMOS W had before: W's leak at the hot corners (75 pA into W at
+    ff_hot from the old switch) sets the RUN servo's point there, and
+    without it Q fell from 13.32 to 12.92 at ff_hot and 10.62 to 10.30 at
+    ss_hot. CAL at ss_cold now 51.2 and 51.1 dB at DC, 76.7 and 77.9
+    degrees at 179 kHz (sim stab ss_cold on 7619205); doc/notes/servo.md,
+    failure 15.
 
 ## The section as built
 
@@ -504,11 +522,42 @@ Figures from the CI run of commit 7233a62 unless named otherwise.
   amplitude, still moving; at ss_cold the running part itself settles only
   after about 80 us (doc/notes/wake.md). The sequencer's transient stalled
   once more at ss_cold at a clock edge (R18) on the cut before.
-- CAL at ss_cold: the CAL switches on W sit near threshold and the CAL
-  loops stay under unity gain; RUN acquires instead.
 - core_f180 at ff_cold: 1.6888 MHz against 1.69 (ap_core's row), after RZ
   went to 50 um.
+- The RUN servos' point at the hot corners rests on W's leak: 75 pA into W
+  at ff_hot from off pMOS switches moves K by 0.3% (Q 12.92 to 13.31, sim
+  ac ff_hot on 467554c and 7619205; design notes 38).
 - Noise: snr 28.7 dB at tt (stretch row, 40 dB). A .noise summary at f0
   (first cut) puts pd_set's VQ path first: the replica's PB unit, R_Q and
   the VQ buffers' pairs, then the conveyors' pairs and mirrors. Lever: the
   conveyors' VQ through an RC low-pass in the section.
+
+### Attempts on open items
+
+Runs: `sim BENCH C` on the commit named (branch att_servo); base is the CI
+run of 1fd08fb, whose cells and benches are those of 6838b3f.
+
+- servo_cal_ss_cold, 1: the CAL mirror's switch on W an nMOS (gate CAL,
+  source on the mirror's side), that side held at WR in RUN. CAL at ss_cold
+  52.5 and 52.3 dB at DC, 76.7 and 77.9 degrees (base: -8.7 and -9.3 dB, no
+  crossing); but the off mirror's leak into WR moved it 5 mV at ff_hot, Q
+  13.32 to 12.84 there and 15.59 to 15.35 at tt (sim stab ss_cold, ff_hot,
+  sim ac tt, ff_hot on 7ab72a6). Not kept.
+- servo_cal_ss_cold, 2: the same, that side held at VDDA. tt as base (Q
+  15.59); CAL at ss_cold as in 1; ff_hot Q 12.92, gain at f0 -2.80 dB
+  (base -2.55), ss_hot 10.30, -2.88 dB (base 10.62, -2.63): the old pMOS
+  switch's 75 pA into W had held the RUN servo's point at the hot corners
+  (sim stab ss_cold, sim ac tt, ff_hot, ss_hot on 467554c; scratch op and
+  ac decks). Not kept.
+- servo_cal_ss_cold, 3: as 2, the pair's pMOS switch 10u, ng=2. ff_hot Q
+  13.23, -2.61 dB; ss_hot 10.55, -2.68 dB; CAL at ss_cold 51.4 and 51.3
+  dB, 76.7 and 77.9 degrees (sim stab ss_cold, ff_hot, sim ac tt, ff_hot,
+  ss_hot on 278d85c). Not kept.
+- servo_cal_ss_cold, 4: as 2, the pair's switch 12u, ng=2 (the off pMOS
+  W had before). Closes the item: CAL at ss_cold 51.2 and 51.1 dB, 76.7
+  and 77.9 degrees at 179 kHz; least margins ss_cold 70.23, tt 72.79,
+  ff_hot 66.92 (base the same); ac tt 1.2686 MHz, Q 15.59, +0.627 dB, ff_hot
+  1.4767 MHz, 13.31, -2.557 dB, ss_hot 1.0011 MHz, 10.62, -2.634 dB (base
+  the same within 0.01 of Q); i_pd at ff_hot 0.8262 uA, base 0.8263 (sim stab
+  ss_cold, tt, ff_hot, sim ac tt, ff_hot, ss_hot, sim pd ff_hot on
+  7619205). Kept.

@@ -30,9 +30,11 @@ VQ1 VQ2`; `adder_core` adds `X XG`.
     0.9u/70u from PB (46 nA at tt), on whenever VDDA is up; self-cascoded
     nMOS mirror, bottoms 1u/100u, tops 2u/2u.
   - CAL OTA: pMOS pair 40u/8u ng=4, bulk at its source; tail 1.6u/4u
-    switched by CAL; self-cascoded mirror, bottoms 4u/8u, tops 16u/1u; both
-    its outputs reach W through pMOS switches (gate CALB; 2u and 10u wide);
-    in RUN its pair's sources are pulled to VSS.
+    switched by CAL; self-cascoded mirror, bottoms 4u/8u, tops 16u/1u; the
+    pair's output reaches W through a pMOS switch (gate CALB, 12u ng=2),
+    the mirror's through an nMOS switch (gate CAL, 2u/0.13u) whose other
+    side a pMOS (gate CAL) holds at VDDA in RUN; in RUN its pair's sources
+    are pulled to VSS. (Was: two pMOS switches, 2u and 10u; failure 15.)
   - Reset: an nMOS switch (0.3u/1u, gate CLAMP) holds W at WR in OFF and
     WAIT. WR: a pMOS diode 1.5u/4u on one NB unit, within 80 mV of the
     sense diodes at every corner.
@@ -213,6 +215,13 @@ zero: XDC -27 mV, XCR -8 mV. At commit 70e68d4: k2 0.6061 (18.80/31 =
     Cause: K2 = 19/31 and K3 = 2/31 in whole units; y_dc 15% low (trim sized
     for K2 = 25/31). Fix: fractional units (above), K2 and K3 set from ac
     at tt; trim resized.
+15. **The 10u switch still starved the CAL mirror at ss_cold** (CI run of
+    1fd08fb, stab ss_cold: sv1c -8.7 dB, sv2c -9.3 dB at DC, no unity
+    crossing). Cause: failure 13's pMOS has W as its source and its gate at
+    VSS, so W (0.52 V, WR's level at ss_cold) sets its drive, not the OTA;
+    the mirror's output fell into triode to pull its current (0.41 V across
+    the switch), while the pair's switch, whose source QC rises as it must,
+    needed 0.06 V. Fix: the mirror's switch an nMOS (below).
 
 ## Levers tried
 
@@ -226,6 +235,46 @@ zero: XDC -27 mV, XCR -8 mV. At commit 70e68d4: k2 0.6061 (18.80/31 =
 | CAL pair 40u/8u for 20u/2u | no change: the CAL offset was the mirror (failure 9) | op decks |
 | K2 fractional steps 18.41, 18.48, 18.53, 18.60, 18.67, 18.74, 18.80 | Q 14.4 to 16 at the earlier states; at the final servos 18.53: 13.2, 18.74: 14.3, 18.80: 15.6 | r8 to r15, alt_tt, h_tt |
 | K3 2.14, 2.41, 2.48 units with K2 18.53 | gain at f0 -0.50 (alt_tt, 2.41), -0.25 dB (h_tt, 2.48) | alt_tt, h_tt |
+| XWR 6u/4u (stab helper: W higher at every corner) | CAL at ss_cold 45 dB, 87 degrees; at ff_hot the RUN servos' DC loop gain 44 to 29 dB, Q 12.0 to 10.7 (W near the RUN pair's sources) | wr_ss_cold, wr_ff_hot, acwr_ffh (doc/notes/stab.md) |
+| CAL mirror's switch an nMOS, its side at WR in RUN | CAL at ss_cold 52.5 dB, 76.7 degrees; WR 5 mV low at ff_hot, Q 13.32 to 12.84 | a1_*, 7ab72a6 |
+| the same, its side at VDDA | tt as before; Q 12.92 at ff_hot, 10.30 at ss_hot (the old switch's leak into W gone) | a2_*, 467554c |
+| and the pair's switch 10u, then 12u, ng=2 | ff_hot Q 13.23, then 13.31; ss_hot 10.55, then 10.62; kept at 12u | a3_*, 278d85c; a4_*, 7619205 |
+
+## CAL at ss_cold (branch att_servo)
+
+Runs: `RUN` is `signoff sim signoff/aitpass.toml BENCH --corner C --samples
+0 --out /tmp/h_att_servo/RUN -j 1` at the commit named; base is the CI run
+of 1fd08fb (cells and benches as 6838b3f). Scratch decks (`jx`, `op`, not
+committed) are those runs' decks by hand with one device changed in their
+`cells.spice`, or stopped after the operating point with a print.
+
+The mirror's side now passes through an nMOS (2u/0.13u, gate CAL): its
+source is the mirror's output, which settles where the current needs, with
+1.2 V on the gate at every corner. In RUN a pMOS (0.3u/1u, gate CAL) holds
+that side at VDDA, so the switch has W as its source and VGS of -W. Held
+at WR instead, the off mirror's leak pulled WR 5 mV down at ff_hot (op
+decks: 801.0 to 795.9 mV), and W with it. W's own leak matters at the hot
+corners: the old 10u pMOS, gate at VDDA, passed 75 pA into W at ff_hot in
+RUN (op lk_base, a 0 V source in series); with it gone the RUN servo held
+K 0.3% lower there (Q 13.32 to 12.92) and at ss_hot (10.62 to 10.30); with
+the mirror's switch not connected at all, 12.93 (jx v2), so the nMOS costs
+nothing, and the junction areas of the old switch made no difference (jx
+base_ffh, ad near zero: 13.32). The pair's pMOS switch therefore carries
+the 12 um of off pMOS W had (2u and 10u): ff_hot 13.31 (10u: 13.23).
+
+| state | commit | CAL ss_cold dB / deg | stab min ss_cold, tt, ff_hot | ac tt f0, Q, dB | ff_hot Q, dB | ss_hot Q, dB | runs |
+|---|---|---|---|---|---|---|---|
+| base | 1fd08fb | -8.7 / none, -9.3 / none | 70.23, 72.78, 66.92 | 1.2686, 15.59, 0.627 | 13.32, -2.552 | 10.62, -2.634 | CI |
+| 1: nMOS, held at WR | 7ab72a6 | 52.5 / 76.7, 52.3 / 77.9 | 70.23, 72.78, 66.91 | 1.2684, 15.35, 0.510 | 12.84, -2.841 | - | a1_* |
+| 2: held at VDDA | 467554c | 52.5 / 76.7, 52.3 / 77.9 | 70.23, -, - | 1.2686, 15.59, 0.626 | 12.92, -2.802 | 10.30, -2.875 | a2_* |
+| 3: pair's switch 10u ng=2 | 278d85c | 51.4 / 76.7, 51.3 / 77.9 | 70.23, -, 66.92 | 1.2686, 15.59, 0.627 | 13.23, -2.608 | 10.55, -2.683 | a3_* |
+| 4: pair's switch 12u ng=2 | 7619205 | 51.2 / 76.7, 51.1 / 77.9 | 70.23, 72.79, 66.92 | 1.2686, 15.59, 0.627 | 13.31, -2.557 | 10.62, -2.634 | a4_* |
+
+CAL crosses unity at 179 kHz at ss_cold (tt 162 kHz, ff_hot 153 kHz, as base);
+the RUN loops are unchanged (sv1r 70.23 degrees at ss_cold). i_pd at
+ff_hot: 0.8262 uA (a4pd_ffh; base 0.8263). Not run: wake, tone, idd, and
+stab at ss_hot and ff_cold; the CAL offsets at ss_cold (3.5% of a DC ratio
+before, the stab helper's op) were not measured again.
 
 ## Unmet and open
 
@@ -237,7 +286,10 @@ zero: XDC -27 mV, XCR -8 mV. At commit 70e68d4: k2 0.6061 (18.80/31 =
 - f0_typical 1.215 MHz at tt against 1.235 (the sections' C).
 - Hot corners' Q (3.7 at ff_hot, 8.3 at ss_hot): the sections (above).
 - CAL offsets up to 3.5% of a DC ratio (ss_cold), so K is 2 to 3% off at the
-  release there; the RUN servo corrects it over about 40 us.
+  release there; the RUN servo corrects it over about 40 us. Measured
+  before failure 15's fix, with the CAL loop under one; not measured since.
+- The RUN servos' point at the hot corners rests on about 75 pA of leak
+  into W (above).
 - Speeds not measured: RUN estimated near 7 kHz (tail 4.9 times the first
   cut's, 40 pF at VQA against 20; the architecture asks 3 kHz), CAL near
   1.4 us (tail and capacitance both doubled against the first cut). The

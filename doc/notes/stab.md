@@ -209,6 +209,10 @@ none enters pm_min_deg.
    top of the fixes below); but at ff_hot the servos' DC loop gain falls
    from 44 to 29 dB (wr_ff_hot) and Q from 12.0 to 10.7 (ac, acwr_ffh
    against acad_ffh), so W then sits too near the RUN pair's sources.
+   Closed since (design notes 38): the mirror's switch is an nMOS with its
+   source on the mirror's side; sv1c and sv2c at ss_cold 76.7 and 77.9
+   degrees, 51 dB at DC (sim stab ss_cold on 7619205, branch att_servo),
+   and the post no longer lets a loop stay under unity gain.
 
 ## Proposed fixes (scratch only; cells/ untouched)
 
