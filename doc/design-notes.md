@@ -556,8 +556,8 @@ run of 1fd08fb, whose cells and benches are those of 6838b3f.
 - servo_cal_ss_cold, 4: as 2, the pair's switch 12u, ng=2 (the off pMOS
   W had before). Closes the item: CAL at ss_cold 51.2 and 51.1 dB, 76.7
   and 77.9 degrees at 179 kHz; least margins ss_cold 70.23, tt 72.79,
-  ff_hot 66.92 (base the same); ac tt 1.2686 MHz, Q 15.59, +0.627 dB, ff_hot
+  ff_hot 66.92, ff_cold 61.51 (base 70.23, 72.78, 66.92, 61.53); ac tt 1.2686 MHz, Q 15.59, +0.627 dB, ff_hot
   1.4767 MHz, 13.31, -2.557 dB, ss_hot 1.0011 MHz, 10.62, -2.634 dB (base
   the same within 0.01 of Q); i_pd at ff_hot 0.8262 uA, base 0.8263 (sim stab
-  ss_cold, tt, ff_hot, sim ac tt, ff_hot, ss_hot, sim pd ff_hot on
-  7619205). Kept.
+  ss_cold, tt, ff_hot, ff_cold, sim ac tt, ff_hot, ss_hot, sim pd ff_hot
+  on 7619205). Kept. Not run: wake, tone, idd.

@@ -272,8 +272,9 @@ the 12 um of off pMOS W had (2u and 10u): ff_hot 13.31 (10u: 13.23).
 
 CAL crosses unity at 179 kHz at ss_cold (tt 162 kHz, ff_hot 153 kHz, as base);
 the RUN loops are unchanged (sv1r 70.23 degrees at ss_cold). i_pd at
-ff_hot: 0.8262 uA (a4pd_ffh; base 0.8263). Not run: wake, tone, idd, and
-stab at ss_hot and ff_cold; the CAL offsets at ss_cold (3.5% of a DC ratio
+ff_hot: 0.8262 uA (a4pd_ffh; base 0.8263). At ff_cold, where CAL has its
+least margin, sv1c 61.51 degrees (a4_ffc; base 61.53). Not run: wake, tone,
+idd, and stab at ss_hot; the CAL offsets at ss_cold (3.5% of a DC ratio
 before, the stab helper's op) were not measured again.
 
 ## Unmet and open
