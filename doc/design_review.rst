@@ -41,8 +41,8 @@ cells of commit 7233a62 (the macro on the extracted core), ``mc`` the ac bench's
      - major
      - per-section gain servos (R16); pairs and mirror sized up
      - mc
-     - open: 15 samples give f0 1.2462 to 1.3001 MHz and Q 9.549 to 85.07
-       (2 over 30), sample 5 is unstable (CI, extracted core); sigma(K)
+     - open: the 16 samples give f0 1.2569 to 1.2903 MHz (met) and Q 9.214
+       to 64.59 (2 over 30) (CI run of 6ae2a97, extracted core); sigma(K)
        3.96% by block in doc/design-notes.md
    * - R5 an oscillating loop can pass the Q row
      - major
@@ -65,8 +65,8 @@ cells of commit 7233a62 (the macro on the extracted core), ``mc`` the ac bench's
      - major
      - EN or RST_N low clears every flop; benches pulse RST_N
      - pd at ff_hot
-     - closed: 0.8263 uA at ff_hot with the latch-based clock gate (CI run
-       of 1fd08fb); the sequencer bench's cases EN falling as CLK stops and
+     - closed: 0.8262 uA at ff_hot with the latch-based clock gate (CI run
+       of 6ae2a97); the sequencer bench's cases EN falling as CLK stops and
        RST_N mid-run pass (seq, 46 checks, 0 failures, same run)
    * - R8 a dead reference passes; a short power-down never restarts
      - major
@@ -100,15 +100,15 @@ cells of commit 7233a62 (the macro on the extracted core), ``mc`` the ac bench's
      - major
      - the model takes each block's gain and phase at f0
      - model_f0 at every corner (model bench)
-     - closed: 0.011 to 0.055% over the five corners (CI run of 1fd08fb);
+     - closed: 0.011 to 0.055% over the five corners (CI run of 6ae2a97);
        the sections carry an excess-phase pole fitted to their gain,
        phase and slopes at f0 (doc/model.md)
    * - R14 the planted mirror slip might fail nothing
      - minor
      - the slip is the K2 array at 31 units
      - faults k2_array_q (q row) and k2_array_model_q (model_q row)
-     - model_q caught: the model's Q -2.46 to -2.83 at every corner (CI run
-       of 1fd08fb); the q row's check cannot judge while the q row fails
+     - model_q caught: the model's Q -2.46 to -2.83 at every corner (CI runs
+       of 1fd08fb and 6ae2a97); the q row's check cannot judge while the q row fails
        without the fault (pending); under the fault its 16 samples give q
        -1.96 to -2.39
    * - R15 matching areas break bandwidth and current
@@ -120,8 +120,8 @@ cells of commit 7233a62 (the macro on the extracted core), ``mc`` the ac bench's
      - critical
      - one gain servo per section in the adder, acquired in CAL
      - mc; sigma(K) by block in doc/notes/servo.md
-     - open: f0 and q each miss on sample 5 (unstable), q 2 more over 30
-       (CI); the tails and Z copies of the DDCC+ carry most of sigma(K) and
+     - open: f0 met over the 16 samples, q 2 over 30 (CI run of 6ae2a97;
+       in that of 7233a62 sample 5 was unstable); the tails and Z copies of the DDCC+ carry most of sigma(K) and
        the servos cannot see them (doc/notes/mismatch.md)
    * - R17 the exponential devices leave saturation when hot
      - critical
@@ -146,15 +146,17 @@ cells of commit 7233a62 (the macro on the extracted core), ``mc`` the ac bench's
        and at ss_cold the running part is not settled (open, wake row in
        pending); a run of the cut before stalled at ss_cold (9.50 us); in
        the CI run of 1fd08fb (latch-based clock gate) wake at ss_cold had not
-       finished after its 30 minutes, with no stall reported, and a scratch
+       finished after its 30 minutes, with no stall reported; in that of
+       6ae2a97 (the CAL switch changed) it stalled at 3.75 us, a CLK edge in
+       WAIT, node src; and a scratch
        deck of the sequencer alone, outputs unloaded, stalled at 19.25 us
        (node clamp): open
    * - R19 one servo for the loop leaves a second-order K error
      - major
      - one servo per section
      - mc
-     - open: 13 of 16 samples in 8 to 30 on the extracted core, one
-       unstable (CI)
+     - open: 14 of 16 samples in 8 to 30 on the extracted core, none
+       unstable (CI run of 6ae2a97)
    * - R20 the servo had no starting point
      - major
      - correction reset to zero in OFF and WAIT
@@ -163,9 +165,9 @@ cells of commit 7233a62 (the macro on the extracted core), ``mc`` the ac bench's
        -0.37 mV at tt, -1.8 mV at ss_cold in WAIT; servo helper's
        transients, doc/notes/servo.md); the RUN OTAs' filters bypassed
        until RUN, so RUN starts settled (design notes 34; wake at tt ends
-       within 0.1 mV of the operating point); open: at ss_cold the CAL
-       loops stay under unity gain (stab ss_cold, CI), RUN acquires there
-       (pending servo_cal_ss_cold)
+       within 0.1 mV of the operating point); the CAL mirror's switch on W
+       an nMOS, so the CAL loops act at ss_cold: sv1c 51.21 dB at DC and 76.73 degrees, sv2c 51.09 dB (stab
+       ss_cold, CI run of 6ae2a97)
    * - R21 a servo on quiescent currents fails where devices are not
        exponential
      - major

@@ -20,8 +20,8 @@ corner and meets the transistors' f0 within 0.06%; the sequencer's clock
 is gated by the kit's latch-based gate, and its bench, reset test and
 OpenROAD flow pass. The verdict of `signoff run signoff/aitpass.toml` is
 SIGNOFF OPEN: what fails stands in `signoff/pending` with its figure and
-reason (f0 and q over mismatch, THD at the hot corners, wake at the cold
-corners, the K2 fault's q check, and CI's time).
+reason (q over mismatch, THD at the hot corners, wake at the cold corners,
+the K2 fault's q check, and CI's time).
 
 ## Block diagram
 
@@ -64,11 +64,11 @@ Q is near 15 (K near 29/31) at tt.
 ## Results (second cut)
 
 Figures of the run `make test` (`.ci/run`) on a clean clone of commit
-1fd08fb with an empty HOME, 46.0 minutes on 8 cores (the commits after it
+6ae2a97 with an empty HOME, 42.7 minutes on 8 cores (the commits after it
 change the pending list and the docs only). This machine runs ngspice
 about 1.9 times as long as the one of the CI run of 7233a62 (18.8 minutes,
 the same analog cells: the ac bench at tt takes 57 s here against about
-30 s there), and the wake bench at ss_cold ran out of its 30 minutes. Every
+30 s there). Every
 macro bench simulates the core extracted from its layout and the other
 blocks (adder, reference, pd_set, sequencer cells) from their transistor
 netlists; signoff's tables label such runs "schematic" because those
@@ -81,21 +81,21 @@ run's post logs; what is unmet stands in `signoff/pending` with its reason.
 | row | limit | tt | other corners and samples | bench |
 |---|---|---|---|---|
 | f0_typical | 1.235 to 1.365 MHz, extracted core | 1.2686 MHz | - | ac |
-| f0 | 0.91 to 1.69 MHz, 16 samples | 1.2686 MHz | 15 samples 1.2462 to 1.3001; sample 5 no figure, unstable (unmet) | ac |
-| q | 8 to 30, 16 samples | 15.59 | 15 samples 9.549 to 85.07, 2 over 30; sample 5 -222.8, an unstable pair (unmet) | ac |
+| f0 | 0.91 to 1.69 MHz, 16 samples | 1.2686 MHz | 16 samples 1.2569 to 1.2903 | ac |
+| q | 8 to 30, 16 samples | 15.59 | 16 samples 9.214 to 64.59, 2 over 30 (unmet) | ac |
 | f0_corners (project) | 0.91 to 1.69 MHz, every corner | 1.2686 | ss_cold 1.0467, ss_hot 1.0011, ff_cold 1.597, ff_hot 1.4767 | ac |
-| q_corners (project) | 8 to 30, every corner | 15.59 | ss_cold 16.9, ss_hot 10.62, ff_cold 16.97, ff_hot 13.32 | ac |
-| gain_f0 (project) | -1 to +1 dB | 0.6274 dB | - | ac |
-| thd | at most 3% | 2.299% | ss_cold 2.673, ff_cold 1.93; ss_hot 3.293 (unmet); ff_hot no figure (level 11% low after three corrections) | tone |
-| wake | at most 35 us | 24.44 us | ss_hot 25.98, ff_hot 16.25; ff_cold no figure (output still moving at the end), ss_cold not finished in 30 minutes (unmet) | wake |
-| i_pd | at most 1 uA at ff_hot | - | 0.8263 uA (ff_hot; 0.6993 with the AND gate of 7233a62) | pd |
+| q_corners (project) | 8 to 30, every corner | 15.59 | ss_cold 16.9, ss_hot 10.62, ff_cold 16.97, ff_hot 13.31 | ac |
+| gain_f0 (project) | -1 to +1 dB | 0.6272 dB | - | ac |
+| thd | at most 3% | 2.299% | ss_cold 2.672, ff_cold 1.934; ss_hot 3.293 (unmet); ff_hot no figure (level 11% low after three corrections) | tone |
+| wake | at most 35 us | 24.44 us | ss_hot 25.98, ff_hot 16.25; ff_cold no figure (output still moving at the end), ss_cold no figure, the transient stalled at 3.75 us (R18) (unmet) | wake |
+| i_pd | at most 1 uA at ff_hot | - | 0.8262 uA (ff_hot; 0.6993 with the AND gate of 7233a62) | pd |
 | i_active | at most 350 uA | 346.5 uA | - | idd |
 | noise (stretch) | at least 40 dB | 28.7 dB | - | noise |
-| stability | at least 60 degrees | 72.78 | ss_cold 70.23, ss_hot 77.91, ff_cold 61.53, ff_hot 66.92 | stab |
+| stability | at least 60 degrees | 72.79 | ss_cold 70.23, ss_hot 77.91, ff_cold 61.51, ff_hot 66.92 | stab |
 | startup | at most 20 us | 7.269 us | 5.368 to 8.956 us over the corners | startup |
 | core_f180 (ap_core) | 0.91 to 1.69 MHz, extracted | 1.3333 MHz, SIGNOFF PASS | ss_cold 1.1214, ss_hot 1.0389, ff_cold 1.6888 (0.0012 under the limit), ff_hot 1.5596 | core |
-| model_f0 | at most 3% | 0.03537% | ss_cold 0.01087, ss_hot 0.03979, ff_cold 0.05473, ff_hot 0.04567 | model |
-| model_q (project) | 8 to 30, every corner | 15.81 | ss_cold 16.98, ss_hot 10.73, ff_cold 17.27, ff_hot 13.41 | model |
+| model_f0 | at most 3% | 0.03531% | ss_cold 0.01085, ss_hot 0.03982, ff_cold 0.05501, ff_hot 0.04572 | model |
+| model_q (project) | 8 to 30, every corner | 15.81 | ss_cold 16.98, ss_hot 10.73, ff_cold 17.26, ff_hot 13.4 | model |
 | seq_bench | 0 failures | 0 (46 checks) | - | seq |
 | seq_reset | 0 unknown outputs | 0 | - | seq_reset |
 | seq_routed | 0 violations | 0 | - | seq_flow |

@@ -509,11 +509,14 @@ hot fast corner, a lever for the corners issue.
 
 ## What is weak (and stands in signoff/pending)
 
-Figures from the CI run of commit 7233a62 unless named otherwise; the CI
-run of 1fd08fb gave the same analog figures.
+Figures from the CI run of commit 6ae2a97 unless named otherwise (the
+analog figures of 7233a62 and 1fd08fb but for the mismatch draws and the
+CAL switch).
 
-- Mismatch: sigma(K) 3.96% against 1.2% (above); f0 and q each lose
-  sample 5 (its loop passes one), q has two more over 30. The conveyors'
+- Mismatch: sigma(K) 3.96% against 1.2% (above); the 16 samples' f0 are
+  met (1.2569 to 1.2903 MHz), their Q 9.214 to 64.59 with two over 30
+  (in the CI run of 7233a62 sample 5's loop passed one; the draws move
+  with every added device). The conveyors'
   tail ratios and Z copies scale the gain at f0 and the servos, which
   hold DC gains, cannot see them; sizing alone reaches about 1.5%.
 - The gain at f0 at the hot corners: -2.6 dB at ss_hot and ff_hot (Q 10.6
@@ -522,11 +525,12 @@ run of 1fd08fb gave the same analog figures.
 - Wake at the cold corners: ff_cold ends 0.66 dB under its settled
   amplitude, still moving; at ss_cold the running part itself settles only
   after about 80 us (doc/notes/wake.md). The sequencer's transient stalled
-  once more at ss_cold at a clock edge (R18) on the cut before.
-- CI time: 46.0 minutes for the CI run of 1fd08fb on this machine, which
+  once more at ss_cold at a clock edge (R18): in the CI run of 6ae2a97 at
+  3.75 us, node src, in WAIT.
+- CI time: 42.7 minutes for the CI run of 6ae2a97 (46.0 for 1fd08fb) on this machine, which
   runs ngspice about 1.9 times as long as that of 7233a62 (ac at tt 57 s
   against about 30 s, same cells). wake takes 23 to 27 minutes a corner
-  and at ss_cold ran past its 30; tone at ff_hot and idd take 15. In a
+  (at ss_cold in 1fd08fb past its 30); tone at ff_hot and idd take 15. In a
   scratch deck of the sequencer alone (tt, 40 us, CLK at 2 MHz, outputs
   unloaded) the kit cells take 6 minutes with the AND gate of 7233a62, and
   with the latch-based gate they stall at 19.25 us ('timestep too small',
@@ -602,3 +606,10 @@ is the CI run of 1fd08fb, whose cells and benches are those of 6838b3f.
   the same within 0.01 of Q); i_pd at ff_hot 0.8262 uA, base 0.8263 (sim stab
   ss_cold, tt, ff_hot, ff_cold, sim ac tt, ff_hot, ss_hot, sim pd ff_hot
   on 7619205). Kept. Not run: wake, tone, idd.
+- wake at ss_cold (R18), 1: the CI run of 6ae2a97's wake deck at ss_cold
+  rerun by hand with ngspice's KLU solver (`.options klu` beside trtol=1):
+  past the stall at 3.75 us (node src) to a new one at 14.25 us (node
+  xpd.hg, the header's gate), 16 minutes. The same deck at tt with KLU ran
+  through in 20 minutes with t_wake 24.44 us, as without it (CI run of
+  1fd08fb's deck); the sequencer alone, 40 us at tt, took 293 s with KLU.
+  Not kept: one stall traded for another.

@@ -5,7 +5,7 @@ do not edit. Limits are in `signoff/aitpass.limits.toml` and the
 project's rows in `signoff/aitpass.toml`; what is unmet stands in
 `signoff/pending`.
 
-Run: the CI run of 1fd08fb (.ci/run on a clean clone, empty HOME, 2026-12-25)
+Run: the CI run of 6ae2a97 (.ci/run on a clean clone, empty HOME, 2026-12-25)
 
 ## f0_typical (MHz)
 
@@ -13,38 +13,59 @@ Run: the CI run of 1fd08fb (.ci/run on a clean clone, empty HOME, 2026-12-25)
 |---|---|---|
 | tt | 1.2686 | schematic |
 
+## f0 (MHz)
+
+| where | value | netlist |
+|---|---|---|
+| tt sample 1 | 1.2569 | schematic |
+| tt sample 2 | 1.2799 | schematic |
+| tt sample 3 | 1.2739 | schematic |
+| tt sample 4 | 1.2727 | schematic |
+| tt sample 5 | 1.2705 | schematic |
+| tt sample 6 | 1.28 | schematic |
+| tt sample 7 | 1.2608 | schematic |
+| tt sample 8 | 1.2697 | schematic |
+| tt sample 9 | 1.2672 | schematic |
+| tt sample 10 | 1.2599 | schematic |
+| tt sample 11 | 1.2767 | schematic |
+| tt sample 12 | 1.2903 | schematic |
+| tt sample 13 | 1.2668 | schematic |
+| tt sample 14 | 1.2778 | schematic |
+| tt sample 15 | 1.2827 | schematic |
+| tt sample 16 | 1.2612 | schematic |
+
 ## q
 
 | where | value | netlist |
 |---|---|---|
-| tt sample 1 | 17.36 | schematic |
-| tt sample 2 | 9.594 | schematic |
-| tt sample 3 | 42.01 | schematic |
-| tt sample 4 | 16.13 | schematic |
-| tt sample 5 | -222.8 | schematic |
-| tt sample 6 | 25.46 | schematic |
-| tt sample 7 | 85.07 | schematic |
-| tt sample 8 | 12.58 | schematic |
-| tt sample 9 | 22.04 | schematic |
-| tt sample 10 | 9.549 | schematic |
-| tt sample 11 | 16.3 | schematic |
-| tt sample 12 | 14.28 | schematic |
-| tt sample 13 | 19.06 | schematic |
-| tt sample 14 | 10.51 | schematic |
-| tt sample 15 | 10.82 | schematic |
-| tt sample 16 | 20.89 | schematic |
+| tt sample 1 | 11.07 | schematic |
+| tt sample 2 | 9.214 | schematic |
+| tt sample 3 | 24.67 | schematic |
+| tt sample 4 | 28.0 | schematic |
+| tt sample 5 | 25.15 | schematic |
+| tt sample 6 | 20.93 | schematic |
+| tt sample 7 | 17.5 | schematic |
+| tt sample 8 | 21.78 | schematic |
+| tt sample 9 | 16.09 | schematic |
+| tt sample 10 | 12.06 | schematic |
+| tt sample 11 | 33.56 | schematic |
+| tt sample 12 | 11.6 | schematic |
+| tt sample 13 | 64.59 | schematic |
+| tt sample 14 | 21.03 | schematic |
+| tt sample 15 | 14.53 | schematic |
+| tt sample 16 | 16.92 | schematic |
 
 ## i_pd (uA)
 
 | where | value | netlist |
 |---|---|---|
-| ff_hot | 0.82629684 | schematic |
+| ff_hot | 0.8261752 | schematic |
 
 ## i_active (uA)
 
 | where | value | netlist |
 |---|---|---|
-| tt | 346.5017 | schematic |
+| tt | 346.5037 | schematic |
 
 ## noise (dB)
 
@@ -56,10 +77,10 @@ Run: the CI run of 1fd08fb (.ci/run on a clean clone, empty HOME, 2026-12-25)
 
 | where | value | netlist |
 |---|---|---|
-| tt | 72.78 | schematic |
+| tt | 72.79 | schematic |
 | ss_cold | 70.23 | schematic |
 | ss_hot | 77.91 | schematic |
-| ff_cold | 61.53 | schematic |
+| ff_cold | 61.51 | schematic |
 | ff_hot | 66.92 | schematic |
 
 ## startup (us)
@@ -76,11 +97,11 @@ Run: the CI run of 1fd08fb (.ci/run on a clean clone, empty HOME, 2026-12-25)
 
 | where | value | netlist |
 |---|---|---|
-| tt | 0.03537 | schematic |
-| ss_cold | 0.01087 | schematic |
-| ss_hot | 0.03979 | schematic |
-| ff_cold | 0.05473 | schematic |
-| ff_hot | 0.04567 | schematic |
+| tt | 0.03531 | schematic |
+| ss_cold | 0.01085 | schematic |
+| ss_hot | 0.03982 | schematic |
+| ff_cold | 0.05501 | schematic |
+| ff_hot | 0.04572 | schematic |
 
 ## seq_bench
 
@@ -116,7 +137,7 @@ Run: the CI run of 1fd08fb (.ci/run on a clean clone, empty HOME, 2026-12-25)
 
 | where | value | netlist |
 |---|---|---|
-| tt | 0.6274 | schematic |
+| tt | 0.6272 | schematic |
 
 ## f0_corners (MHz)
 
@@ -136,7 +157,7 @@ Run: the CI run of 1fd08fb (.ci/run on a clean clone, empty HOME, 2026-12-25)
 | ss_cold | 16.9 | schematic |
 | ss_hot | 10.62 | schematic |
 | ff_cold | 16.97 | schematic |
-| ff_hot | 13.32 | schematic |
+| ff_hot | 13.31 | schematic |
 
 ## model_q
 
@@ -145,6 +166,6 @@ Run: the CI run of 1fd08fb (.ci/run on a clean clone, empty HOME, 2026-12-25)
 | tt | 15.81 | schematic |
 | ss_cold | 16.98 | schematic |
 | ss_hot | 10.73 | schematic |
-| ff_cold | 17.27 | schematic |
-| ff_hot | 13.41 | schematic |
+| ff_cold | 17.26 | schematic |
+| ff_hot | 13.4 | schematic |
 
