@@ -613,3 +613,8 @@ is the CI run of 1fd08fb, whose cells and benches are those of 6838b3f.
   through in 20 minutes with t_wake 24.44 us, as without it (CI run of
   1fd08fb's deck); the sequencer alone, 40 us at tt, took 293 s with KLU.
   Not kept: one stall traded for another.
+- CI time, 1: the sequencer's clock gate closed in RUN as well (GATE = EN
+  and not RUN), so its flops stop once READY rises; scratch deck of the
+  sequencer alone at tt (CLK 2 MHz, outputs unloaded): it stalled at
+  15.75 us, before RUN, node xseq.new_n21, as the kept netlist stalls
+  alone at 19.25 us; not measured in the macro. Not kept.
