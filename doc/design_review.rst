@@ -3,7 +3,8 @@ Design review table
 
 Every finding of the design review of the plan (R1 to R15), of the review of
 the first cut (R16 to R18), of the review of the servo change (R19 to R24),
-and the four cases of the second review of the plan. Runs: ``sim BENCH C``
+the four cases of the second review of the plan, and a power-up case
+found in a scratch run. Runs: ``sim BENCH C``
 is ``signoff sim signoff/aitpass.toml BENCH --corner C --samples 0`` on the
 cells of commit 7233a62 (the macro on the extracted core), ``mc`` the ac bench's 16 fixed-seed samples at tt,
 ``CI`` the CI run of that commit,
@@ -142,9 +143,10 @@ cells of commit 7233a62 (the macro on the extracted core), ``mc`` the ac bench's
        sequencer alone stalls too) and the source node's absolute Newton
        test; trtol 1 with the sequencer and the source returned to 0.6 V
        (design notes 10); no stall in the CI run: wake 24.44 us tt, 25.98
-       ss_hot, 16.25 ff_hot; at ff_cold the output still moves at the end
-       and at ss_cold the running part is not settled (open, wake row in
-       pending); a run of the cut before stalled at ss_cold (9.50 us); in
+       ss_hot, met at ff_hot (the post's figure there ends before READY,
+       design notes 42); at ff_cold the output still moves at the end and
+       at ss_cold it overshoots after READY (open, wake row in pending);
+       a run of the cut before stalled at ss_cold (9.50 us); in
        the CI run of 1fd08fb (latch-based clock gate) wake at ss_cold had not
        finished after its 30 minutes, with no stall reported; in that of
        6ae2a97 (the CAL switch changed) it stalled at 3.75 us, a CLK edge in
@@ -216,3 +218,8 @@ cells of commit 7233a62 (the macro on the extracted core), ``mc`` the ac bench's
      - sim ac tt
      - closed: +0.63 dB at tt (CI, K3 2.48/31 and K2 17.80/31 in fractional
        units)
+   * - power-up with EN and RST_N high, flops without power-on clear
+     - major
+     - RST_N or EN low until VDD is in range (datasheet)
+     - scratch ramp, tt
+     - documented; a 50 us ramp ends in a dead RUN (design notes 41)

@@ -77,6 +77,9 @@ blocks have no layout. Every figure of the measured rows is in
 datasheet's table (`scripts/datasheet_table.py`); thd and wake at the
 corners without a figure, and the unstable sample's f0, come from the same
 run's post logs; what is unmet stands in `signoff/pending` with its reason.
+The words on thd at ff_hot and at 1.32 V, 105 C with typical transistors,
+and on wake at ff_hot and ss_cold, come from later runs on the same cells
+(commit b9059ea; `doc/design-notes.md`, failures 39, 40 and 42).
 
 | row | limit | tt | other corners and samples | bench |
 |---|---|---|---|---|
@@ -86,8 +89,8 @@ run's post logs; what is unmet stands in `signoff/pending` with its reason.
 | f0_corners (project) | 0.91 to 1.69 MHz, every corner | 1.2686 | ss_cold 1.0467, ss_hot 1.0011, ff_cold 1.597, ff_hot 1.4767 | ac |
 | q_corners (project) | 8 to 30, every corner | 15.59 | ss_cold 16.9, ss_hot 10.62, ff_cold 16.97, ff_hot 13.31 | ac |
 | gain_f0 (project) | -1 to +1 dB | 0.6272 dB | - | ac |
-| thd | at most 3% | 2.299% | ss_cold 2.672, ff_cold 1.934; ss_hot 3.293 (unmet); ff_hot no figure (level 11% low after three corrections) | tone |
-| wake | at most 35 us | 24.44 us | ss_hot 25.98, ff_hot 16.25; ff_cold no figure (output still moving at the end), ss_cold no figure, the transient stalled at 3.75 us (R18) (unmet) | wake |
+| thd | at most 3% | 2.299% (1.2 V, 27 C) | ss_cold 2.672, ff_cold 1.934; ss_hot 3.293 (unmet); ff_hot fails: THD is over 3% below 0.5 I_f out, a level that the tone does not reach; typical transistors at 1.32 V, 105 C, a crossing outside the signed-off corners, fail too (unmet) | tone |
+| wake | at most 35 us | 24.44 us | ss_hot 25.98, ff_hot met; ff_cold no figure (output still moving at the end); ss_cold fails: the output overshoots after READY and is not within 1 dB of its settled amplitude within 35 us of EN (this run stalled there at 3.75 us, R18) (unmet) | wake |
 | i_pd | at most 1 uA at ff_hot | - | 0.8262 uA (ff_hot; 0.6993 with the AND gate of 7233a62) | pd |
 | i_active | at most 350 uA | 346.5 uA | - | idd |
 | noise (stretch) | at least 40 dB | 28.7 dB | - | noise |

@@ -18,7 +18,7 @@ made them.
 | IIN | in | current; the node sits at 0.80 V at tt | signal current into a regulated low-impedance node (abs(Zin) 2.1 kOhm at f0, tt); the input array adds its own bias, so the source is AC-coupled |
 | IOUT | out | current; the node held between 0.3 V and VDD - 0.3 V | class-A copy of the band-passed current, sunk by nMOS devices only, with a quiescent part near I_f (4.82 uA at tt) |
 | CLK | in | CMOS, VDD | sequencer clock, 2 MHz; gated by EN inside, and may stop in power-down |
-| RST_N | in | CMOS, VDD | asynchronous reset of the sequencer, active low |
+| RST_N | in | CMOS, VDD | asynchronous reset of the sequencer, active low; hold low (or hold EN low) from power-up until VDD is within 1.08 to 1.32 V, because the flops have no power-on clear |
 | EN | in | CMOS, VDD | 1 runs, 0 powers down; its fall clears the sequencer at once, its rise is synchronised by two flops |
 | READY | out | CMOS, VDD | 1 in RUN: clamps released, loop closed, servos at their RUN speed |
 
@@ -70,11 +70,13 @@ us of EN, CLAMP falls and CAL rises 8 us later, and READY rises after 2 + 16
 after EN's crossing of VDD/2. The filter then rings up from its DC state as
 after a clamp release. EN low or RST_N low clears every flop asynchronously:
 the macro is back in OFF without a clock, and CLK is gated by EN, so the
-flops stay still in power-down.
+flops stay still in power-down. The flops have no power-on clear, so RST_N
+or EN must be held low from power-up until VDD is within 1.08 to 1.32 V.
 
 The wake row is timed from EN's crossing of VDD/2 to the end of the last
 period of the output's envelope outside 1 dB of its settled amplitude, with
-a tone at f0 for an output of 0.5 I_f peak (wake bench). At tt that is
+a tone at f0 for 2.5 uA peak at the output (0.5 of I_f's design value)
+(wake bench). At tt that is
 24.44 us (`make plots` run of commit 4234474, as in the CI run of 7233a62):
 7.7 us after READY.
 
@@ -189,6 +191,13 @@ Runs that gave no figure, with the last line of their log:
 
 <!-- rows: end -->
 
+The table gives the figures as the run's posts printed them. THD fails at 105 C with typical, slow
+and fast transistors. At ff_hot the output does not reach 0.5 I_f. Wake at
+ff_hot is met, but the post's ff_hot figure ends before READY and is not a
+wake time. Wake at ss_cold fails: the output overshoots after READY and is
+not within 1 dB of its settled amplitude within 35 us of EN. The CI run
+gives no figure there because its transient stalled at a CLK edge (R18).
+
 ## Unmet rows and their best figures
 
 From `signoff/pending`; "this run" is the CI run of commit 6ae2a97.
@@ -196,8 +205,8 @@ From `signoff/pending`; "this run" is the CI run of commit 6ae2a97.
 | row | this run | earlier attempts | what is open |
 |---|---|---|---|
 | q | 9.214 to 64.59 over the 16 samples, 2 over 30; nominal 15.59 (f0 met over the same 16) | servos: 8.7 to 28.3, all 16 met, on the schematic of one-finger units; fingered units and lift resistors: 9.13 to 247.8, 2 outside (CI run of c900062); 9.549 to 85.07 and one unstable sample (CI runs of 7233a62 and 1fd08fb) | the loop gain at -180 degrees spans -1.07 to -0.12 dB and past 0 dB against the 0.80 dB the row allows: no K2 fits all 16; sigma(K) |
-| thd | tt 2.299%, ss_cold 2.672%, ff_cold 1.934% (met); ss_hot 3.293%; ff_hot no figure | first cut 1.5% at tt, 7.1% at ff_hot; fingered units and lift resistors 2.962 to 4.085% over the corners (CI run of c900062) | at the hot corners the gain at f0 is 0.74 (-2.6 dB), so 0.5 I_f out takes 0.67 to 0.8 I_f in; at ff_hot the output compresses |
-| wake | tt 24.44 us, ss_hot 25.98, ff_hot 16.25 (met); ff_cold no figure; ss_cold stalled at 3.75 us (R18) | first cut 8.36 to 24.82 us; fingered units: no figure at ss_cold and ff_cold (CI run of c900062); ss_cold ran through with no figure (7233a62) and outlasted its 30 minutes (1fd08fb) | ff_cold: the output ends 0.652 dB under its settled amplitude, still moving; ss_cold: the transient's step at a CLK edge, and the running part does not settle in 6 tau |
+| thd | tt (1.2 V, 27 C) 2.299%, ss_cold 2.672%, ff_cold 1.934% (met); ss_hot 3.293%; ff_hot fails: THD is over 3% below 0.5 I_f out, a level that the tone does not reach; typical transistors at 1.32 V, 105 C, a crossing outside the signed-off corners, fail too | first cut 1.5% at tt, 7.1% at ff_hot; fingered units and lift resistors 2.962 to 4.085% over the corners (CI run of c900062) | at the hot corners the gain at f0 is 0.74 (-2.6 dB), so 0.5 I_f out takes 0.67 to 0.8 I_f in; at ff_hot the output compresses |
+| wake | tt 24.44 us, ss_hot 25.98, ff_hot met; ff_cold no figure; ss_cold fails: the output overshoots after READY and is not within 1 dB of its settled amplitude within 35 us of EN (this run stalled there at 3.75 us, R18) | first cut 8.36 to 24.82 us; fingered units: no figure at ss_cold and ff_cold (CI run of c900062); ss_cold ran through with no figure (7233a62) and outlasted its 30 minutes (1fd08fb) | ff_cold: the output ends 0.652 dB under its settled amplitude, still moving; ss_cold: the servos leave CAL about 2.5 mV from the point that RUN brings them to, and the CI run's transient stalls at a CLK edge |
 | noise (stretch) | 28.7 dB at tt | - | against 40 dB; VQ's noise leads |
 
 Faults: the K2 array drawn with 31 units moves the model's Q to -2.46 to

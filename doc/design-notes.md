@@ -194,6 +194,27 @@ reference), `doc/notes/servo.md` (servos, CAL, sequencer) and
     ss_hot. CAL at ss_cold now 51.2 and 51.1 dB at DC, 76.7 and 77.9
     degrees at 179 kHz (sim stab ss_cold on 7619205); doc/notes/servo.md,
     failure 15.
+39. **THD fails at 105 C with typical transistors too** (a crossing
+    outside the five corners). The tone bench with tt models at 1.32 V,
+    105 C reached only 0.938 of 0.5 I_f after its three level corrections,
+    and the project's thd_pct on that last tone gives 7.01% with H2 at
+    6.17% (sim tone tt --at vdd=1.32 --at temp=105 on b9059ea). A scratch
+    deck on the same cells gave 6.0% with a 2 ns step and 6.6% with 1 ns
+    at 0.93 to 0.95 of the level, and 9.7% at 0.86 of it at ff_hot. Cause:
+    as at ss_hot and ff_hot, the gain at f0 is near -2.6 dB when hot, so
+    the input runs near 0.75 I_f and the output compresses. Fix: none
+    yet. The crossing is listed with the thd row in `signoff/pending`.
+40. **Wake at ss_cold overshoots after READY.** The sequencer's cells stall
+    at ss_cold (R18), so a scratch deck on the cells of b9059ea stepped
+    PWR_ON, CLAMP and CAL at the sequencer's own timing (0.98, 8.98 and
+    16.98 us after EN's crossing of VDD/2) with the wake bench's source,
+    load and tone. Near 30 us the output reached 1.83 times (+5.2 dB) its
+    settled amplitude and stayed outside 1 dB of it until about 87 us.
+    The amplitude it settled to agreed within 0.41 dB with that of a
+    160 us tone. Cause, as far as traced: the servos swing through CAL
+    (servo 1 -8.3, then +11.6 mV, and +2.8 mV at the CAL to RUN edge) and
+    leave CAL about 2.5 mV from the point that RUN later brings them to.
+    Fix: none yet. The wake row stays open at ss_cold.
 
 ## The section as built
 
@@ -342,6 +363,21 @@ tt, this cut; the figure is the square root of T(100 kHz)/K2).
     are not seen from the next analysis's plot (scalars now go through the
     `const` plot or variables); `>` in an expression is an output redirect
     (the pd bench uses `gt`); `m=` copies share one mismatch draw.
+42. **The wake post's figure at ff_hot ends before READY.** sim wake ff_hot
+    on b9059ea prints t_wake 16.25 us and t_release 16.75 us, as the CI
+    runs did. IOUT carries no signal through CAL, because the input array's
+    copies are held at rest, and the period that holds READY also holds
+    IOUT's step in DC (its mean moves from -7.50 to -6.81 uA, and -5.96 uA
+    in the next period). Cause: the post's envelope is half the
+    peak-to-peak of each period with the DC left in, so that period reads
+    1.87 uA, within 1 dB of the settled 2.04 uA, although its fundamental
+    is 1.24 uA. t_wake then becomes the end of the period before it.
+    Judged by each period's fundamental (a DFT at the tone over the same
+    periods of that run's wake.txt), READY's period, which ends at
+    16.93 us, is the last outside 1 dB and the next, which ends at 17.61
+    us, is inside. The row is met at ff_hot, but 16.25 us is not a wake
+    time. Fix: none in the bench yet. The documents give ff_hot as met
+    with no figure.
 
 ### Sequencer (doc/notes/seq.md)
 
@@ -370,6 +406,21 @@ tt, this cut; the figure is the square root of T(100 kHz)/K2).
     after read_spef on the routed sequencer. The flow script counts the
     VIOLATED lines of `report_check_types -max_slew -max_capacitance
     -max_fanout -violators` instead.
+41. **A power-up with EN and RST_N tied high ended in a dead RUN.** Scratch
+    deck at tt on the cells of b9059ea: VDD ramped from 0 to 1.2 V in
+    50 us with no initial condition, EN and RST_N following VDD, CLK at
+    2 MHz with full swing from the start, the wake bench's source, load
+    and tone. The sequencer counted WAIT and CAL while VDD was still under
+    0.75 V (PWR_ON near 12 us, READY at 31 us), and the filter settled in
+    RUN in a dead DC state. 60 us after the supply was up, the output at
+    f0 was 0.088 of its level and not moving, and IOUT's mean was 7.7 uA
+    against 4.82 uA. Such a power-up can also leave CAL and READY high
+    together, or READY high with PWR_ON low, until EN falls. A 2 us ramp
+    reached RUN in band. Cause: the nine flops have no
+    power-on clear and count from the first clock edges, so WAIT and CAL
+    pass while the analog part cannot yet work. Fix: the datasheet
+    requires RST_N or EN held low from power-up until VDD is within 1.08
+    to 1.32 V, as every wake run holds EN.
 
 ### Blocks (helpers' first cuts; each in its notes file in doc/notes/)
 
@@ -521,12 +572,15 @@ CAL switch).
   hold DC gains, cannot see them; sizing alone reaches about 1.5%.
 - The gain at f0 at the hot corners: -2.6 dB at ss_hot and ff_hot (Q 10.6
   and 13.3), so 0.5 I_f out asks 0.67 to 0.8 I_f in: THD 3.293% at ss_hot,
-  and at ff_hot the input compresses before the level is reached.
+  and at ff_hot the output compresses before the level is reached, with
+  THD already over 3%. Typical transistors at 1.32 V, 105 C fail as well
+  (failure 39).
 - Wake at the cold corners: ff_cold ends 0.66 dB under its settled
-  amplitude, still moving; at ss_cold the running part itself settles only
-  after about 80 us (doc/notes/wake.md). The sequencer's transient stalled
-  once more at ss_cold at a clock edge (R18): in the CI run of 6ae2a97 at
-  3.75 us, node src, in WAIT.
+  amplitude, still moving; at ss_cold the output overshoots after READY
+  and is within 1 dB of its settled amplitude only from about 87 us
+  (failure 40). The sequencer's transient stalled once more at ss_cold at
+  a clock edge (R18): in the CI run of 6ae2a97 at 3.75 us, node src, in
+  WAIT, so CI prints no figure there.
 - CI time: 42.7 minutes for the CI run of 6ae2a97 (46.0 for 1fd08fb) on this machine, which
   runs ngspice about 1.9 times as long as that of 7233a62 (ac at tt 57 s
   against about 30 s, same cells). wake takes 23 to 27 minutes a corner
