@@ -65,10 +65,11 @@ Q is near 15 (K near 29/31) at tt.
 
 Figures of the run `make test` (`.ci/run`) on a clean clone of commit
 6ae2a97 with an empty HOME, 42.7 minutes on 8 cores (the commits after it
-change the pending list and the docs only). This machine runs ngspice
+change the pending list and the docs only). That machine ran ngspice
 about 1.9 times as long as the one of the CI run of 7233a62 (18.8 minutes,
-the same analog cells: the ac bench at tt takes 57 s here against about
-30 s there). Every
+the same analog cells: the ac bench at tt took 57 s there against about
+30 s). The CI run of 773368a gave the same figures in 28.0 minutes, on a
+faster machine (the ac bench at tt about 38 s). Every
 macro bench simulates the core extracted from its layout and the other
 blocks (adder, reference, pd_set, sequencer cells) from their transistor
 netlists; signoff's tables label such runs "schematic" because those

@@ -222,8 +222,9 @@ Project items open besides the rows (`signoff/pending`):
 - inversion_ss_cold: the exponential units' inversion coefficient at
   ss_cold is 0.132 as drawn against at most 0.1 (`doc/notes/section.md`),
   and their V_DS at ss_cold 6.0 to 6.7 V_T against 8 (item vds_ss_cold).
-- ci_time: the CI run takes 42.7 minutes on this machine against the 30 that
-  the Aitpass specification aims at.
+- ci_time: the CI run of 773368a took 28.0 minutes and that of 6ae2a97,
+  on the same cells and benches but a slower machine, 42.7 minutes,
+  against the 30 that the Aitpass specification aims at.
 
 ## Plots
 

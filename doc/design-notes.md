@@ -581,8 +581,8 @@ CAL switch).
   (failure 40). The sequencer's transient stalled once more at ss_cold at
   a clock edge (R18): in the CI run of 6ae2a97 at 3.75 us, node src, in
   WAIT, so CI prints no figure there.
-- CI time: 42.7 minutes for the CI run of 6ae2a97 (46.0 for 1fd08fb) on this machine, which
-  runs ngspice about 1.9 times as long as that of 7233a62 (ac at tt 57 s
+- CI time: 28.0 minutes for the CI run of 773368a, but 42.7 for that of
+  6ae2a97 (46.0 for 1fd08fb) on a machine which ran ngspice about 1.9 times as long as that of 7233a62 (ac at tt 57 s
   against about 30 s, same cells). wake takes 23 to 27 minutes a corner
   (at ss_cold in 1fd08fb past its 30); tone at ff_hot and idd take 15. In a
   scratch deck of the sequencer alone (tt, 40 us, CLK at 2 MHz, outputs
