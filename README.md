@@ -137,7 +137,11 @@ and on wake at ff_hot and ss_cold, come from later runs on the same cells
 
 ## Layout of the repository
 
-- `cells/` hand-written SPICE subcircuits, one block a file
+- `cells/` hand-written SPICE subcircuits, one block a file. Their MOS
+  devices leave ad, as, pd and ps unset, so the kit's model
+  (`sg13g2_moslv_mod.lib`, as = 0) gives each the junction areas and
+  perimeters of a drawn device from w and ng (one finger: as = ad =
+  w x 0.34 um); the drawn core takes its own from extraction
 - `benches/` plain ngspice decks, one per bench, and their post scripts
   (`aitpass_post.py` holds the extractors); `benches/stab.sp` is generated
   from the cells by `scripts/stab_bench.py`; `benches/blocks/` the blocks'

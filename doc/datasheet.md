@@ -191,10 +191,10 @@ Runs that gave no figure, with the last line of their log:
 
 <!-- rows: end -->
 
-The table gives the figures as the run's posts printed them. THD fails at 105 C with typical, slow
-and fast transistors. At ff_hot the output does not reach 0.5 I_f. Wake at
-ff_hot is met, but the post's ff_hot figure ends before READY and is not a
-wake time. Wake at ss_cold fails: the output overshoots after READY and is
+The table gives the figures as the run's posts printed them. THD fails at
+105 C with typical, slow and fast transistors. At ff_hot the output does
+not reach 0.5 I_f. Wake at ff_hot is met, but the post's ff_hot figure
+ends before READY and is not a wake time. Wake at ss_cold fails: the output overshoots after READY and is
 not within 1 dB of its settled amplitude within 35 us of EN. The CI run
 gives no figure there because its transient stalled at a CLK edge (R18).
 

@@ -378,6 +378,15 @@ tt, this cut; the figure is the square root of T(100 kHz)/K2).
     us, is inside. The row is met at ff_hot, but 16.25 us is not a wake
     time. Fix: none in the bench yet. The documents give ff_hot as met
     with no figure.
+43. **363 MOS devices of the schematic blocks (adder, pd_set, ptat_ref)
+    carry no ad, as, pd or ps**, and `doc/notes/section.md` said that no
+    drain leakage was simulated. Not so: the kit's wrapper
+    (`sg13g2_moslv_mod.lib`) computes them when as is left at 0. A
+    scratch deck at tt (w=4u, l=1u) read back as = ad = 1.36 um2 and
+    pd = 8.68 um for one finger, and ad = 0.76 um2 (shared drain) for
+    ng=2, the same as with the areas written out; the benches load that
+    wrapper through cornerMOSlv.lib. Fix: the note corrected and the rule
+    stated in the README (`cells/`).
 
 ### Sequencer (doc/notes/seq.md)
 

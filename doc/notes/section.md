@@ -32,7 +32,7 @@ themselves. The rest of the lead's figures is the servos' residue (below).
 | XCc | its partner above: without XCc the ff_hot loop reads -0.06 dB, tt unchanged, but the lift rings (kick at tt, tools/kick: 50 mV at VU, sustained) | in the row above |
 | conveyors' lag | V_XB/V_Y lags 9.6 deg at tt, 10.9 deg at ff_hot at f0; with the sinks fixed K at ff_hot equals tt's within 0.3% | under 0.5% |
 | I_f sink output resistance | ideal sink (F source on its input diode): +0.09 dB at ff_hot, +0.07 at tt | 0.1% |
-| leakage at 105 C into VC and IN | not separable: the netlists give no junction areas (no drain leakage simulated); a leak at VC is a lossy integrator that the servo cancels at DC; bounded by the ideal I_f sink row | under 0.1% |
+| leakage at 105 C into VC and IN | not separable: the junctions are simulated (areas from extraction in the core, from the kit's defaults in the schematic blocks) but not apart from the other rows; a leak at VC is a lossy integrator that the servo cancels at DC; bounded by the ideal I_f sink row | under 0.1% |
 | V_DS of the units | 9.3 V_T and more at ff_hot (headroom.py); but the compressor's, u copy's and expanders' cascodes run at V_DS 0.07 to 0.08 V (triode, IN at 0.41 V) | see the sense row |
 | sense units against the compressor | Mc at V_DS 0.326 V, the adder's sense unit at 0.347 V: the senses read 1.7% high, both alike (cancels in servo 1, not in servo 2, whose other side is the a array) | about 1% |
 | the servos themselves (adder) | both servos hold the sensed ratio at 0.965 (tt), 0.93 (ff_hot), 0.88 (ss_hot) | tt -3.5%, ff_hot -7%, ss_hot -12% |
